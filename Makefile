@@ -1,0 +1,34 @@
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include mk/rtl.mk
+
+.PHONY: all gmid test top signoff calibration-slow clean
+
+all: rtl gmid
+
+# gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the three corners
+gmid:
+	$(PYTHON) -m mistrim.gmid build --out build/gmid
+
+test: rtl
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory tb
+
+# whole circuit at the typical corner
+top: rtl
+	$(SIGNOFF) sim signoff/mistrim.toml top --corner tt
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# one calibration run at the slow corner, timed
+calibration-slow: rtl
+	time $(SIGNOFF) sim signoff/mistrim.toml cal --corner slow
+
+clean:
+	rm -rf build

@@ -1,0 +1,169 @@
+MISTRIM calibration in both ranges on transistors with the controller
+
+.option reltol=1e-3
+
+* SUPPLY AND REFERENCE
+* The bench starts from the operating point with the supply up, so the controller is built
+* with a 4-clock bias wait. The top bench covers the ramp and the full wait.
+vsupply vdd 0 {vdd}
+iref iref 0 10u
+
+* CONTROLLER
+* inputs[15:0] and outputs[26:0] of controller_cosim, most significant bit first
+acontrol [clk_d rst_n_d mode_d range_a_d range_b_d update_d cal_start_d comp_d
++ din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d]
++ [strobe_d busy_d cal_done_d cal_err_d mode_q_d range_a_q_d range_b_q_d
++ trim3_d trim2_d trim1_d trim0_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ cal_code7_d cal_code6_d cal_code5_d cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d]
++ controller_model
+.model controller_model d_cosim simulation="/usr/local/lib/ngspice/ivlng.so"
++ sim_args=["$ROOT/build/rtl/controller_cosim_short_wait.vvp"]
++ lib_args=["/usr/local/lib/ngspice/libvvp.so" "/usr/local/lib/ngspice/ivlng.vpi"]
+
+* BRIDGES
+* One threshold, so that a slow edge never passes through x and counts twice.
+ain [clk rst_n mode range_a range_b update cal_start dec
++ din7 din6 din5 din4 din3 din2 din1 din0]
++ [clk_d rst_n_d mode_d range_a_d range_b_d update_d cal_start_d comp_d
++ din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+aout [strobe_d busy_d cal_done_d cal_err_d mode_q_d range_a_q_d range_b_q_d trim3_d trim2_d trim1_d trim0_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ cal_code7_d cal_code6_d cal_code5_d cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d]
++ [strobe busy cal_done cal_err mode_q range_a_q range_b_q trim3 trim2 trim1 trim0
++ code7 code6 code5 code4 code3 code2 code1 code0
++ cal_code7 cal_code6 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
+
+* CLOCK
+vclock clock_source 0 pulse(0 {vdd} 0 5n 5n 120n 250n)
+rclock clock_source clk 100
+cclock clk 0 50f
+
+* HOST
+* high range: nominal code 48 at 2 us, start at 5 us; low range: reset at 27.5 us,
+* nominal code 64 at 29 us, start at 32 us. Host edges stay 60 ns after a clock edge.
+vreset reset_source 0 pwl(0 0 0.56u 0 0.565u {vdd} 27.56u {vdd} 27.565u 0 27.81u 0 27.815u {vdd})
+rreset reset_source rst_n 1k
+creset rst_n 0 50f
+vstart start_source 0 pwl(0 0 5.06u 0 5.065u {vdd} 5.31u {vdd} 5.315u 0
++ 32.06u 0 32.065u {vdd} 32.31u {vdd} 32.315u 0)
+rstart start_source cal_start 1k
+cstart cal_start 0 50f
+vupdate update_source 0 pwl(0 0 2.06u 0 2.065u {vdd} 2.31u {vdd} 2.315u 0
++ 29.06u 0 29.065u {vdd} 29.31u {vdd} 29.315u 0)
+rupdate update_source update 1k
+cupdate update 0 50f
+vrange range_source 0 pwl(0 0 27.56u 0 27.565u {vdd})
+rrange_a range_source range_a 1k
+crange_a range_a 0 50f
+vdin_48 din_48_source 0 pwl(0 0 1.9u 0 1.905u {vdd} 28u {vdd} 28.005u 0)
+vdin_64 din_64_source 0 pwl(0 0 28.5u 0 28.505u {vdd})
+rdin7 din7 0 1k
+rdin6 din_64_source din6 1k
+rdin5 din_48_source din5 1k
+rdin4 din_48_source din4 1k
+rdin3 din3 0 1k
+rdin2 din2 0 1k
+rdin1 din1 0 1k
+rdin0 din0 0 1k
+cdin6 din6 0 50f
+cdin5 din5 0 50f
+cdin4 din4 0 50f
+rmode mode 0 1k
+rrange_b range_b 0 1k
+
+* TARGET
+* 0.30 V for the high range, 0.45 V for the low range, through the 1 kOhm the IP allows
+vtarget target_source 0 pwl(0 0.30 27.5u 0.30 27.51u 0.45)
+rtarget target_source vtgt 1k
+
+* IP
+xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
++ trim3 trim2 trim1 trim0 mode_q range_a_q range_b_q strobe dec vdd 0 mistrim
+.include $ROOT/cells/mistrim.spice
+
+* LOADS
+xload_a outa 0 cap_cmim w=81.6u l=81.6u
+xload_b outb 0 cap_cmim w=81.6u l=81.6u
+xwire_a outa 0 cparasitic c=50f
+xwire_b outb 0 cparasitic c=50f
+xload_dec dec 0 cparasitic c=5f
+
+.control
+set num_threads=1
+save v(outa) v(vtgt) v(cal_done) v(cal_err) v(busy)
++ v(cal_code7) v(cal_code6) v(cal_code5) v(cal_code4) v(cal_code3) v(cal_code2) v(cal_code1) v(cal_code0)
++ v(trim3) v(trim2) v(trim1) v(trim0)
+tran 2n 54.5u 0 50n
+
+* HIGH RANGE
+meas tran pre_high find v(outa) at=4.9u
+meas tran tgt_pre_high find v(vtgt) at=4.9u
+meas tran post_high find v(outa) at=27.4u
+meas tran tgt_high find v(vtgt) at=27.4u
+meas tran done_high find v(cal_done) at=27.4u
+meas tran err_high find v(cal_err) at=27.4u
+meas tran c7h find v(cal_code7) at=27.4u
+meas tran c6h find v(cal_code6) at=27.4u
+meas tran c5h find v(cal_code5) at=27.4u
+meas tran c4h find v(cal_code4) at=27.4u
+meas tran c3h find v(cal_code3) at=27.4u
+meas tran c2h find v(cal_code2) at=27.4u
+meas tran c1h find v(cal_code1) at=27.4u
+meas tran c0h find v(cal_code0) at=27.4u
+meas tran t3h find v(trim3) at=27.4u
+meas tran t2h find v(trim2) at=27.4u
+meas tran t1h find v(trim1) at=27.4u
+meas tran t0h find v(trim0) at=27.4u
+
+* LOW RANGE
+meas tran pre_low find v(outa) at=31.9u
+meas tran tgt_pre_low find v(vtgt) at=31.9u
+meas tran post_low find v(outa) at=54.4u
+meas tran tgt_low find v(vtgt) at=54.4u
+meas tran done_low find v(cal_done) at=54.4u
+meas tran err_low find v(cal_err) at=54.4u
+meas tran c7l find v(cal_code7) at=54.4u
+meas tran c6l find v(cal_code6) at=54.4u
+meas tran c5l find v(cal_code5) at=54.4u
+meas tran c4l find v(cal_code4) at=54.4u
+meas tran c3l find v(cal_code3) at=54.4u
+meas tran c2l find v(cal_code2) at=54.4u
+meas tran c1l find v(cal_code1) at=54.4u
+meas tran c0l find v(cal_code0) at=54.4u
+meas tran t3l find v(trim3) at=54.4u
+meas tran t2l find v(trim2) at=54.4u
+meas tran t1l find v(trim1) at=54.4u
+meas tran t0l find v(trim0) at=54.4u
+
+* FIGURES
+* The search must have finished cleanly: a run without CAL_DONE, or with CAL_ERR, prints no error figure.
+let half = 0.6
+let code_high = (c7h gt half)*128 + (c6h gt half)*64 + (c5h gt half)*32 + (c4h gt half)*16 + (c3h gt half)*8 + (c2h gt half)*4 + (c1h gt half)*2 + (c0h gt half)
+let trim_high = (t3h gt half)*8 + (t2h gt half)*4 + (t1h gt half)*2 + (t0h gt half)
+let code_low = (c7l gt half)*128 + (c6l gt half)*64 + (c5l gt half)*32 + (c4l gt half)*16 + (c3l gt half)*8 + (c2l gt half)*4 + (c1l gt half)*2 + (c0l gt half)
+let trim_low = (t3l gt half)*8 + (t2l gt half)*4 + (t1l gt half)*2 + (t0l gt half)
+let precal_high_mv = abs(pre_high - tgt_pre_high) * 1000
+let precal_low_mv = abs(pre_low - tgt_pre_low) * 1000
+echo "precal_high_mv = $&precal_high_mv"
+echo "precal_low_mv = $&precal_low_mv"
+echo "code_high = $&code_high"
+echo "trim_high = $&trim_high"
+echo "code_low = $&code_low"
+echo "trim_low = $&trim_low"
+if done_high gt half & err_high lt half
+  let error_high_mv = abs(post_high - tgt_high) * 1000
+  echo "error_high_mv = $&error_high_mv"
+else
+  echo "high-range search did not finish cleanly"
+end
+if done_low gt half & err_low lt half
+  let error_low_mv = abs(post_low - tgt_low) * 1000
+  echo "error_low_mv = $&error_low_mv"
+else
+  echo "low-range search did not finish cleanly"
+end
+.endc
+.end

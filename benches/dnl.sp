@@ -1,0 +1,153 @@
+MISTRIM settled output of all 256 codes, 8-bit mode, high range, untrimmed
+
+.option method=gear reltol=1e-4
+.param hold = 1u
+.param begin = 3u
+.csparam hold = {hold}
+.csparam begin = {begin}
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+iref iref 0 10u
+
+* CODE
+* A binary count, one code every {hold} from {begin}; bit k toggles every 2^k codes.
+vcode7 code7_source 0 pulse(0 {vdd} {begin+128*hold} 5n 5n {128*hold-5n} {256*hold})
+vcode6 code6_source 0 pulse(0 {vdd} {begin+64*hold} 5n 5n {64*hold-5n} {128*hold})
+vcode5 code5_source 0 pulse(0 {vdd} {begin+32*hold} 5n 5n {32*hold-5n} {64*hold})
+vcode4 code4_source 0 pulse(0 {vdd} {begin+16*hold} 5n 5n {16*hold-5n} {32*hold})
+vcode3 code3_source 0 pulse(0 {vdd} {begin+8*hold} 5n 5n {8*hold-5n} {16*hold})
+vcode2 code2_source 0 pulse(0 {vdd} {begin+4*hold} 5n 5n {4*hold-5n} {8*hold})
+vcode1 code1_source 0 pulse(0 {vdd} {begin+2*hold} 5n 5n {2*hold-5n} {4*hold})
+vcode0 code0_source 0 pulse(0 {vdd} {begin+hold} 5n 5n {hold-5n} {2*hold})
+rcode7 code7_source code7 1k
+rcode6 code6_source code6 1k
+rcode5 code5_source code5 1k
+rcode4 code4_source code4 1k
+rcode3 code3_source code3 1k
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
+xpin_code7 code7 0 cparasitic c=50f
+xpin_code6 code6 0 cparasitic c=50f
+xpin_code5 code5 0 cparasitic c=50f
+xpin_code4 code4 0 cparasitic c=50f
+xpin_code3 code3 0 cparasitic c=50f
+xpin_code2 code2 0 cparasitic c=50f
+xpin_code1 code1 0 cparasitic c=50f
+xpin_code0 code0 0 cparasitic c=50f
+
+* TRIM AT RESET (4)
+vhigh high_source 0 {vdd}
+rtrim3 trim3 0 1k
+rtrim2 high_source trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xpin_trim3 trim3 0 cparasitic c=50f
+xpin_trim2 trim2 0 cparasitic c=50f
+xpin_trim1 trim1 0 cparasitic c=50f
+xpin_trim0 trim0 0 cparasitic c=50f
+
+* MODE, RANGE AND STROBE
+rmode mode 0 1k
+rrange_a range_a 0 1k
+rrange_b range_b 0 1k
+rstrobe strobe 0 1k
+xpin_mode mode 0 cparasitic c=50f
+xpin_range_a range_a 0 cparasitic c=50f
+xpin_range_b range_b 0 cparasitic c=50f
+xpin_strobe strobe 0 cparasitic c=50f
+
+* TARGET
+vtarget target_source 0 0.30
+rtarget target_source vtgt 1k
+
+* IP
+xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
++ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
+.include $ROOT/cells/mistrim.spice
+
+* LOADS
+xload_a outa 0 cap_cmim w=81.6u l=81.6u
+xload_b outb 0 cap_cmim w=81.6u l=81.6u
+xwire_a outa 0 cparasitic c=50f
+xwire_b outb 0 cparasitic c=50f
+xload_dec dec 0 cparasitic c=5f
+
+.control
+set num_threads=1
+set codes_file = dnl_codes.txt
+
+* BUS-END UNIT AT CODE 0
+* I_L is the sum of the leg currents, each read at its bus-end unit; g is the drain
+* conductance of the bit-0 unit, whose drop is a fraction of a millivolt.
+op
+let op_outa = v(outa)
+let il = @n.xip.xlad.xu7b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu6b.nsg13_lv_nmos[ids]
+let il = il + @n.xip.xlad.xu5b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu4b.nsg13_lv_nmos[ids]
+let il = il + @n.xip.xlad.xu3b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu2b.nsg13_lv_nmos[ids]
+let il = il + @n.xip.xlad.xu1b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu0b.nsg13_lv_nmos[ids]
+let il = il + @n.xip.xlad.xeub.nsg13_lv_nmos[ids] + @n.xip.xlad.xtub.nsg13_lv_nmos[ids]
+let unit_g = @n.xip.xlad.xu0b.nsg13_lv_nmos[gds]
+let vl = il/unit_g
+let il_ua = il*1e6
+let unit_g_us = unit_g*1e6
+set op_outa = "$&op_outa"
+set il_ua = "$&il_ua"
+set unit_g_us = "$&unit_g_us"
+set vl = "$&vl"
+
+* STAIRCASE
+* Code k is read 20 ns before the next code and again half a hold earlier. The two must
+* agree within 0.15 mV (0.05 LSB), or the file is removed.
+save v(outa)
+let stop = begin + 256*hold
+tran 5n $&stop 0 20n
+let worst_drift = 0
+let code = 0
+let failures = 0
+let start_level = 1e30
+meas tran start_level find v(outa) at=0
+if start_level gt 1e29
+  let failures = failures + 1
+else
+  if abs(start_level - $op_outa) gt 0.1e-3
+    echo "error: the transient does not start from the operating point"
+    let failures = failures + 1
+  end
+end
+while code lt 256
+  let late = begin + (code + 1)*hold - 20n
+  let early = late - hold/2
+  let level = 1e30
+  let before = 1e30
+  meas tran level find v(outa) at=$&late
+  meas tran before find v(outa) at=$&early
+  if level gt 1e29 or before gt 1e29
+    let failures = failures + 1
+  else
+    let drift = abs(level - before)*1e3
+    if drift gt worst_drift
+      let worst_drift = drift
+    end
+    if code eq 0
+      echo "$&code $&level" > $codes_file
+    else
+      echo "$&code $&level" >> $codes_file
+    end
+  end
+  let code = code + 1
+end
+
+echo "il_ua = $il_ua"
+echo "unit_g_us = $unit_g_us"
+echo "vl_v = $vl"
+echo "settle_drift_mv = $&worst_drift"
+if failures gt 0 or worst_drift gt 0.15
+  echo "error: $&failures codes unmeasured or an output still moving, $codes_file removed"
+  shell rm -f $codes_file
+  quit 1
+end
+.endc
+
+.end

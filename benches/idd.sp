@@ -1,0 +1,123 @@
+MISTRIM supply current with 1 MHz code updates and the comparator clocked
+
+.option method=gear reltol=1e-4
+.csparam vddc = {vdd}
+
+* SUPPLY AND REFERENCE
+* The 10 uA drawn from IREF is supplied through the IP's own VDD, so it is part of the figure.
+vsupply vdd 0 {vdd}
+iref iref 0 10u
+
+* CODE
+* An update every microsecond from 0.5 us. In dual mode A and B swap between 0 and 15 in
+* antiphase; in 8-bit mode the code swaps between 0 and 255.
+vcode_high code_high_source 0 pulse(0 {vdd} 0.5u 5n 5n 995n 2u)
+vcode_low code_low_source 0 pulse({vdd} 0 0.5u 5n 5n 995n 2u)
+rcode7 code_high_source code7 1k
+rcode6 code_high_source code6 1k
+rcode5 code_high_source code5 1k
+rcode4 code_high_source code4 1k
+rcode3 code_low_source code3 1k
+rcode2 code_low_source code2 1k
+rcode1 code_low_source code1 1k
+rcode0 code_low_source code0 1k
+xpin_code7 code7 0 cparasitic c=50f
+xpin_code6 code6 0 cparasitic c=50f
+xpin_code5 code5 0 cparasitic c=50f
+xpin_code4 code4 0 cparasitic c=50f
+xpin_code3 code3 0 cparasitic c=50f
+xpin_code2 code2 0 cparasitic c=50f
+xpin_code1 code1 0 cparasitic c=50f
+xpin_code0 code0 0 cparasitic c=50f
+
+* TRIM AT RESET (4)
+vhigh high_source 0 {vdd}
+rtrim3 trim3 0 1k
+rtrim2 high_source trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xpin_trim3 trim3 0 cparasitic c=50f
+xpin_trim2 trim2 0 cparasitic c=50f
+xpin_trim1 trim1 0 cparasitic c=50f
+xpin_trim0 trim0 0 cparasitic c=50f
+
+* MODE AND RANGE
+vmode mode_source 0 {vdd}
+rmode mode_source mode 1k
+rrange_a range_a 0 1k
+rrange_b range_b 0 1k
+xpin_mode mode 0 cparasitic c=50f
+xpin_range_a range_a 0 cparasitic c=50f
+xpin_range_b range_b 0 cparasitic c=50f
+
+* STROBE
+* 250 ns high once a microsecond, midway between updates
+vstrobe strobe_source 0 pulse(0 {vdd} 1u 5n 5n 245n 1u)
+rstrobe strobe_source strobe 1k
+xpin_strobe strobe 0 cparasitic c=50f
+
+* TARGET
+vtarget target_source 0 0.30
+rtarget target_source vtgt 1k
+
+* IP
+xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
++ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
+.include $ROOT/cells/mistrim.spice
+
+* LOADS
+xload_a outa 0 cap_cmim w=81.6u l=81.6u
+xload_b outb 0 cap_cmim w=81.6u l=81.6u
+xwire_a outa 0 cparasitic c=50f
+xwire_b outb 0 cparasitic c=50f
+xload_dec dec 0 cparasitic c=5f
+
+.control
+set num_threads=1
+save i(vsupply) v(outa) v(outb)
+
+* The average is taken over ten update periods from 6 us. OUTA and OUTB must not move
+* before the first update at 0.5 us, so the transient starts from a converged operating point.
+set modes = ( dual 8bit )
+set names = ( idd_ua idd_8bit_ua )
+set failures = 0
+foreach index 1 2
+  if $index eq 2
+    alter vmode = 0
+    alter @vcode_low[pulse] = [ 0 $&vddc 0.5u 5n 5n 995n 2u ]
+  end
+  tran 2n 16u 0 10n
+  let average = 1e30
+  let a_start = 1e30
+  let a_before = 1e30
+  let b_start = 1e30
+  let b_before = 1e30
+  meas tran average avg i(vsupply) from=6u to=16u
+  meas tran a_start find v(outa) at=0
+  meas tran a_before find v(outa) at=0.45u
+  meas tran b_start find v(outb) at=0
+  meas tran b_before find v(outb) at=0.45u
+  let measured = average lt 1e29 and a_start lt 1e29 and a_before lt 1e29
+  let measured = measured and b_start lt 1e29 and b_before lt 1e29
+  if measured eq 0
+    echo "error: a measurement in $modes[$index] mode did not run"
+    set failures = 1
+  else
+    let start_drift_mv = max(abs(a_before - a_start), abs(b_before - b_start))*1e3
+    let current_ua = abs(average)*1e6
+    echo "start_drift_$modes[$index]_mv = $&start_drift_mv"
+    if start_drift_mv gt 0.1
+      echo "error: an output moves by more than 0.1 mV before the first update in $modes[$index] mode"
+      set failures = 1
+    else
+      echo "$names[$index] = $&current_ua"
+    end
+  end
+end
+
+if $failures gt 0
+  quit 1
+end
+.endc
+
+.end

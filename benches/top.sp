@@ -1,0 +1,151 @@
+MISTRIM whole circuit from a supply ramp through calibration and host steps
+
+.option method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 pwl(0 0 1u {vdd})
+iref iref 0 10u
+
+* CONTROLLER
+* inputs[15:0] and outputs[26:0] of controller_cosim, most significant bit first
+acontrol [clk_d rst_n_d mode_d range_a_d range_b_d update_d cal_start_d comp_d
++ din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d]
++ [strobe_d busy_d cal_done_d cal_err_d mode_q_d range_a_q_d range_b_q_d
++ trim3_d trim2_d trim1_d trim0_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ cal_code7_d cal_code6_d cal_code5_d cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d]
++ controller_model
+.model controller_model d_cosim simulation="/usr/local/lib/ngspice/ivlng.so"
++ sim_args=["$ROOT/build/rtl/controller_cosim.vvp"]
++ lib_args=["/usr/local/lib/ngspice/libvvp.so" "/usr/local/lib/ngspice/ivlng.vpi"]
+
+* BRIDGES
+* One threshold, so that a slow edge never passes through x and counts twice.
+ain [clk rst_n mode range_a range_b update cal_start dec
++ din7 din6 din5 din4 din3 din2 din1 din0]
++ [clk_d rst_n_d mode_d range_a_d range_b_d update_d cal_start_d comp_d
++ din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+aout [strobe_d busy_d cal_done_d cal_err_d mode_q_d range_a_q_d range_b_q_d trim3_d trim2_d trim1_d trim0_d
++ code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ cal_code7_d cal_code6_d cal_code5_d cal_code4_d cal_code3_d cal_code2_d cal_code1_d cal_code0_d]
++ [strobe busy cal_done cal_err mode_q range_a_q range_b_q trim3 trim2 trim1 trim0
++ code7 code6 code5 code4 code3 code2 code1 code0
++ cal_code7 cal_code6 cal_code5 cal_code4 cal_code3 cal_code2 cal_code1 cal_code0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
+
+* CLOCK
+vclock clock_source 0 pulse(0 {vdd} 0 5n 5n 120n 250n)
+rclock clock_source clk 100
+cclock clk 0 50f
+
+* HOST
+* Calibration is requested 2 us after reset, inside the 20 us bias wait, so the held start is used.
+* Host edges sit 60 ns after a clock edge to stay off it.
+vreset reset_source 0 pwl(0 0 1.56u 0 1.565u {vdd})
+rreset reset_source rst_n 1k
+creset rst_n 0 50f
+vstart start_source 0 pwl(0 0 3.56u 0 3.565u {vdd} 4.06u {vdd} 4.065u 0)
+rstart start_source cal_start 1k
+cstart cal_start 0 50f
+vupdate update_source 0 pwl(0 0
++ 45.06u 0 45.065u {vdd} 45.31u {vdd} 45.315u 0
++ 50.06u 0 50.065u {vdd} 50.31u {vdd} 50.315u 0
++ 55.06u 0 55.065u {vdd} 55.31u {vdd} 55.315u 0
++ 60.06u 0 60.065u {vdd} 60.31u {vdd} 60.315u 0
++ 65.06u 0 65.065u {vdd} 65.31u {vdd} 65.315u 0)
+rupdate update_source update 1k
+cupdate update 0 50f
+* host code: 0 at 45 us, 255 at 50 us, 0 at 55 us, 127 at 60 us, 128 at 65 us
+vdin_high din_high_source 0 pwl(0 0 49.9u 0 49.905u {vdd} 54.9u {vdd} 54.905u 0 64.9u 0 64.905u {vdd})
+vdin_low din_low_source 0 pwl(0 0 49.9u 0 49.905u {vdd} 54.9u {vdd} 54.905u 0 59.9u 0 59.905u {vdd} 64.9u {vdd} 64.905u 0)
+rdin7 din_high_source din7 1k
+rdin6 din_low_source din6 1k
+rdin5 din_low_source din5 1k
+rdin4 din_low_source din4 1k
+rdin3 din_low_source din3 1k
+rdin2 din_low_source din2 1k
+rdin1 din_low_source din1 1k
+rdin0 din_low_source din0 1k
+cdin7 din7 0 50f
+cdin6 din6 0 50f
+cdin5 din5 0 50f
+cdin4 din4 0 50f
+cdin3 din3 0 50f
+cdin2 din2 0 50f
+cdin1 din1 0 50f
+cdin0 din0 0 50f
+rmode mode 0 1k
+rrange_a range_a 0 1k
+rrange_b range_b 0 1k
+
+* TARGET
+vtarget target_source 0 0.30
+rtarget target_source vtgt 1k
+
+* IP
+xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
++ trim3 trim2 trim1 trim0 mode_q range_a_q range_b_q strobe dec vdd 0 mistrim
+.include $ROOT/cells/mistrim.spice
+
+* LOADS
+* column bias lines, 10 pF each, and the logic input that reads the comparator
+xload_a outa 0 cap_cmim w=81.6u l=81.6u
+xload_b outb 0 cap_cmim w=81.6u l=81.6u
+xwire_a outa 0 cparasitic c=50f
+xwire_b outb 0 cparasitic c=50f
+xload_dec dec 0 cparasitic c=5f
+
+.control
+set num_threads=1
+save v(outa) v(outb) v(vtgt) v(code7) v(code0) v(cal_done) v(busy) v(cal_err) v(vdd)
+tran 2n 70u 0 10n
+
+* CALIBRATION
+meas tran precal find v(outa) at=21.4u
+meas tran postcal find v(outa) at=44.9u
+meas tran target find v(vtgt) at=44.9u
+meas tran done find v(cal_done) at=44.9u
+meas tran error find v(cal_err) at=44.9u
+let precal_error_mv = abs(precal - target) * 1000
+let cal_error_mv = abs(postcal - target) * 1000
+let cal_done_level = floor(done / 1.0 + 0.5)
+echo "precal_error_mv = $&precal_error_mv"
+echo "cal_error_mv = $&cal_error_mv"
+echo "cal_done = $&cal_done_level"
+
+* CODE CHANGES
+meas tran t_up when v(code7)=0.6 rise=1 from=50u to=51u
+meas tran t_down when v(code7)=0.6 fall=1 from=55u to=56u
+meas tran t_mid when v(code7)=0.6 rise=1 from=65u to=66u
+
+* SETTLED LEVELS
+meas tran v_code0 find v(outa) at=49.9u
+meas tran v_code255 find v(outa) at=54.9u
+meas tran v_code0b find v(outa) at=59.9u
+meas tran v_code127 find v(outa) at=64.9u
+meas tran v_code128 find v(outa) at=69.9u
+
+* ONE MICROSECOND AFTER EACH CHANGE
+let at_up = t_up + 1u
+let at_down = t_down + 1u
+let at_mid = t_mid + 1u
+meas tran v_up find v(outa) at=$&at_up
+meas tran v_down find v(outa) at=$&at_down
+meas tran v_mid find v(outa) at=$&at_mid
+
+let lsb = (v_code255 - v_code0) / 255
+let err_up = abs(v_up - v_code255) / lsb
+let err_down = abs(v_down - v_code0b) / lsb
+let err_mid = abs(v_mid - v_code128) / lsb
+let settle_lsb = max(max(err_up, err_down), err_mid)
+let lsb_mv = lsb * 1000
+let step_mid_lsb = (v_code128 - v_code127) / lsb
+echo "lsb_mv = $&lsb_mv"
+echo "settle_up_lsb = $&err_up"
+echo "settle_down_lsb = $&err_down"
+echo "settle_mid_lsb = $&err_mid"
+echo "step_127_128_lsb = $&step_mid_lsb"
+echo "settle_lsb = $&settle_lsb"
+.endc
+.end

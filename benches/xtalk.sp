@@ -1,0 +1,129 @@
+MISTRIM crosstalk between the channels, dual 4-bit mode, high range
+
+.option method=gear reltol=1e-4
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+iref iref 0 10u
+
+* CODE
+* A steps 0, 15, 0 while B holds 8. At 29 us A goes to 8 and B to 0, then B steps 15, 0.
+vcode7 code7_source 0 pwl(0 0 5u 0 5.005u {vdd} 17u {vdd} 17.005u 0 29u 0 29.005u {vdd})
+vcode_a code_a_source 0 pwl(0 0 5u 0 5.005u {vdd} 17u {vdd} 17.005u 0)
+vcode3 code3_source 0 pwl(0 {vdd} 29u {vdd} 29.005u 0 41u 0 41.005u {vdd} 53u {vdd} 53.005u 0)
+vcode_b code_b_source 0 pwl(0 0 41u 0 41.005u {vdd} 53u {vdd} 53.005u 0)
+rcode7 code7_source code7 1k
+rcode6 code_a_source code6 1k
+rcode5 code_a_source code5 1k
+rcode4 code_a_source code4 1k
+rcode3 code3_source code3 1k
+rcode2 code_b_source code2 1k
+rcode1 code_b_source code1 1k
+rcode0 code_b_source code0 1k
+xpin_code7 code7 0 cparasitic c=50f
+xpin_code6 code6 0 cparasitic c=50f
+xpin_code5 code5 0 cparasitic c=50f
+xpin_code4 code4 0 cparasitic c=50f
+xpin_code3 code3 0 cparasitic c=50f
+xpin_code2 code2 0 cparasitic c=50f
+xpin_code1 code1 0 cparasitic c=50f
+xpin_code0 code0 0 cparasitic c=50f
+
+* TRIM AT RESET (4)
+vhigh high_source 0 {vdd}
+rtrim3 trim3 0 1k
+rtrim2 high_source trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+xpin_trim3 trim3 0 cparasitic c=50f
+xpin_trim2 trim2 0 cparasitic c=50f
+xpin_trim1 trim1 0 cparasitic c=50f
+xpin_trim0 trim0 0 cparasitic c=50f
+
+* MODE, RANGE AND STROBE
+rmode high_source mode 1k
+rrange_a range_a 0 1k
+rrange_b range_b 0 1k
+rstrobe strobe 0 1k
+xpin_mode mode 0 cparasitic c=50f
+xpin_range_a range_a 0 cparasitic c=50f
+xpin_range_b range_b 0 cparasitic c=50f
+xpin_strobe strobe 0 cparasitic c=50f
+
+* TARGET
+vtarget target_source 0 0.30
+rtarget target_source vtgt 1k
+
+* IP
+xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
++ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
+.include $ROOT/cells/mistrim.spice
+
+* LOADS
+xload_a outa 0 cap_cmim w=81.6u l=81.6u
+xload_b outb 0 cap_cmim w=81.6u l=81.6u
+xwire_a outa 0 cparasitic c=50f
+xwire_b outb 0 cparasitic c=50f
+xload_dec dec 0 cparasitic c=5f
+
+.control
+set num_threads=1
+save v(outa) v(outb)
+tran 2n 65u 0 10n
+
+* SETTLED LEVELS
+* Each level is taken 100 ns before the next code change. The level 4 us earlier must agree
+* within 0.1 mV, or no figure is printed.
+set nodes = ( outa outa outa outa outa outa outb outb outb outb outb outb )
+set points = ( 4.9e-6 16.9e-6 28.9e-6 40.9e-6 52.9e-6 64.9e-6 )
+set points = ( $points $points )
+set levels = ( )
+set failures = 0
+set worst_drift = 0
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12
+  let late = $points[$index]
+  let early = late - 4e-6
+  let level = 1e30
+  let before = 1e30
+  meas tran level find v($nodes[$index]) at=$&late
+  meas tran before find v($nodes[$index]) at=$&early
+  if level gt 1e29 or before gt 1e29
+    echo "error: v($nodes[$index]) at $points[$index] s was not measured"
+    set failures = 1
+  else
+    let drift = abs(level - before)*1e3
+    if drift gt $worst_drift
+      set worst_drift = "$&drift"
+    end
+  end
+  set levels = ( $levels "$&level" )
+end
+if $failures gt 0
+  quit 1
+end
+
+* SHIFTS
+* A steps at 5 and 17 us, B at 41 and 53 us; the other channel is compared before and after.
+let b_on_a_rise = abs($levels[8] - $levels[7])*1e3
+let b_on_a_fall = abs($levels[9] - $levels[8])*1e3
+let a_on_b_rise = abs($levels[5] - $levels[4])*1e3
+let a_on_b_fall = abs($levels[6] - $levels[5])*1e3
+let shift_mv = max(max(b_on_a_rise, b_on_a_fall), max(a_on_b_rise, a_on_b_fall))
+
+echo "settle_drift_mv = $worst_drift"
+echo "a_code0_v = $levels[1]"
+echo "a_code15_v = $levels[2]"
+echo "b_code0_v = $levels[10]"
+echo "b_code15_v = $levels[11]"
+echo "b_shift_a_rise_mv = $&b_on_a_rise"
+echo "b_shift_a_fall_mv = $&b_on_a_fall"
+echo "a_shift_b_rise_mv = $&a_on_b_rise"
+echo "a_shift_b_fall_mv = $&a_on_b_fall"
+if $worst_drift gt 0.1
+  echo "error: an output still moves by more than 0.1 mV where it is taken as settled"
+  quit 1
+end
+echo "shift_mv = $&shift_mv"
+.endc
+
+.end

@@ -1,0 +1,41 @@
+# Gate leakage of the ladder units
+
+The first ladder, with 5.5 um by 9 um units and their gates at VDD, missed the DNL badly once
+the kit's gate current was included. We swept all 256 codes of the ladder alone, its input fed
+with 30 uA and both buses held at 0.12 V (scratch bench, schematic). The largest |DNL| was
+1.67 LSB at tt, 0.07 LSB at slow and 15.5 LSB at fast.
+
+## Cause
+
+The thin-oxide nMOS conducts gate current into its channel. A single unit with its gate at
+1.2 V and its channel near 0.12 V draws 10.5 nA at tt and 59 nA at fast (107 nA at 1.32 V).
+The current leaves the unit through its source and drain. It does not depend on the code,
+because no node of the ladder moves with the code, but each leg's share follows its switch.
+Every bit weight therefore gains an almost equal offset of about 30 nA at tt, against an LSB
+of 117 nA. At the major carry seven offsets meet one, so the DNL at code 128 is about six
+offsets. The current halves for roughly every 0.1 V less across the oxide and grows with the
+gate area.
+
+## Trials
+
+Each trial swept the ladder alone, as above, with no mismatch. The unit gates were moved from
+VDD to a separate bias, and the unit grown to keep the ladder out of saturation.
+
+| unit gate | unit W/L | largest DNL at tt | at fast | V(N0) - VG at tt |
+|---|---|---|---|---|
+| VDD | 5.5/9 um | 1.67 LSB | 15.5 LSB | 0.17 V |
+| 0.9 V | 8/5 um | 0.32 LSB | 1.74 LSB | 0.09 V |
+| 0.8 V | 14/3 um | 0.30 LSB | 1.37 LSB | 0.04 V |
+
+At fast every leg still gains 17 to 26 nA. About half of it comes from the units and the rest
+from the steering and dummy switches, whose gates stay at VDD. A lower gate bias also shrinks
+V_L, which raises the share of the buffer's input error.
+
+## Fix
+
+Not fixed yet. The current is set by the oxide and the unit area, so neither a smaller unit
+(mismatch grows) nor a lower gate bias (q falls, and the unit must grow to keep the ladder out
+of saturation) removes it alone. A hand estimate at the fast corner, with the leakage term
+scaled from these runs and the mismatch term from the review's budget, puts the best trade
+near 0.9 to 1.0 LSB before the buffer's share. The dnl row is therefore listed as unmet in
+the pending list, and the remedies are studied in the corner work.
