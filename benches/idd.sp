@@ -10,7 +10,7 @@ iref iref 0 10u
 
 * CODE
 * An update every microsecond from 0.5 us. In dual mode A and B swap between 0 and 15 in
-* antiphase; in 8-bit mode the code swaps between 0 and 255.
+* antiphase. In 8-bit mode the code swaps between 0 and 255.
 vcode_high code_high_source 0 pulse(0 {vdd} 0.5u 5n 5n 995n 2u)
 vcode_low code_low_source 0 pulse({vdd} 0 0.5u 5n 5n 995n 2u)
 rcode7 code_high_source code7 1k

@@ -89,7 +89,9 @@ set num_threads=1
 set pm_high = 1000
 set pm_low = 1000
 set pm_vg = 1000
-set failed = 0
+set failed_high = 0
+set failed_low = 0
+set failed_vg = 0
 
 * CASES
 * 1-3 channel A, 8-bit mode, high range, codes 0, 128, 255; 4-6 the same in the low range;
@@ -131,6 +133,13 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   set channel = "$&channel"
   set low = "$&low"
   set code = "$&code"
+  set group = high
+  if $low eq 1
+    set group = low
+  end
+  if $channel eq 3
+    set group = vg
+  end
 
   ac dec 20 10 1g
 
@@ -149,10 +158,10 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     let tv = -v(xvoltage.ng)/v(xvoltage.vg_sense)
     let ti = i(v.xcurrent.vprobe_g)/i(v.xcurrent.vinj_g)
   end
+  let closed = 1
   if bus_error gt 2m
     echo "case $n: bus is off VG"
-    let failed = $failed + 1
-    set failed = "$&failed"
+    let closed = 0
   end
 
   * LOOP GAIN
@@ -171,8 +180,10 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     echo "case $n: no unity-gain crossing"
     let pm = 0
     let fc_mhz = 0
-    let failed = $failed + 1
-    set failed = "$&failed"
+    let closed = 0
+  end
+  if closed eq 0
+    set failed_$group = 1
   end
   echo "case $n (channel $channel, low range $low, code $code): dc gain $&dc_gain_db dB, crossover $&fc_mhz MHz, margin $&pm deg"
 
@@ -195,13 +206,21 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
 end
 
 * FIGURES
-* A failed case withholds every margin.
-if $failed eq 0
+* A case that failed withholds the margin of its group.
+if $failed_high eq 0
   echo "pm_high_deg = $pm_high"
+else
+  echo "a high-range case failed; pm_high_deg is not printed"
+end
+if $failed_low eq 0
   echo "pm_low_deg = $pm_low"
+else
+  echo "a low-range case failed; pm_low_deg is not printed"
+end
+if $failed_vg eq 0
   echo "pm_vg_deg = $pm_vg"
 else
-  echo "$failed loop cases failed; no margin is printed"
+  echo "a regulator case failed; pm_vg_deg is not printed"
 end
 .endc
 .end

@@ -102,15 +102,12 @@ save v(outa) v(outb) v(vtgt) v(code7) v(code0) v(cal_done) v(busy) v(cal_err) v(
 tran 2n 70u 0 10n
 
 * CALIBRATION
-meas tran precal find v(outa) at=21.4u
 meas tran postcal find v(outa) at=44.9u
 meas tran target find v(vtgt) at=44.9u
 meas tran done find v(cal_done) at=44.9u
 meas tran error find v(cal_err) at=44.9u
-let precal_error_mv = abs(precal - target) * 1000
 let cal_error_mv = abs(postcal - target) * 1000
-let cal_done_level = floor(done / 1.0 + 0.5)
-echo "precal_error_mv = $&precal_error_mv"
+let cal_done_level = done gt 0.5
 echo "cal_error_mv = $&cal_error_mv"
 echo "cal_done = $&cal_done_level"
 

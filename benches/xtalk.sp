@@ -103,7 +103,7 @@ if $failures gt 0
 end
 
 * SHIFTS
-* A steps at 5 and 17 us, B at 41 and 53 us; the other channel is compared before and after.
+* A steps at 5 and 17 us, B at 41 and 53 us. The other channel is compared before and after.
 let b_on_a_rise = abs($levels[8] - $levels[7])*1e3
 let b_on_a_fall = abs($levels[9] - $levels[8])*1e3
 let a_on_b_rise = abs($levels[5] - $levels[4])*1e3

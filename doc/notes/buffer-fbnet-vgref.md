@@ -1,6 +1,6 @@
 # Buffer, feedback network and VG regulator
 
-These three blocks hold both ladder buses at VG and turn the output bus current into the column voltage. All figures below come from the schematic (kit devices, junction areas from the kit, estimated wire loads), from `benches/loop.sp` or from scratch testbenches kept outside the repository. Nothing has been extracted.
+These three blocks hold both ladder buses at VG and turn the output bus current into the column voltage. All figures below come from the schematic (kit devices, junction areas from the kit, estimated wire loads), from the loop, step and xtalk testbenches or from scratch testbenches kept outside the repository. Nothing has been extracted.
 
 ## Buffer
 
@@ -31,7 +31,9 @@ R_f (26.8 kOhm) and C_f (2.5 pF MIM) run from OUT to BUS. R_g is the 6.70 kOhm l
 
 ## VG regulator
 
-IREFVG flows into a 24 kOhm rppd, which sets the reference. A folded cascode error amplifier compares VG with it, and a source follower shifts its output down to the gate of the sink (XMS), which takes every dump current into VSS. A 15 uA standing current into VG keeps the sink gm up when the dump current is small. Compensation is a 2.5 pF Miller capacitor from the amplifier output to VG, and a 2 pF MIM capacitor holds VG. The block draws about 34 uA at tt including IBIAS, not counting IREFVG.
+IREFVG flows into a 24 kOhm rppd, which sets the reference. A folded cascode error amplifier compares VG with it, and a source follower shifts its output down to the gate of the sink (XMS), which takes every dump current into VSS. A 15 uA standing current into VG keeps the sink gm up when the dump current is small. Compensation is a 2.0 pF Miller capacitor from the amplifier output to VG, and a 2 pF MIM capacitor holds VG. The block draws about 34 uA at tt including IBIAS, not counting IREFVG.
+
+The amplifier output X must stay between the folded node plus one saturation voltage and the pMOS cascode's source less one. The cascode gate NC is therefore a diode of the cascodes' own length plus 150 kOhm of rppd carrying 1 uA, which holds F1 and F2 at 0.19 to 0.20 V at every corner, and the follower (4 um by 2 um) puts X at 0.33 to 0.44 V at fast and 0.66 to 0.75 V at slow. The reasons are in xtalk-slow.md.
 
 The `vgref` subcircuit wraps `vgref_core`, whose separate sense input lets the loop testbench open the loop.
 
@@ -39,31 +41,32 @@ The `vgref` subcircuit wraps `vgref_core`, whose separate sense input lets the l
 
 | figure | tt | slow | fast | testbench |
 |---|---|---|---|---|
-| pm_high_deg | 71.9 | 81.1 | 67.5 | loop |
-| pm_low_deg | 51.4 | 55.7 | 47.2 | loop |
-| pm_vg_deg | 56.8 | 58.8 | 56.4 | loop |
+| pm_high_deg | 68.2 | 73.4 | not printed, code 0 not closed | loop |
+| pm_low_deg | 56.7 | 63.1 | 51.4, not printed | loop |
+| pm_vg_deg | 64.6 | 65.9 | 65.1, not printed | loop |
 | buffer gain, high range | 90.9 to 103.2 dB | 102.1 to 109.1 dB | 69.6 to 79.6 dB | bufdc, scratch |
 | buffer gain, low range | 97.8 to 101.0 dB | 108.1 to 109.1 dB | 73.5 to 76.2 dB | bufdc, scratch |
 | bus minus VG, systematic | 9 to 18 uV | 6 to 9 uV | 85 to 209 uV | bufdc, scratch |
-| VG output resistance, 1 to 79 uA dump | 7.2 to 1.8 Ohm | 13.5 to 30.3 Ohm | 19.2 to 4.1 Ohm | vgdc, scratch |
-| VG minus reference | 0.11 mV | 1.7 mV | -1.4 mV | vgdc, scratch |
-| full-scale step error after 1 us, rising | 0.06 mV | 0.0004 mV | 0.12 mV | settle, scratch |
-| full-scale step error after 1 us, falling | 0.55 mV | 6.3 mV | 2.7 mV | settle, scratch |
+| VG output resistance, 1 to 79 uA dump | 8.4 to 2.1 Ohm | 8.8 to 2.7 Ohm | 17.5 to 3.1 Ohm | vgdc, scratch |
+| VG minus reference, 1 uA dump | -0.22 mV | 0.77 mV | -1.46 mV | vgdc, scratch |
+| crosstalk shift | 0.79 mV | 0.84 mV | 1.27 mV | xtalk |
+| full-scale step error after 1 us, rising | 0.075 mV | 0.386 mV | 0.062 mV | step |
+| full-scale step error after 1 us, falling | 0.209 mV | 0.091 mV | 0.206 mV | step |
 | IBIAS pin voltage | 0.29 V | 0.36 V | 0.23 V | bufdc, scratch |
 | buffer supply at code 0 and code 255 | 91 and 138 uA | 76 and 131 uA | 101 and 145 uA | bufdc, scratch |
 | regulator supply | 34 uA | 30 uA | 38 uA | vgdc, scratch |
 
-The loop crossover of the buffer is 0.8 MHz at code 0 and 2.0 to 3.3 MHz at code 255 (tt). The regulator crosses at 0.84 MHz with 2 uA of dump current and 1.26 MHz with 70 uA.
+The loop crossover of the buffer is 1.3 MHz at code 0 and 2.0 to 3.3 MHz at code 255 (tt). The regulator crosses at about 1.46 MHz in the loop testbench at tt.
 
-The input offset sigma is 0.19 mV at tt over 100 mismatch samples (offset scratch testbench). Supply currents include the 5 uA of IBIAS, and the buffer figure includes the current it drives into the feedback network. The gain is taken from the bus error over a DC sweep of the bus current, over outputs of 0.15 to 0.95 V. The step testbench drives the ladder current and the dump current with ideal switched sources, at the range trim's reset value, with 8 pF on the bus and 3 kOhm from the bus to VG at code 0. At mid-scale trim the tt step gives 0.05 mV rising and 0.76 mV falling.
+The input offset sigma is 0.19 mV at tt over 100 mismatch samples (offset scratch testbench). Supply currents include the 5 uA of IBIAS, and the buffer figure includes the current it drives into the feedback network. The gain is taken from the bus error over a DC sweep of the bus current, over outputs of 0.15 to 0.95 V. The step and crosstalk figures come from the whole-circuit testbenches at the range trim's reset value.
 
-The loop testbench uses a stand-in for the ladder: a kit pMOS mirror drives the full-scale current into the bus through 2 kOhm, the bus has 2 or 8 pF of MIM, and at code 0 it has 3 kOhm of rppd to VG. The real ladder, mirror and drivers are not in it yet.
+The loop testbench wires the real mirror, ladder, drivers, buffers and regulator as in the top level, with the probe after each buffer and at the regulator's sense input. At fast it prints no phase margin row, because case 1 (channel A, high range, code 0) has only 22 dB of loop gain and counts as not closed. The fast figures above are the lowest margins of the other cases in its log.
 
 ## Open items
 
 - The offset sigma is about twice the 0.1 mV aimed for. The pair, the folding sinks, the mirror and the boost amplifiers each give 50 to 96 uV.
 - At the fast corner the gain falls to 70 to 80 dB and the systematic bus error rises to 0.2 mV, because the pMOS cascode on the output side runs out of headroom with X near 0.9 V.
-- The falling full-scale step misses 1.5 mV at the slow and fast corners. The loop crossover at code 0 is only 0.7 to 0.8 MHz, and VG recovers from the dump step with a similar time constant.
-- pm_low_deg is 47 degrees at the fast corner (low range, 8 pF, code 255).
-- The regulator output resistance passes 13 Ohm at the slow corner, where the error amplifier output runs near the top of its range, and below 10 uA of dump current at the fast corner.
+- At fast, code 0 sits at 0.052 V, where buffer A's output sink is in triode and X rises to within 0.04 V of the pMOS cascode's source. The loop gain at code 0 falls to 22 dB and the loop testbench reports that case as not closed. The falling step still settles (fast-falling-step.md).
+- The lowest low-range margin is 51.4 degrees at the fast corner (channel A, code 0).
+- The regulator output resistance passes 13 Ohm below about 5 uA of dump current at the fast corner.
 - Each buffer draws 91 to 138 uA at tt and the regulator 34 uA, against 80 and 20 uA planned.

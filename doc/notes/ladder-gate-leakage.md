@@ -16,6 +16,10 @@ of 117 nA. At the major carry seven offsets meet one, so the DNL at code 128 is 
 offsets. The current halves for roughly every 0.1 V less across the oxide and grows with the
 gate area.
 
+## Effect on the range and the trim
+
+The gate current flows to the buses at every code, so it lowers the whole transfer by R_f times the current that reaches the output bus. At fast that is about 1.6 uA, or 43 mV. With the range trim at its reset value, code 0 of the high range sits at 0.052 V at fast (step bench, schematic), where buffer A's loop gain falls to 22 dB and the loop bench cannot close that case. The calibration bench (schematic, no mismatch) shows the trim at its top code of 15 in the high range at tt and in both ranges at fast, with the code search making up the rest (code 65 for the high-range target and 128 for the low-range target at fast, against 48 and 64 nominal). The calibrated error still meets its limit, but the trim has no margin left.
+
 ## Trials
 
 Each trial swept the ladder alone, as above, with no mismatch. The unit gates were moved from

@@ -11,3 +11,5 @@ We made the loop faster instead:
 - the Miller capacitor is 2.5 pF, for a crossover of 0.8 MHz at 2 uA dump and 1.25 MHz at 70 uA (loop testbench, tt).
 
 The step still moves VG by about 30 mV, but at tt the output is now 0.5 mV off after 1 us. At the slow corner it is 7 mV off, so the regulator and the buffer at code 0 both need more speed there. The standing current brings the regulator to about 33 uA including IBIAS, against 20 uA planned.
+
+The Miller capacitor is now 2.0 pF, and the regulator crosses at about 1.46 MHz at tt. The VG dip of the falling step recovers in about 0.1 us, which brought the fast corner back under 1.5 mV (fast-falling-step.md).
