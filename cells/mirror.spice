@@ -1,47 +1,47 @@
 .subckt mirror IREF ILA ILB IVG IBA IBB IBV VG MODE RANGE_A RANGE_B T3 T2 T1 T0 VDD VSS
 
-* Device densities: pMOS 0.31 uA/um and nMOS 0.63 uA/um at L = 4 um, moderate inversion,
-* so every copy keeps 0.15 V or more of drain headroom at 1.08 V.
+* Densities: pMOS 0.31 uA/um at L = 2 um, nMOS 0.63 uA/um at L = 4 um, both in moderate
+* inversion. The pMOS sources keep 0.19 V of drain-source voltage at slow (0.22 V at tt).
 
 * REFERENCE
 * The bench draws 10 uA out of IREF. The gate of the reference sits at its cascode's drain
 * (wide-swing connection), so IREF stays about 0.45 V below VDD.
-XMR IRX IREF VDD VDD sg13_lv_pmos w=32u l=2u ng=4
-XMRC IREF PC IRX VDD sg13_lv_pmos w=32u l=0.5u ng=4
+XMR IRX IREF VDD VDD sg13_lv_pmos w=32u l=2u ng=4          ; 10 uA, 8 um fingers (the model holds to 10 um)
+XMRC IREF PC IRX VDD sg13_lv_pmos w=32u l=0.5u ng=4         ; short cascode, small VSG
 
 * CASCODE BIAS
-* 2.5 uA into a pMOS 30 times denser than the reference puts its drain 0.15 V under VDD
-XMCB PC PC VDD VDD sg13_lv_pmos w=1u l=2u
-XMCBN PC NB VSS VSS sg13_lv_nmos w=4u l=4u
-* 2.5 uA into a long nMOS diode gives the nMOS cascode gate, about VGS + 0.2 V
-XMNCP NCX IREF VDD VDD sg13_lv_pmos w=8u l=2u
+* 2.5 uA into a pMOS eight times denser than the reference sets the cascode gate PC
+XMCB PC PC VDD VDD sg13_lv_pmos w=1u l=2u                  ; narrow diode, one more overdrive than the reference
+XMCBN PC NB VSS VSS sg13_lv_nmos w=4u l=4u                 ; a quarter of the nMOS reference, 2.5 uA
+* 2.5 uA into a long nMOS diode gives the nMOS cascode gate NC, 0.68 V at tt and slow
+XMNCP NCX IREF VDD VDD sg13_lv_pmos w=8u l=2u              ; a quarter of the reference, 2.5 uA
 XMNCPC NC PC NCX VDD sg13_lv_pmos w=8u l=0.5u
-XMNCD NC NC VSS VSS sg13_lv_nmos w=1u l=16u
+XMNCD NC NC VSS VSS sg13_lv_nmos w=1u l=16u                ; long, so NC sits a strong-inversion VGS up
 
 * NMOS REFERENCE
 * 10 uA copy into a cascoded nMOS diode; the trim sources see the same drain voltage
-XMN1P NRX IREF VDD VDD sg13_lv_pmos w=32u l=2u ng=4
+XMN1P NRX IREF VDD VDD sg13_lv_pmos w=32u l=2u ng=4         ; unity copy
 XMN1PC NB PC NRX VDD sg13_lv_pmos w=32u l=0.5u ng=4
-XMN1 NX1 NB VSS VSS sg13_lv_nmos w=16u l=4u ng=2
-XMN1C NB NC NX1 VSS sg13_lv_nmos w=16u l=0.5u ng=2
+XMN1 NX1 NB VSS VSS sg13_lv_nmos w=16u l=4u ng=2           ; L = 4 um against drain-voltage pull, 0.29 V across it
+XMN1C NB NC NX1 VSS sg13_lv_nmos w=16u l=0.5u ng=2         ; cascode, same density as the trim cascode
 
 * RANGE TRIM
 * I_T = 10 uA (56 + T)/64 through one cascode into the trimmed diode
-XMTF TD NB VSS VSS sg13_lv_nmos w=14u l=4u ng=2
-XMT0 TS0 NB VSS VSS sg13_lv_nmos w=0.25u l=4u
-XMT1 TS1 NB VSS VSS sg13_lv_nmos w=0.5u l=4u
-XMT2 TS2 NB VSS VSS sg13_lv_nmos w=1u l=4u
-XMT3 TS3 NB VSS VSS sg13_lv_nmos w=2u l=4u
+XMTF TD NB VSS VSS sg13_lv_nmos w=14u l=4u ng=2            ; 56/64 of the reference
+XMT0 TS0 NB VSS VSS sg13_lv_nmos w=0.25u l=4u              ; 1/64, narrow; only monotonic steps matter
+XMT1 TS1 NB VSS VSS sg13_lv_nmos w=0.5u l=4u               ; 2/64
+XMT2 TS2 NB VSS VSS sg13_lv_nmos w=1u l=4u                 ; 4/64
+XMT3 TS3 NB VSS VSS sg13_lv_nmos w=2u l=4u                 ; 8/64
 * trim switches: a few mV at 1.25 uA
 XST0 TD T0 TS0 VSS sg13_lv_nmos w=1u l=0.13u
 XST1 TD T1 TS1 VSS sg13_lv_nmos w=1u l=0.13u
 XST2 TD T2 TS2 VSS sg13_lv_nmos w=1u l=0.13u
 XST3 TD T3 TS3 VSS sg13_lv_nmos w=1u l=0.13u
-XMTC PT NC TD VSS sg13_lv_nmos w=16u l=0.5u ng=2
+XMTC PT NC TD VSS sg13_lv_nmos w=16u l=0.5u ng=2           ; holds TD at the reference's drain voltage
 
 * TRIMMED PMOS DIODE
 * wide-swing connection, as the reference
-XMTP TRX PT VDD VDD sg13_lv_pmos w=32u l=2u ng=4
+XMTP TRX PT VDD VDD sg13_lv_pmos w=32u l=2u ng=4           ; same size as the reference, so outputs scale by width
 XMTPC PT PC TRX VDD sg13_lv_pmos w=32u l=0.5u ng=4
 
 * CONTROL
@@ -55,23 +55,23 @@ XIB2 B2N B2 VDD VSS mirror_inv
 
 * LADDER A SOURCE
 * units of 0.469 uA (1.5 um): 16 always, 48 in the high range, 1 and 3 more in dual mode (17/16)
-XMA1 A1X PT VDD VDD sg13_lv_pmos w=24u l=2u ng=4
+XMA1 A1X PT VDD VDD sg13_lv_pmos w=24u l=2u ng=4           ; 16 units, 7.5 uA
 XMA1C ILA PC A1X VDD sg13_lv_pmos w=24u l=0.5u ng=4
-XMA2 A2X PT VDD VDD sg13_lv_pmos w=72u l=2u ng=12
+XMA2 A2X PT VDD VDD sg13_lv_pmos w=72u l=2u ng=12          ; 48 units, 22.5 uA
 XMA2C A2D PC A2X VDD sg13_lv_pmos w=72u l=0.5u ng=12
-XSA2 A2D RAN ILA VSS sg13_lv_nmos w=2u l=0.13u
-XMA3 A3X PT VDD VDD sg13_lv_pmos w=1.5u l=2u
+XSA2 A2D RAN ILA VSS sg13_lv_nmos w=2u l=0.13u             ; nMOS: N0 sits near 0.3 V, where a pMOS switch is weak
+XMA3 A3X PT VDD VDD sg13_lv_pmos w=1.5u l=2u               ; 1 unit
 XMA3C A3D PC A3X VDD sg13_lv_pmos w=1.5u l=0.5u
 XSA3 A3D MODE ILA VSS sg13_lv_nmos w=1u l=0.13u
-XMA4 A4X PT VDD VDD sg13_lv_pmos w=4.5u l=2u
+XMA4 A4X PT VDD VDD sg13_lv_pmos w=4.5u l=2u               ; 3 units
 XMA4C A4D PC A4X VDD sg13_lv_pmos w=4.5u l=0.5u
 XSA4 A4D A4 ILA VSS sg13_lv_nmos w=1u l=0.13u
 
 * LADDER B SOURCE
 * 17 units always, 51 more in the high range of dual mode; into N4 in dual mode, else into VG
-XMB1 B1X PT VDD VDD sg13_lv_pmos w=25.5u l=2u ng=4
+XMB1 B1X PT VDD VDD sg13_lv_pmos w=25.5u l=2u ng=4         ; 17 units
 XMB1C BSUM PC B1X VDD sg13_lv_pmos w=25.5u l=0.5u ng=4
-XMB2 B2X PT VDD VDD sg13_lv_pmos w=76.5u l=2u ng=12
+XMB2 B2X PT VDD VDD sg13_lv_pmos w=76.5u l=2u ng=12        ; 51 units
 XMB2C B2D PC B2X VDD sg13_lv_pmos w=76.5u l=0.5u ng=12
 XSB2 B2D B2 BSUM VSS sg13_lv_nmos w=2u l=0.13u
 XSBL BSUM MODE ILB VSS sg13_lv_nmos w=2u l=0.13u
@@ -79,12 +79,12 @@ XSBG BSUM MODEN VG VSS sg13_lv_nmos w=2u l=0.13u
 
 * VG REFERENCE CURRENT
 * 5 uA, trimmed with the ladders so that VG tracks them
-XMV VX PT VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+XMV VX PT VDD VDD sg13_lv_pmos w=16u l=2u ng=2             ; half the reference
 XMVC IVG PC VX VDD sg13_lv_pmos w=16u l=0.5u ng=2
 
 * BIAS CURRENTS
 * 5 uA each, untrimmed
-XMBA BAX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+XMBA BAX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2         ; half the reference
 XMBAC IBA PC BAX VDD sg13_lv_pmos w=16u l=0.5u ng=2
 XMBB BBX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 XMBBC IBB PC BBX VDD sg13_lv_pmos w=16u l=0.5u ng=2

@@ -38,10 +38,41 @@ mirror removes the resistor's spread.
 
 ## Results
 
-No figure below is signed off. Every figure comes from the schematic (no block is drawn yet)
-and names the bench and corner that made it.
+No figure below is signed off.
 
-RESULTS_TABLE
+Each figure below comes from the schematic, because no block is drawn yet. The rows that
+name the extracted ladder therefore run on the schematic ladder. Figures are from single runs
+with no mismatch (`signoff sim signoff/mistrim.toml BENCH --corner C --samples 0`), made on the
+cells of this revision. The 20-seed rows are judged by `signoff run` in CI.
+
+| row | limit | tt | slow | fast | bench | status |
+|---|---|---|---|---|---|---|
+| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.10 | 0.17 | 0.36 | top | met |
+| largest DNL, 8-bit high range, untrimmed | 0.8 LSB | 1.88 | 0.13 | 16.9 | dnl | unmet |
+| full-scale high-range step, error at 1 us | 1.5 mV | 0.21 | 0.39 | 0.21 | step | met |
+| calibration error, high range (0.30 V) | 8 mV | 1.80 | 2.12 | 0.55 | cal | met at one seed |
+| calibration error, low range (0.45 V) | 8 mV | 0.48 | 0.58 | 3.62 | cal | met at one seed |
+| dual-mode crosstalk | 3 mV | 0.79 | 0.84 | 1.27 | xtalk | met |
+| buffer phase margin, high range | 50 deg | 68.2 | 73.4 | no figure | loop | unmet at fast |
+| buffer phase margin, low range | 50 deg | 56.7 | 63.1 | 51.4 | loop | met |
+| VG regulator phase margin | 50 deg | 64.6 | 65.9 | 65.1 | loop | met |
+| supply current, dual mode, 1 MHz updates | 400 uA | 358 | | | idd | met |
+| low-range step, error at 2 us (stretch) | 0.4 mV | 0.004 | 0.004 | 0.003 | step | met |
+
+The slow-corner calibration figures were taken before the last change to the VG regulator.
+The DNL misses because the gate current of the thin-oxide ladder units adds an almost equal
+current to every leg, which is large against the low bits. The same current pulls the
+untrimmed code 0 down to 0.052 V at fast, where buffer A's loop cannot close. Both are
+described in `doc/notes/ladder-gate-leakage.md`. The Verilog-A model, the search bench around
+it, the controller's OpenROAD flow and the drawn ladder are not built yet. `signoff/pending`
+lists every such item.
+
+![Transfer, DNL and INL at tt](doc/linearity_tt.png)
+
+The plot shows one run of the `dnl` bench at tt on the schematic, with no mismatch and the
+range trim at its reset value. `doc/plot_linearity.py` generates it from the bench's
+`dnl_codes.txt` (it needs matplotlib). The DNL dips at every carry of the low bits, the mark of
+an equal excess current in each leg.
 
 ## Set-up and use
 
@@ -74,4 +105,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 
 ## Run times
 
-RUN_TIMES
+One calibration run at the slow corner (bench `cal`, both ranges on transistors with the
+controller, 54.5 us of simulated time) took 184 s of wall time on this machine while other
+simulations shared it. The whole-circuit bench `top` takes about 6 minutes at each corner, and
+one run of the 256-code `dnl` bench about 5 to 7 minutes. With 20 seeds at three corners for
+the `dnl`, `cal_high` and `cal_low` rows, a CI run needs several CPU-hours, which is why CI
+runs on every core.
+
+CI_WALL_TIME
