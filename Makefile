@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all gmid test top signoff calibration-slow clean
+.PHONY: all gmid test top signoff calibration-slow dnl comparator clean
 
 all: rtl gmid
 
@@ -29,6 +29,13 @@ signoff: rtl
 # one calibration run at the slow corner, timed
 calibration-slow: rtl
 	time $(SIGNOFF) sim signoff/mistrim.toml cal --corner slow
+
+# sweeps too long for CI; each prints its figures and leaves them in build/signoff/sweeps.sim.*
+dnl: rtl
+	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml dnl --corner $$corner --samples 0 -j 1; done
+
+comparator:
+	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml comparator --corner $$corner --samples 0 -j 1; done
 
 clean:
 	rm -rf build
