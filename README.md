@@ -41,25 +41,37 @@ mirror removes the resistor's spread.
 No figure below is signed off.
 
 Each figure below comes from the schematic, because no block is drawn yet. The rows that
-name the extracted ladder therefore run on the schematic ladder. Figures are from single runs
-with no mismatch (`signoff sim signoff/mistrim.toml BENCH --corner C --samples 0`), made on the
-cells of this revision. The 20-seed rows are judged by `signoff run` in CI.
+name the extracted ladder therefore run on the schematic ladder. Except for the DNL, the
+figures come from one run of `signoff run signoff/mistrim.toml` in a clean clone, as CI runs
+it (SIGNOFF OPEN, with the unmet and unbuilt rows pending). The calibration rows give the
+worst of 20 mismatch seeds at each corner; the other rows are single runs with no mismatch.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.10 | 0.17 | 0.36 | top | met |
-| largest DNL, 8-bit high range, untrimmed | 0.8 LSB | 1.88 | 0.13 | 16.9 | dnl | unmet |
+| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.047 | 0.169 | 0.364 | top | met |
+| largest DNL, 8-bit high range, untrimmed | 0.8 LSB | 1.88 | 0.13 | 16.9 | dnl | unmet, outside CI |
 | full-scale high-range step, error at 1 us | 1.5 mV | 0.21 | 0.39 | 0.21 | step | met |
-| calibration error, high range (0.30 V) | 8 mV | 1.80 | 2.12 | 0.55 | cal | met at one seed |
-| calibration error, low range (0.45 V) | 8 mV | 0.48 | 0.58 | 3.62 | cal | met at one seed |
+| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 3.81 | 2.84 | 7.14 | cal | met |
+| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 1.82 | 1.60 | 6.66 | cal | met |
+| error before calibration, high range, 20 seeds | | 12 to 66 | 4 to 42 | 70 to 126 | cal | printed |
+| error before calibration, low range, 20 seeds | | 29 to 68 | 0.4 to 40 | 102 to 143 | cal | printed |
 | dual-mode crosstalk | 3 mV | 0.79 | 0.84 | 1.27 | xtalk | met |
 | buffer phase margin, high range | 50 deg | 68.2 | 73.4 | no figure | loop | unmet at fast |
 | buffer phase margin, low range | 50 deg | 56.7 | 63.1 | 51.4 | loop | met |
 | VG regulator phase margin | 50 deg | 64.6 | 65.9 | 65.1 | loop | met |
 | supply current, dual mode, 1 MHz updates | 400 uA | 358 | | | idd | met |
 | low-range step, error at 2 us (stretch) | 0.4 mV | 0.004 | 0.004 | 0.003 | step | met |
+| unknown outputs after reset (Icarus) | 0 | 0 | | | reset_tb | met |
 
-The slow-corner calibration figures were taken before the last change to the VG regulator.
+The calibration errors in mV are |OUTA - VTGT|. The high-range phase margins at tt and slow
+come from single `signoff sim` runs of the `loop` bench, because CI withholds the row's figure
+when one corner fails. The DNL figures come from single `signoff sim` runs of the `dnl` bench
+with no mismatch. At fast the calibration errors come within 1.5 mV of their limit, because
+the range trim reaches its top code there and the code search has to make up the rest.
+
+Over the first five mismatch seeds at tt the DNL bench gave 1.80 to 2.18 LSB. One run of it
+takes 5 to 9 minutes, so it runs outside CI (`make dnl`, configuration `benches/sweeps.toml`)
+and its row stands in the pending list.
 The DNL misses because the gate current of the thin-oxide ladder units adds an almost equal
 current to every leg, which is large against the low bits. The same current pulls the
 untrimmed code 0 down to 0.052 V at fast, where buffer A's loop cannot close. Both are
@@ -108,8 +120,10 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 One calibration run at the slow corner (bench `cal`, both ranges on transistors with the
 controller, 54.5 us of simulated time) took 184 s of wall time on this machine while other
 simulations shared it. The whole-circuit bench `top` takes about 6 minutes at each corner, and
-one run of the 256-code `dnl` bench about 5 to 7 minutes. With 20 seeds at three corners for
-the `dnl`, `cal_high` and `cal_low` rows, a CI run needs several CPU-hours, which is why CI
-runs on every core.
+one run of the 256-code `dnl` bench 5 to 9 minutes. With 20 seeds at three corners, the
+`dnl` row alone would need about 8 CPU-hours, so its bench runs outside CI. The `cal_high` and
+`cal_low` rows (60 runs of the `cal` bench) take most of CI's time.
 
-CI_WALL_TIME
+A whole CI run (`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores) took
+1772 s, about 30 minutes, of which `signoff run` took 1598 s for the rows and 161 s for the
+planted faults.
