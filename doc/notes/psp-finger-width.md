@@ -14,3 +14,7 @@ A DC check at one bias showed the current of a single finger is not proportional
 | nMOS w=80u l=2u ng=1 | 177 uA |
 
 We keep every finger at 10 um or less (ng at least w/10u) in the buffer, the VG regulator, the feedback network and the loop testbench. The same rule should hold for any other block that uses wide devices.
+
+The comparator's input pair (`w=16u l=2u ng=1`) still breaks the rule. The comparator bench and the
+calibration rows were run with it as drawn. It is to be split into two fingers, with
+the calibration rows run again, in the corner work.
