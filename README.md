@@ -125,5 +125,5 @@ one run of the 256-code `dnl` bench 5 to 9 minutes. With 20 seeds at three corne
 `cal_low` rows (60 runs of the `cal` bench) take most of CI's time.
 
 A whole CI run (`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores) took
-1772 s, about 30 minutes, of which `signoff run` took 1598 s for the rows and 161 s for the
-planted faults.
+1806 s, about 30 minutes, of which `signoff run` took 1578 s for the rows and 212 s for the
+planted faults. Its last line was SIGNOFF OPEN: every failing item stands in the pending list.
