@@ -68,6 +68,7 @@ XCW Y VSS cparasitic c=1f
 .ends drivers_inv
 
 .subckt drivers_nand A B Y VDD VSS
+* parallel pMOS, as the inverter's
 XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * series pair, twice the inverter's nMOS

@@ -15,13 +15,13 @@ XMCB PC PC VDD VDD sg13_lv_pmos w=1u l=2u                  ; narrow diode, one m
 XMCBN PC NB VSS VSS sg13_lv_nmos w=4u l=4u                 ; a quarter of the nMOS reference, 2.5 uA
 * 2.5 uA into a long nMOS diode gives the nMOS cascode gate NC, 0.68 V at tt and slow
 XMNCP NCX IREF VDD VDD sg13_lv_pmos w=8u l=2u              ; a quarter of the reference, 2.5 uA
-XMNCPC NC PC NCX VDD sg13_lv_pmos w=8u l=0.5u
+XMNCPC NC PC NCX VDD sg13_lv_pmos w=8u l=0.5u              ; cascode at the copy's width
 XMNCD NC NC VSS VSS sg13_lv_nmos w=1u l=16u                ; long, so NC sits a strong-inversion VGS up
 
 * NMOS REFERENCE
 * 10 uA copy into a cascoded nMOS diode; the trim sources see the same drain voltage
 XMN1P NRX IREF VDD VDD sg13_lv_pmos w=32u l=2u ng=4         ; unity copy
-XMN1PC NB PC NRX VDD sg13_lv_pmos w=32u l=0.5u ng=4
+XMN1PC NB PC NRX VDD sg13_lv_pmos w=32u l=0.5u ng=4        ; cascode at the copy's width
 XMN1 NX1 NB VSS VSS sg13_lv_nmos w=16u l=4u ng=2           ; L = 4 um against drain-voltage pull, 0.29 V across it
 XMN1C NB NC NX1 VSS sg13_lv_nmos w=16u l=0.5u ng=2         ; cascode, same density as the trim cascode
 
@@ -33,7 +33,7 @@ XMT1 TS1 NB VSS VSS sg13_lv_nmos w=0.5u l=4u               ; 2/64
 XMT2 TS2 NB VSS VSS sg13_lv_nmos w=1u l=4u                 ; 4/64
 XMT3 TS3 NB VSS VSS sg13_lv_nmos w=2u l=4u                 ; 8/64
 * trim switches: a few mV at 1.25 uA
-XST0 TD T0 TS0 VSS sg13_lv_nmos w=1u l=0.13u
+XST0 TD T0 TS0 VSS sg13_lv_nmos w=1u l=0.13u               ; minimum length, drop under the cascode's margin
 XST1 TD T1 TS1 VSS sg13_lv_nmos w=1u l=0.13u
 XST2 TD T2 TS2 VSS sg13_lv_nmos w=1u l=0.13u
 XST3 TD T3 TS3 VSS sg13_lv_nmos w=1u l=0.13u
@@ -42,7 +42,7 @@ XMTC PT NC TD VSS sg13_lv_nmos w=16u l=0.5u ng=2           ; holds TD at the ref
 * TRIMMED PMOS DIODE
 * wide-swing connection, as the reference
 XMTP TRX PT VDD VDD sg13_lv_pmos w=32u l=2u ng=4           ; same size as the reference, so outputs scale by width
-XMTPC PT PC TRX VDD sg13_lv_pmos w=32u l=0.5u ng=4
+XMTPC PT PC TRX VDD sg13_lv_pmos w=32u l=0.5u ng=4         ; matches the reference cascode
 
 * CONTROL
 XIA RANGE_A RAN VDD VSS mirror_inv
@@ -56,13 +56,13 @@ XIB2 B2N B2 VDD VSS mirror_inv
 * LADDER A SOURCE
 * units of 0.469 uA (1.5 um): 16 always, 48 in the high range, 1 and 3 more in dual mode (17/16)
 XMA1 A1X PT VDD VDD sg13_lv_pmos w=24u l=2u ng=4           ; 16 units, 7.5 uA
-XMA1C ILA PC A1X VDD sg13_lv_pmos w=24u l=0.5u ng=4
+XMA1C ILA PC A1X VDD sg13_lv_pmos w=24u l=0.5u ng=4        ; every cascode at its source's width, one density
 XMA2 A2X PT VDD VDD sg13_lv_pmos w=72u l=2u ng=12          ; 48 units, 22.5 uA
 XMA2C A2D PC A2X VDD sg13_lv_pmos w=72u l=0.5u ng=12
 XSA2 A2D RAN ILA VSS sg13_lv_nmos w=2u l=0.13u             ; nMOS: N0 sits near 0.3 V, where a pMOS switch is weak
 XMA3 A3X PT VDD VDD sg13_lv_pmos w=1.5u l=2u               ; 1 unit
 XMA3C A3D PC A3X VDD sg13_lv_pmos w=1.5u l=0.5u
-XSA3 A3D MODE ILA VSS sg13_lv_nmos w=1u l=0.13u
+XSA3 A3D MODE ILA VSS sg13_lv_nmos w=1u l=0.13u            ; small current, small switch
 XMA4 A4X PT VDD VDD sg13_lv_pmos w=4.5u l=2u               ; 3 units
 XMA4C A4D PC A4X VDD sg13_lv_pmos w=4.5u l=0.5u
 XSA4 A4D A4 ILA VSS sg13_lv_nmos w=1u l=0.13u
@@ -73,22 +73,22 @@ XMB1 B1X PT VDD VDD sg13_lv_pmos w=25.5u l=2u ng=4         ; 17 units
 XMB1C BSUM PC B1X VDD sg13_lv_pmos w=25.5u l=0.5u ng=4
 XMB2 B2X PT VDD VDD sg13_lv_pmos w=76.5u l=2u ng=12        ; 51 units
 XMB2C B2D PC B2X VDD sg13_lv_pmos w=76.5u l=0.5u ng=12
-XSB2 B2D B2 BSUM VSS sg13_lv_nmos w=2u l=0.13u
-XSBL BSUM MODE ILB VSS sg13_lv_nmos w=2u l=0.13u
+XSB2 B2D B2 BSUM VSS sg13_lv_nmos w=2u l=0.13u             ; 24 uA, a few mV across
+XSBL BSUM MODE ILB VSS sg13_lv_nmos w=2u l=0.13u           ; steering pair, equal so the cascode sees one load
 XSBG BSUM MODEN VG VSS sg13_lv_nmos w=2u l=0.13u
 
 * VG REFERENCE CURRENT
 * 5 uA, trimmed with the ladders so that VG tracks them
 XMV VX PT VDD VDD sg13_lv_pmos w=16u l=2u ng=2             ; half the reference
-XMVC IVG PC VX VDD sg13_lv_pmos w=16u l=0.5u ng=2
+XMVC IVG PC VX VDD sg13_lv_pmos w=16u l=0.5u ng=2          ; cascode at the source's width
 
 * BIAS CURRENTS
 * 5 uA each, untrimmed
 XMBA BAX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2         ; half the reference
 XMBAC IBA PC BAX VDD sg13_lv_pmos w=16u l=0.5u ng=2
-XMBB BBX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+XMBB BBX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2         ; as XMBA
 XMBBC IBB PC BBX VDD sg13_lv_pmos w=16u l=0.5u ng=2
-XMBV BVX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2
+XMBV BVX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2         ; as XMBA
 XMBVC IBV PC BVX VDD sg13_lv_pmos w=16u l=0.5u ng=2
 
 * WIRE LOADS
@@ -98,11 +98,13 @@ XWRF IREF VSS cparasitic c=20f
 .ends mirror
 
 .subckt mirror_inv A Y VDD VSS
+* minimum logic inverter for static control lines
 XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends mirror_inv
 
 .subckt mirror_nand A B Y VDD VSS
+* minimum NAND, series nMOS doubled
 XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMNA Y A MID VSS sg13_lv_nmos w=0.6u l=0.13u

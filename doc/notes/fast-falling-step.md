@@ -36,6 +36,6 @@ The regulator's Miller capacitor is 2.0 pF instead of 2.5 pF. VG now recovers in
 | slow | 0.140 V | 0.386 mV | 0.091 mV |
 | fast | 0.052 V | 0.062 mV | 0.206 mV |
 
-These figures come from the step testbench on the schematic, `signoff sim build/dev/corner.toml step`.
+These figures come from the step testbench on the schematic, run with the same cells from a scratch configuration that lists the bench as `signoff/mistrim.toml` does. The falling figures equal those of the CI run.
 
 The low loop gain of buffer A at code 0 at fast remains. It adds about 0.5 mV of static bus error there, and loop case 1 at fast is reported as not closed by the loop testbench.

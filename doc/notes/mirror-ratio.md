@@ -2,7 +2,7 @@
 
 The first mirror gave 32.6 uA into the ladder with the trim at its reset value, where 28.1 uA
 was expected, and the VG reference current was high by the same share (scratch DC bench of
-the mirror alone at tt, outputs held at their working voltages by sources). Code 255, which is
+the mirror alone at tt, outputs held at their working voltages by sources, not committed). Code 255, which is
 VG times (1 + R_f/R_g), would then have sat near 1.08 V at the slow corner.
 
 ## Cause
