@@ -60,8 +60,10 @@ xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
 .include $ROOT/cells/mistrim.spice
 
 * LOADS
-xload_a outa 0 cap_cmim w=81.6u l=81.6u
-xload_b outb 0 cap_cmim w=81.6u l=81.6u
+* The column lines are plain 10 pF capacitors, because a column line does not follow
+* the kit's MIM corner (a cap_cmim would give 9 pF at fast).
+cload_a outa 0 10p
+cload_b outb 0 10p
 xwire_a outa 0 cparasitic c=50f
 xwire_b outb 0 cparasitic c=50f
 xload_dec dec 0 cparasitic c=5f
