@@ -143,38 +143,61 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     set group = vg
   end
 
-  ac dec 20 10 1g
-
   * OPERATING POINT
-  * The bus must sit within 2 mV of VG; a case whose loop is not closed counts as failed.
-  let bus_error = abs(real(v(xvoltage.busa)[0]) - real(v(xvoltage.vg)[0]))
+  * The bus must sit within 2 mV of VG, or the case counts as failed. The check reads an op
+  * plot of its own, because v(node)[0] after ac is the first AC point.
+  set closed = 1
+  set plot_count = $#plots
+  op
+  if $#plots eq $plot_count
+    echo "case $n: no operating point"
+    set closed = 0
+  else
+    let vg_mv = v(xvoltage.vg)*1e3
+    let bus_error_mv = 0
+    if $channel eq 1
+      let bus_error_mv = abs(v(xvoltage.busa) - v(xvoltage.vg))*1e3
+    end
+    if $channel eq 2
+      let bus_error_mv = abs(v(xvoltage.busb) - v(xvoltage.vg))*1e3
+    end
+    echo "case $n: VG $&vg_mv mV, bus off VG by $&bus_error_mv mV"
+    if bus_error_mv gt 2
+      echo "case $n: bus is off VG"
+      set closed = 0
+    end
+  end
+
+  set plot_count = $#plots
+  ac dec 20 10 1g
+  if $#plots eq $plot_count
+    echo "case $n: the AC run failed"
+    set failed_$group = 1
+    continue
+  end
+
+  * LOOP GAIN
   let tv = -v(xvoltage.na)/v(xvoltage.outa)
   let ti = i(v.xcurrent.vprobe_a)/i(v.xcurrent.vinj_a)
   if $channel eq 2
-    let bus_error = abs(real(v(xvoltage.busb)[0]) - real(v(xvoltage.vg)[0]))
     let tv = -v(xvoltage.nb)/v(xvoltage.outb)
     let ti = i(v.xcurrent.vprobe_b)/i(v.xcurrent.vinj_b)
   end
   if $channel eq 3
-    let bus_error = 0
     let tv = -v(xvoltage.ng)/v(xvoltage.vg_sense)
     let ti = i(v.xcurrent.vprobe_g)/i(v.xcurrent.vinj_g)
   end
-  let closed = 1
-  if bus_error gt 2m
-    echo "case $n: bus is off VG"
-    let closed = 0
-  end
-
-  * LOOP GAIN
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_mag = abs(loop)
   let loop_phase = cph(loop)*180/pi
   let dc_gain_db = db(loop_mag[0])
   let fc = -1
+  let phase_at_fc = 1e30
   meas ac fc when loop_mag=1 fall=1
   if fc gt 0
     meas ac phase_at_fc find loop_phase at=$&fc
+  end
+  if phase_at_fc lt 1e29
     let phase_dc = loop_phase[0]
     let pm = 180 + phase_at_fc - 360*((phase_dc gt 180) - (phase_dc lt -180))
     let fc_mhz = fc/1e6
@@ -182,9 +205,9 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     echo "case $n: no unity-gain crossing"
     let pm = 0
     let fc_mhz = 0
-    let closed = 0
+    set closed = 0
   end
-  if closed eq 0
+  if $closed eq 0
     set failed_$group = 1
   end
   echo "case $n (channel $channel, low range $low, code $code): dc gain $&dc_gain_db dB, crossover $&fc_mhz MHz, margin $&pm deg"
@@ -223,6 +246,9 @@ if $failed_vg eq 0
   echo "pm_vg_deg = $pm_vg"
 else
   echo "a regulator case failed; pm_vg_deg is not printed"
+end
+if $failed_high eq 1 or $failed_low eq 1 or $failed_vg eq 1
+  quit 1
 end
 .endc
 .end
