@@ -1,10 +1,12 @@
 MISTRIM whole circuit from a supply ramp through calibration and host steps
 
 .option method=gear reltol=1e-4
+.csparam half = {vdd/2}
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 pwl(0 0 1u {vdd})
-iref iref 0 10u
+* The bench reference rises with the supply, so no current is forced into an unpowered mirror.
+iref iref 0 pwl(0 0 1u 10u)
 
 * CONTROLLER
 * inputs[15:0] and outputs[26:0] of controller_cosim, most significant bit first
@@ -103,21 +105,63 @@ save v(outa) v(outb) v(vtgt) v(code7) v(code0) v(cal_done) v(busy) v(cal_err) v(
 tran 2n 70u 0 10n
 
 * CALIBRATION
+* A measure that fails keeps its old value, so each one starts from a mark that is checked.
+let postcal = 1e30
+let target = 1e30
+let done = 1e30
+let error = 1e30
+let busy_level = 1e30
+let done_end = 1e30
+let error_end = 1e30
+let busy_end = 1e30
 meas tran postcal find v(outa) at=44.9u
 meas tran target find v(vtgt) at=44.9u
 meas tran done find v(cal_done) at=44.9u
 meas tran error find v(cal_err) at=44.9u
-let cal_error_mv = abs(postcal - target) * 1000
-let cal_done_level = done gt 0.5
-echo "cal_error_mv = $&cal_error_mv"
+meas tran busy_level find v(busy) at=44.9u
+meas tran done_end find v(cal_done) at=69.9u
+meas tran error_end find v(cal_err) at=69.9u
+meas tran busy_end find v(busy) at=69.9u
+let measured = postcal lt 1e29 and target lt 1e29 and done lt 1e29 and error lt 1e29
+let measured = measured and busy_level lt 1e29 and done_end lt 1e29 and error_end lt 1e29 and busy_end lt 1e29
+if measured eq 0
+  echo "error: a calibration measurement did not run"
+  quit 1
+end
+
+* The settling figure stands only on a clean calibration: CAL_DONE high, CAL_ERR and BUSY low,
+* both before the host steps and when the last level is read.
+let cal_done_level = done gt half and done_end gt half
+let cal_err_level = error gt half or error_end gt half
+let busy_high = busy_level gt half or busy_end gt half
 echo "cal_done = $&cal_done_level"
+echo "cal_err = $&cal_err_level"
+echo "busy = $&busy_high"
+if cal_done_level eq 0 or cal_err_level eq 1 or busy_high eq 1
+  echo "error: the calibration did not finish cleanly, so settle_lsb is not printed"
+  quit 1
+end
+let cal_error_mv = abs(postcal - target) * 1000
+echo "cal_error_mv = $&cal_error_mv"
 
 * CODE CHANGES
-meas tran t_up when v(code7)=0.6 rise=1 from=50u to=51u
-meas tran t_down when v(code7)=0.6 fall=1 from=55u to=56u
-meas tran t_mid when v(code7)=0.6 rise=1 from=65u to=66u
+let t_up = 1e30
+let t_down = 1e30
+let t_mid = 1e30
+meas tran t_up when v(code7)=$&half rise=1 from=50u to=51u
+meas tran t_down when v(code7)=$&half fall=1 from=55u to=56u
+meas tran t_mid when v(code7)=$&half rise=1 from=65u to=66u
+if t_up gt 1e29 or t_down gt 1e29 or t_mid gt 1e29
+  echo "error: a code change was not found"
+  quit 1
+end
 
 * SETTLED LEVELS
+let v_code0 = 1e30
+let v_code255 = 1e30
+let v_code0b = 1e30
+let v_code127 = 1e30
+let v_code128 = 1e30
 meas tran v_code0 find v(outa) at=49.9u
 meas tran v_code255 find v(outa) at=54.9u
 meas tran v_code0b find v(outa) at=59.9u
@@ -128,9 +172,18 @@ meas tran v_code128 find v(outa) at=69.9u
 let at_up = t_up + 1u
 let at_down = t_down + 1u
 let at_mid = t_mid + 1u
+let v_up = 1e30
+let v_down = 1e30
+let v_mid = 1e30
 meas tran v_up find v(outa) at=$&at_up
 meas tran v_down find v(outa) at=$&at_down
 meas tran v_mid find v(outa) at=$&at_mid
+let measured = v_code0 lt 1e29 and v_code255 lt 1e29 and v_code0b lt 1e29 and v_code127 lt 1e29
+let measured = measured and v_code128 lt 1e29 and v_up lt 1e29 and v_down lt 1e29 and v_mid lt 1e29
+if measured eq 0
+  echo "error: an output level was not measured"
+  quit 1
+end
 
 let lsb = (v_code255 - v_code0) / 255
 let err_up = abs(v_up - v_code255) / lsb
