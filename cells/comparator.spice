@@ -15,9 +15,9 @@ XC3P clkn ck2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * weak tail, about 4 uA, so the pair integrates near gm/ID 20 and its gain divides the latch offset
 XMT tail clkn VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
 * 32 um2 a device, VT sigma 0.39 mV (2.2 mV um), pair 0.55 mV
-XMI1 x1 VIN tail tail sg13_lv_pmos w=16u l=2u ng=1
+XMI1 x1 VIN tail tail sg13_lv_pmos w=16u l=2u ng=2          ; two 8 um fingers, as PSP holds only to 10 um a finger
 * matched to XMI1, separate instance for its own draw
-XMI2 x2 VTGT tail tail sg13_lv_pmos w=16u l=2u ng=1
+XMI2 x2 VTGT tail tail sg13_lv_pmos w=16u l=2u ng=2         ; two 8 um fingers, as XMI1
 * latch pMOS, 4 um2, VT sigma 1.1 mV a device before the preamp gain
 XML1 outn outp x1 VDD sg13_lv_pmos w=4u l=1u ng=1
 XML2 outp outn x2 VDD sg13_lv_pmos w=4u l=1u ng=1

@@ -14,7 +14,7 @@ The comparator is a StrongARM latch with a pMOS input pair, because its inputs s
 
 While CLK is low the tail is off and reset nMOS devices hold the internal nodes and both latch outputs at VSS. The SR latch keeps the last decision. When CLK rises, a three-inverter buffer pulls the tail gate low, and the input pair charges its two drain nodes. The side whose gate is lower charges faster, and once the drains pass the pMOS threshold the cross-coupled pair regenerates. outp ends high when VIN > VTGT and sets the latch, so DEC rises. The latch holds DEC through the reset that follows, until the next strobe decides.
 
-The tail is a weak device (W = 0.5 um, L = 4 um) that gives about 4 uA, so the input pair integrates near gm/ID 20. A high gm/ID gives the integration more gain, which divides the offset of the latch devices. The input devices are 16 um by 2 um, which gives 0.55 mV of offset sigma from VT alone with the kit's 2.2 mV um. The rest of the offset comes from the latch devices (4 um2 pMOS, 6 um2 nMOS with 3.9 mV um).
+The tail is a weak device (W = 0.5 um, L = 4 um) that gives about 4 uA, so the input pair integrates near gm/ID 20. A high gm/ID gives the integration more gain, which divides the offset of the latch devices. The input devices are 16 um by 2 um in two 8 um fingers (the PSP model holds to 10 um a finger), which gives 0.55 mV of offset sigma from VT alone with the kit's 2.2 mV um. The rest of the offset comes from the latch devices (4 um2 pMOS, 6 um2 nMOS with 3.9 mV um).
 
 Each StrongARM output drives one small inverter, whatever the stored decision. Without them the SR latch loads outp and outn differently in its two states and kicks back into them when it flips (doc/notes/comparator-latch-memory.md).
 

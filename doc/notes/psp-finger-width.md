@@ -15,6 +15,6 @@ A DC check at one bias showed the current of a single finger is not proportional
 
 We keep every finger at 10 um or less (ng at least w/10u) in the buffer, the VG regulator, the feedback network and the loop testbench. The same rule should hold for any other block that uses wide devices.
 
-The comparator's input pair (`w=16u l=2u ng=1`) still breaks the rule. The comparator bench and the
-calibration rows were run with it as drawn. It is to be split into two fingers, with
-the calibration rows run again, in the corner work.
+The comparator's input pair (`w=16u l=2u`) was the last device to break the rule. It is now two
+8 um fingers (`ng=2`) with the same W and L, and the comparator and calibration benches were run
+again on it (`comparator-bench.md`).
