@@ -27,37 +27,56 @@ Each StrongARM output drives one small inverter, whatever the stored decision. W
 
 ## Testbench
 
-`benches/comparator.sp` drives VIN through 1 kOhm with 10 pF on it (standing for OUTA on its column line) and VTGT through 1 kOhm. CLK comes through 200 Ohm with 5 ns edges, one 250 ns strobe every microsecond, and DEC drives a 5 fF logic input. After a warm-up strobe, 16 decisions run at each common mode (0.30 V, then 0.45 V) with VIN - VTGT of +1, -1, +2, -2, +10, -10, +100 and -100 mV, so each decision flips DEC. DEC is read 100 ns after each rising edge and again 5 ns before the next one.
+`benches/comparator.sp` drives VIN from a real buffer and feedback network, wired as channel A, with the fixed 10 pF column line on its output. A bench current into the bus stands for the ladder and is rescaled from a first operating point so that VIN sits at 0.30 V in the high range and 0.45 V in the low range. A plain R and C on the bus stand for the ladder's admittance at the search's nominal code (code 48 high, code 64 low, from an AC run of the present ladder at tt). VTGT is VIN's operating point plus a step source, through 1 kOhm onto the comparator's own 10 pF. Each input therefore recovers from the kick through its own source, as in the calibration. CLK comes through 200 Ohm with 5 ns edges, one 250 ns strobe every microsecond, and DEC drives a 5 fF logic input. After a warm-up strobe, 8 decisions run at each common mode with VIN - VTGT of +1, -1, +2, -2, +10, -10, +100 and -100 mV, so each decision flips DEC. DEC is read 100 ns after each rising edge and again 5 ns before the next one. The comparator has its own supply source.
 
 | figure | meaning |
 |---|---|
+| vin_low_v, vin_high_v | VIN at the operating point of each common mode |
 | decision_errors | wrong or unheld decisions of the 16 |
 | gross_errors | wrong decisions at 10 mV and 100 mV, which no offset should turn |
 | delay_ns | worst CLK to DEC delay (both at VDD/2) over the decisions that flip DEC |
-| kick_mv | worst excursion of VTGT during a strobe |
-| i_avg_ua | average VDD current over 15 strobes |
-| offset_low_mv, offset_high_mv | input offset at 0.30 V and 0.45 V, by an eight-step bisection over +-8 mV (62.5 uV resolution), one strobe from an operating point per step |
+| kick_mv | worst excursion of VIN - VTGT during a strobe, from its value at the rising edge |
+| kick_vin_mv, kick_vtgt_mv | the same for VIN and for VTGT alone |
+| input_error_mv | worst difference between VIN - VTGT 10 ns before a strobe and the step applied |
+| i_avg_ua | average comparator supply current over 7 strobes, mean of both common modes |
+| offset_low_mv, offset_high_mv | VIN - VTGT at which the decision turns at 0.30 V and 0.45 V, by an eight-step bisection over +-8 mV (62.5 uV resolution), one strobe from an operating point per step |
 | search_failures | bisection steps whose decision could not be read, which must be 0 |
 
-Note that in a mismatch run the +-1 mV and +-2 mV decisions may be wrong where the offset exceeds them, so only gross_errors must be 0 in every sample. An offset beyond the search range reads as +-7.97 mV.
+The offsets include the kickback imbalance between the two sources as well as the device offset. Note that in a mismatch run the +-1 mV and +-2 mV decisions may be wrong where the offset exceeds them, so only gross_errors must be 0 in every sample. An offset beyond the search range reads as +-7.97 mV.
 
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim CONFIG comparator --corner CORNER` with a configuration that lists the comparator cell and its testbench. The offset rows come from `--samples 20 -j 2` at tt (fixed seeds 1 to 20), all 20 runs complete.
+Schematic with estimated wire loads, from `signoff sim benches/sweeps.toml comparator --corner tt --samples 0 -j 1`, input pair in two fingers.
+
+| figure | tt |
+|---|---|
+| decision_errors | 0 |
+| delay_ns | 51.2 |
+| kick_mv (VIN - VTGT) | 0.92 |
+| kick_vin_mv | 1.69 |
+| kick_vtgt_mv | 1.84 |
+| input_error_mv | 0.01 |
+| i_avg_ua | 0.67 |
+| offset without mismatch, 0.30 V | -0.16 mV |
+| offset without mismatch, 0.45 V | -0.09 mV |
+
+The first bench drove both inputs through the same 1 kOhm and 10 pF, and gave these figures, kept for comparison (schematic, single input finger, `--samples 20 -j 2` at tt for the mismatch rows):
 
 | figure | tt | slow | fast | fast at 1.08 V |
 |---|---|---|---|---|
 | decision_errors | 0 | 0 | 0 | 0 |
 | delay_ns | 52.3 | 66.0 | 52.7 | 71.2 |
-| kick_mv | 1.67 | 1.20 | 2.13 | 1.45 |
+| kick_mv (VTGT alone) | 1.67 | 1.20 | 2.13 | 1.45 |
 | i_avg_ua | 0.67 | 0.39 | 1.63 | 0.82 |
 | offset without mismatch | -0.03 mV | 0.03 mV | 0.03 mV | 0.03 mV |
 
-| over 20 samples at tt | 0.30 V | 0.45 V |
+| over 20 samples at tt, first bench | 0.30 V | 0.45 V |
 |---|---|---|
 | offset sigma | 0.74 mV | 0.62 mV |
 | offset range | -1.47 to 1.47 mV | -1.22 to 1.03 mV |
 | gross_errors | 0 in every sample | |
 | delay_ns | 51.4 to 56.4 | |
 
-The ±1 mV and ±2 mV decisions were wrong in a few samples (at most 2 of 16), each one where that sample's offset exceeds the input difference. Mismatch runs at the slow and fast corners were not made.
+In those samples the +-1 mV and +-2 mV decisions were wrong a few times (at most 2 of 16), each one where the sample's offset exceeds the input difference.
+
+The new bench has not been run at the slow and fast corners or with mismatch.
