@@ -100,6 +100,13 @@ save v(outa) v(vtgt) v(cal_done) v(cal_err) v(busy)
 + v(trim3) v(trim2) v(trim1) v(trim0)
 tran 2n 54.5u 0 50n
 
+* A measure that fails keeps its old value, so each one starts from a mark that is checked.
+set measures_high = ( pre_high tgt_pre_high post_high tgt_high done_high err_high c7h c6h c5h c4h c3h c2h c1h c0h t3h t2h t1h t0h )
+set measures_low = ( pre_low tgt_pre_low post_low tgt_low done_low err_low c7l c6l c5l c4l c3l c2l c1l c0l t3l t2l t1l t0l )
+foreach name $measures_high $measures_low
+  let $name = 1e30
+end
+
 * HIGH RANGE
 meas tran pre_high find v(outa) at=4.9u
 meas tran tgt_pre_high find v(vtgt) at=4.9u
@@ -141,8 +148,16 @@ meas tran t1l find v(trim1) at=54.4u
 meas tran t0l find v(trim0) at=54.4u
 
 * FIGURES
+foreach name $measures_high $measures_low
+  if $name gt 1e29
+    echo "error: measure $name did not run"
+    quit 1
+  end
+end
+
 * The search must have finished cleanly: a run without CAL_DONE, or with CAL_ERR, prints no error figure.
 let half = 0.6
+set unclean = 0
 let code_high = (c7h gt half)*128 + (c6h gt half)*64 + (c5h gt half)*32 + (c4h gt half)*16 + (c3h gt half)*8 + (c2h gt half)*4 + (c1h gt half)*2 + (c0h gt half)
 let trim_high = (t3h gt half)*8 + (t2h gt half)*4 + (t1h gt half)*2 + (t0h gt half)
 let code_low = (c7l gt half)*128 + (c6l gt half)*64 + (c5l gt half)*32 + (c4l gt half)*16 + (c3l gt half)*8 + (c2l gt half)*4 + (c1l gt half)*2 + (c0l gt half)
@@ -160,12 +175,17 @@ if done_high gt half & err_high lt half
   echo "error_high_mv = $&error_high_mv"
 else
   echo "high-range search did not finish cleanly"
+  set unclean = 1
 end
 if done_low gt half & err_low lt half
   let error_low_mv = abs(post_low - tgt_low) * 1000
   echo "error_low_mv = $&error_low_mv"
 else
   echo "low-range search did not finish cleanly"
+  set unclean = 1
+end
+if $unclean eq 1
+  quit 1
 end
 .endc
 .end
