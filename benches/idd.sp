@@ -9,18 +9,19 @@ vsupply vdd 0 {vdd}
 iref iref 0 10u
 
 * CODE
-* An update every microsecond from 0.5 us. In dual mode A and B swap between 0 and 15 in
-* antiphase. In 8-bit mode the code swaps between 0 and 255.
-vcode_high code_high_source 0 pulse(0 {vdd} 0.5u 5n 5n 995n 2u)
-vcode_low code_low_source 0 pulse({vdd} 0 0.5u 5n 5n 995n 2u)
-rcode7 code_high_source code7 1k
-rcode6 code_high_source code6 1k
-rcode5 code_high_source code5 1k
-rcode4 code_high_source code4 1k
-rcode3 code_low_source code3 1k
-rcode2 code_low_source code2 1k
-rcode1 code_low_source code1 1k
-rcode0 code_low_source code0 1k
+* An update every microsecond from 0.5 us. In dual mode both channels step together between
+* codes 14 and 15, the heaviest legal pattern, so only bit 0 of each nibble (CODE4, CODE0)
+* moves. In 8-bit mode the upper source toggles too, and the code swaps between 0 and 255.
+vcode_upper code_upper_source 0 pulse({vdd} {vdd} 0.5u 5n 5n 995n 2u)
+vcode_step code_step_source 0 pulse(0 {vdd} 0.5u 5n 5n 995n 2u)
+rcode7 code_upper_source code7 1k
+rcode6 code_upper_source code6 1k
+rcode5 code_upper_source code5 1k
+rcode4 code_step_source code4 1k
+rcode3 code_upper_source code3 1k
+rcode2 code_upper_source code2 1k
+rcode1 code_upper_source code1 1k
+rcode0 code_step_source code0 1k
 xpin_code7 code7 0 cparasitic c=50f
 xpin_code6 code6 0 cparasitic c=50f
 xpin_code5 code5 0 cparasitic c=50f
@@ -66,8 +67,9 @@ xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
 .include $ROOT/cells/mistrim.spice
 
 * LOADS
-xload_a outa 0 cap_cmim w=81.6u l=81.6u
-xload_b outb 0 cap_cmim w=81.6u l=81.6u
+* The 10 pF is the column line, not a MIM on the chip, so it stays fixed at every corner.
+cload_a outa 0 10p
+cload_b outb 0 10p
 xwire_a outa 0 cparasitic c=50f
 xwire_b outb 0 cparasitic c=50f
 xload_dec dec 0 cparasitic c=5f
@@ -84,7 +86,7 @@ set failures = 0
 foreach index 1 2
   if $index eq 2
     alter vmode = 0
-    alter @vcode_low[pulse] = [ 0 $&vddc 0.5u 5n 5n 995n 2u ]
+    alter @vcode_upper[pulse] = [ 0 $&vddc 0.5u 5n 5n 995n 2u ]
   end
   tran 2n 16u 0 10n
   let average = 1e30
