@@ -35,12 +35,12 @@ XMRL1 G1 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1           ; 1.5 uA load
 XMRL2 G2 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1
 
 * OUTPUT STAGE
-XM6 OUT X VDD VDD sg13_lv_pmos w=60u l=0.5u ng=6            ; 65 to 95 uA, gm/ID 12, short to keep X light
-XM5 OUT IBIAS VSS VSS sg13_lv_nmos w=52u l=2u ng=6          ; 62 uA sink, gm/ID 14 so OUT reaches 0.15 V
+XM6 OUT X VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6            ; 31 to 62 uA, narrowed with XM5 to hold X and the cascode headroom
+XM5 OUT IBIAS VSS VSS sg13_lv_nmos w=30u l=2u ng=6          ; about 31 uA sink, sets the supply row and the falling slew
 
 * COMPENSATION
-XRZ X CZ VSS rppd w=1u l=22u b=0                            ; 5.8 kOhm, zero past the output pole
-XCC CZ OUT cap_cmim w=33.2u l=33.2u                         ; 1.65 pF, PM 51 deg in the low range at 8 pF
+XRZ X CZ VSS rppd w=1u l=79.6u b=0                          ; 21 kOhm, zero near the lower output pole
+XCC CZ OUT cap_cmim w=33.2u l=33.2u                         ; 1.65 pF, crossover 1.7 MHz at low-range code 0
 
 * WIRE LOADS
 XCW1 F1 VSS cparasitic c=10f

@@ -4,7 +4,7 @@ These three blocks hold both ladder buses at VG and turn the output bus current 
 
 ## Buffer
 
-The buffer is a folded cascode stage followed by a class-A output. The pMOS pair (XM1, XM2) has its gates at VG, so the folded nodes F1 and F2 are held near 0.3 V by one-transistor boost amplifiers (XMR1, XMR2) that drive the gates of the nMOS cascodes. The load is a low-voltage pMOS cascode mirror. The output stage is a pMOS common-source device (XM6) with a 62 uA nMOS sink (XM5), so the sink current sets the falling slew. Miller compensation is 1.65 pF with 5.8 kOhm in series.
+The buffer is a folded cascode stage followed by a class-A output. The pMOS pair (XM1, XM2) has its gates at VG, so the folded nodes F1 and F2 are held near 0.3 V by one-transistor boost amplifiers (XMR1, XMR2) that drive the gates of the nMOS cascodes. The load is a low-voltage pMOS cascode mirror. The output stage is a pMOS common-source device (XM6) with an nMOS sink (XM5) of about 31 uA, so the sink current sets the falling slew. Miller compensation is 1.65 pF with 21 kOhm in series. The sink was 62 uA and the resistor 5.8 kOhm until the supply-current fix (buffer-supply-current.md), and the figures below predate it.
 
 The buffer takes its bias from the 5 uA pushed into IBIAS, sunk in the nMOS diode XMB1. IBIAS sits at 0.23 to 0.36 V over the corners. The other bias lines (PB, NS, PC) are made inside the block.
 
