@@ -7,16 +7,17 @@ vsupply vdd 0 {vdd}
 iref iref 0 10u
 
 * CODE
-* A steps 0, 15, 0 while B holds 8. At 29 us A goes to 8 and B to 0, then B steps 15, 0.
-vcode7 code7_source 0 pwl(0 0 5u 0 5.005u {vdd} 17u {vdd} 17.005u 0 29u 0 29.005u {vdd})
-vcode_a code_a_source 0 pwl(0 0 5u 0 5.005u {vdd} 17u {vdd} 17.005u 0)
-vcode3 code3_source 0 pwl(0 {vdd} 29u {vdd} 29.005u 0 41u 0 41.005u {vdd} 53u {vdd} 53.005u 0)
-vcode_b code_b_source 0 pwl(0 0 41u 0 41.005u {vdd} 53u {vdd} 53.005u 0)
-rcode7 code7_source code7 1k
+* A and B walk (0,0) (15,0) (15,15) (0,15) (0,0) (0,15) (15,15) (15,0) (0,0), changing at 5 us
+* and then every 12 us. Each channel thus steps 0 to 15 and back with the other at 0 and at 15.
+vcode_a code_a_source 0 pwl(0 0 5u 0 5.005u {vdd} 29u {vdd} 29.005u 0 65u 0 65.005u {vdd}
++ 89u {vdd} 89.005u 0)
+vcode_b code_b_source 0 pwl(0 0 17u 0 17.005u {vdd} 41u {vdd} 41.005u 0 53u 0 53.005u {vdd}
++ 77u {vdd} 77.005u 0)
+rcode7 code_a_source code7 1k
 rcode6 code_a_source code6 1k
 rcode5 code_a_source code5 1k
 rcode4 code_a_source code4 1k
-rcode3 code3_source code3 1k
+rcode3 code_b_source code3 1k
 rcode2 code_b_source code2 1k
 rcode1 code_b_source code1 1k
 rcode0 code_b_source code0 1k
@@ -60,8 +61,9 @@ xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
 .include $ROOT/cells/mistrim.spice
 
 * LOADS
-xload_a outa 0 cap_cmim w=81.6u l=81.6u
-xload_b outb 0 cap_cmim w=81.6u l=81.6u
+* The column lines are plain capacitors, because they do not follow the kit's MIM corner.
+cload_a outa 0 10p
+cload_b outb 0 10p
 xwire_a outa 0 cparasitic c=50f
 xwire_b outb 0 cparasitic c=50f
 xload_dec dec 0 cparasitic c=5f
@@ -69,18 +71,19 @@ xload_dec dec 0 cparasitic c=5f
 .control
 set num_threads=1
 save v(outa) v(outb)
-tran 2n 65u 0 10n
+tran 2n 101u 0 10n
 
 * SETTLED LEVELS
 * Each level is taken 100 ns before the next code change. The level 4 us earlier must agree
-* within 0.1 mV, or no figure is printed.
-set nodes = ( outa outa outa outa outa outa outb outb outb outb outb outb )
-set points = ( 4.9e-6 16.9e-6 28.9e-6 40.9e-6 52.9e-6 64.9e-6 )
+* within 0.1 mV, or no figure is printed. Levels 1 to 9 are OUTA and 10 to 18 OUTB.
+set points = ( 4.9e-6 16.9e-6 28.9e-6 40.9e-6 52.9e-6 64.9e-6 76.9e-6 88.9e-6 100.9e-6 )
 set points = ( $points $points )
+set nodes = ( outa outa outa outa outa outa outa outa outa )
+set nodes = ( $nodes outb outb outb outb outb outb outb outb outb )
 set levels = ( )
 set failures = 0
 set worst_drift = 0
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let late = $points[$index]
   let early = late - 4e-6
   let level = 1e30
@@ -103,22 +106,32 @@ if $failures gt 0
 end
 
 * SHIFTS
-* A steps at 5 and 17 us, B at 41 and 53 us. The other channel is compared before and after.
-let b_on_a_rise = abs($levels[8] - $levels[7])*1e3
-let b_on_a_fall = abs($levels[9] - $levels[8])*1e3
-let a_on_b_rise = abs($levels[5] - $levels[4])*1e3
-let a_on_b_fall = abs($levels[6] - $levels[5])*1e3
-let shift_mv = max(max(b_on_a_rise, b_on_a_fall), max(a_on_b_rise, a_on_b_fall))
+* Named by the victim, its code and the other channel's edge
+let b0_a_rise = abs($levels[11] - $levels[10])*1e3
+let a15_b_rise = abs($levels[3] - $levels[2])*1e3
+let b15_a_fall = abs($levels[13] - $levels[12])*1e3
+let a0_b_fall = abs($levels[5] - $levels[4])*1e3
+let a0_b_rise = abs($levels[6] - $levels[5])*1e3
+let b15_a_rise = abs($levels[16] - $levels[15])*1e3
+let a15_b_fall = abs($levels[8] - $levels[7])*1e3
+let b0_a_fall = abs($levels[18] - $levels[17])*1e3
+let shift_a = max(max(a0_b_rise, a0_b_fall), max(a15_b_rise, a15_b_fall))
+let shift_b = max(max(b0_a_rise, b0_a_fall), max(b15_a_rise, b15_a_fall))
+let shift_mv = max(shift_a, shift_b)
 
 echo "settle_drift_mv = $worst_drift"
 echo "a_code0_v = $levels[1]"
 echo "a_code15_v = $levels[2]"
 echo "b_code0_v = $levels[10]"
-echo "b_code15_v = $levels[11]"
-echo "b_shift_a_rise_mv = $&b_on_a_rise"
-echo "b_shift_a_fall_mv = $&b_on_a_fall"
-echo "a_shift_b_rise_mv = $&a_on_b_rise"
-echo "a_shift_b_fall_mv = $&a_on_b_fall"
+echo "b_code15_v = $levels[13]"
+echo "a0_shift_b_rise_mv = $&a0_b_rise"
+echo "a0_shift_b_fall_mv = $&a0_b_fall"
+echo "a15_shift_b_rise_mv = $&a15_b_rise"
+echo "a15_shift_b_fall_mv = $&a15_b_fall"
+echo "b0_shift_a_rise_mv = $&b0_a_rise"
+echo "b0_shift_a_fall_mv = $&b0_a_fall"
+echo "b15_shift_a_rise_mv = $&b15_a_rise"
+echo "b15_shift_a_fall_mv = $&b15_a_fall"
 if $worst_drift gt 0.1
   echo "error: an output still moves by more than 0.1 mV where it is taken as settled"
   quit 1
