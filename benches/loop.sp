@@ -40,23 +40,33 @@ rt0 t0 0 1k
 * for the current injection (Tian), so that one AC run gives both.
 .subckt loop_core c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t3 t2 t1 t0 vdd
 iref iref 0 10u
-xmir iref ila ilb ivg iba ibb ibv vg mode range_a range_b t3 t2 t1 t0 vdd 0 mirror
-xvgr vg vg_sense ivg ibv vdd 0 vgref_core
+xmir iref ila ilb ivg iba ibb ibv vg_dump mode range_a range_b t3 t2 t1 t0 vdd 0 mirror
+xvgr vg_sink vg_sense ivg ibv vdd 0 vgref_core
 xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v
 + g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
 + gsplit gterm range_b range_be vdd 0 drivers
-xlad ila ilb busa busb vg
+xlad ila ilb busa busb vg_dump
 + g7o g7v g6o g6v g5o g5v g4o g4v
 + g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
 + gsplit gterm vdd 0 ladder
-xbfa vg busa amp_a iba vdd 0 buffer
+xbfa vg_a busa amp_a iba vdd 0 buffer
 xfba outa busa range_a vdd 0 fbnet
-xbfb vg busb amp_b ibb vdd 0 buffer
+xbfb vg_b busb amp_b ibb vdd 0 buffer
 xfbb outb busb range_be vdd 0 fbnet
 xwba busa 0 cparasitic c=30f
 xwbb busb 0 cparasitic c=30f
 xwvg vg 0 cparasitic c=80f
+xwsense vg_tap 0 cparasitic c=20f
+
+* VIRTUAL GROUND WIRES
+* Estimates as in the top level
+rwdump vg_dump vg 2.06
+rwsink vg_sink vg 2.58
+rwtapa vg vg_a 15.5
+rwtapb vg vg_b 15.5
+rwsensea vg_a vg_tap 41.2
+rwsenseb vg_b vg_tap 41.2
 
 * LOADS
 xload_a outa 0 cap_cmim w=81.6u l=81.6u
@@ -72,7 +82,7 @@ iinj_a 0 na dc 0 ac 0
 vprobe_b amp_b nb dc 0
 vinj_b outb nb dc 0 ac 0
 iinj_b 0 nb dc 0 ac 0
-vprobe_g vg ng dc 0
+vprobe_g vg_tap ng dc 0
 vinj_g vg_sense ng dc 0 ac 0
 iinj_g 0 ng dc 0 ac 0
 

@@ -1,6 +1,6 @@
-.subckt vgref VG IREFVG IBIAS VDD VSS
-* The core brings out the sense input so that the loop testbench can break the loop there.
-XCORE VG VG IREFVG IBIAS VDD VSS vgref_core
+.subckt vgref VG SENSE IREFVG IBIAS VDD VSS
+* The loop testbench instantiates the core alone.
+XCORE VG SENSE IREFVG IBIAS VDD VSS vgref_core
 .ends vgref
 
 .subckt vgref_core VG SENSE IREFVG IBIAS VDD VSS
