@@ -1,7 +1,7 @@
 MISTRIM settled output of all 256 codes, 8-bit mode, high range, untrimmed
 
-.option reltol=1e-4
-.param hold = 1u
+.option reltol=1e-4 klu trtol=50
+.param hold = 0.5u
 .param begin = 3u
 .csparam hold = {hold}
 .csparam begin = {begin}
@@ -68,8 +68,10 @@ xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
 .include $ROOT/cells/mistrim.spice
 
 * LOADS
-xload_a outa 0 cap_cmim w=81.6u l=81.6u
-xload_b outb 0 cap_cmim w=81.6u l=81.6u
+* The column lines are plain 10 pF capacitors, because a column line does not follow
+* the kit's MIM corner.
+cload_a outa 0 10p
+cload_b outb 0 10p
 xwire_a outa 0 cparasitic c=50f
 xwire_b outb 0 cparasitic c=50f
 xload_dec dec 0 cparasitic c=5f
@@ -78,9 +80,10 @@ xload_dec dec 0 cparasitic c=5f
 set num_threads=1
 set codes_file = dnl_codes.txt
 
-* BUS-END UNIT AT CODE 0
+* LADDER BIAS AT CODE 0
 * I_L is the sum of the leg currents, each read at its bus-end unit. g is the drain
-* conductance of the bit-0 unit, whose drop is a fraction of a millivolt.
+* conductance of the bit-0 unit, whose drop is a fraction of a millivolt. The ladder's gate
+* current is what VGL and VSW draw beyond the replica and the clamp.
 op
 let op_outa = v(outa)
 let il = @n.xip.xlad.xu7b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu6b.nsg13_lv_nmos[ids]
@@ -90,16 +93,26 @@ let il = il + @n.xip.xlad.xu1b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu0b.nsg13_lv_nm
 let il = il + @n.xip.xlad.xeub.nsg13_lv_nmos[ids] + @n.xip.xlad.xtub.nsg13_lv_nmos[ids]
 let unit_g = @n.xip.xlad.xu0b.nsg13_lv_nmos[gds]
 let vl = il/unit_g
+let n0_vg = v(xip.ila) - v(xip.vg)
+let gate_vgl = @n.xip.xmir.xmgl.nsg13_lv_pmos[ids] - @n.xip.xlad.xrep.nsg13_lv_nmos[ids]
+let gate_vsw = @n.xip.xmir.xmsw.nsg13_lv_pmos[ids] - @n.xip.xlad.xclp.nsg13_lv_pmos[ids]
+let gate_na = (abs(gate_vgl) + abs(gate_vsw))*1e9
 let il_ua = il*1e6
 let unit_g_us = unit_g*1e6
 set op_outa = "$&op_outa"
 set il_ua = "$&il_ua"
 set unit_g_us = "$&unit_g_us"
 set vl = "$&vl"
+set n0_vg = "$&n0_vg"
+set vgl = "$&v(xip.vgl)"
+set vsw = "$&v(xip.vsw)"
+set gate_na = "$&gate_na"
 
 * STAIRCASE
-* Code k is read 20 ns before the next code and again half a hold earlier. The two must
-* agree within 0.3 mV (0.1 LSB), or the file is removed.
+* Code k is read 20 ns before the next code and again 100 ns earlier. The output settles
+* with a time constant near 100 ns, so two reads within 0.03 mV leave it within about
+* 0.01 LSB of its final value. A looser time-step tolerance (trtol) halves the run time
+* and moved no code by more than 0.03 mV against the default at tt.
 save v(outa)
 let stop = begin + 256*hold
 tran 5n $&stop 0 100n
@@ -118,7 +131,7 @@ else
 end
 while code lt 256
   let late = begin + (code + 1)*hold - 20n
-  let early = late - hold/2
+  let early = late - 100n
   let level = 1e30
   let before = 1e30
   meas tran level find v(outa) at=$&late
@@ -142,8 +155,12 @@ end
 echo "il_ua = $il_ua"
 echo "unit_g_us = $unit_g_us"
 echo "vl_v = $vl"
+echo "n0_minus_vg_v = $n0_vg"
+echo "vgl_v = $vgl"
+echo "vsw_v = $vsw"
+echo "ladder_gate_na = $gate_na"
 echo "settle_drift_mv = $&worst_drift"
-if failures gt 0 or worst_drift gt 0.3
+if failures gt 0 or worst_drift gt 0.03
   echo "error: $&failures codes unmeasured or an output still moving, $codes_file removed"
   shell rm -f $codes_file
   quit 1
