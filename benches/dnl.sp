@@ -1,7 +1,7 @@
 MISTRIM settled output of all 256 codes, 8-bit mode, high range, untrimmed
 
 .option reltol=1e-4 klu trtol=50
-.param hold = 0.5u
+.param hold = 1u
 .param begin = 3u
 .csparam hold = {hold}
 .csparam begin = {begin}
@@ -95,7 +95,7 @@ let unit_g = @n.xip.xlad.xu0b.nsg13_lv_nmos[gds]
 let vl = il/unit_g
 let n0_vg = v(xip.ila) - v(xip.vg)
 let gate_vgl = @n.xip.xmir.xmgl.nsg13_lv_pmos[ids] - @n.xip.xlad.xrep.nsg13_lv_nmos[ids]
-let gate_vsw = @n.xip.xmir.xmsw.nsg13_lv_pmos[ids] - @n.xip.xlad.xclp.nsg13_lv_pmos[ids]
+let gate_vsw = @n.xip.xlad.xpas.nsg13_lv_pmos[ids] - @n.xip.xlad.xclp.nsg13_lv_pmos[ids]
 let gate_na = (abs(gate_vgl) + abs(gate_vsw))*1e9
 let il_ua = il*1e6
 let unit_g_us = unit_g*1e6

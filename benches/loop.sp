@@ -40,7 +40,7 @@ rt0 t0 0 1k
 * for the current injection (Tian), so that one AC run gives both.
 .subckt loop_core c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t3 t2 t1 t0 vdd
 iref iref 0 10u
-xmir iref ila ilb ivg iba ibb ibv vgl vsw vg_dump mode range_a range_b t3 t2 t1 t0 vdd 0 mirror
+xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode range_a range_b t3 t2 t1 t0 vdd 0 mirror
 xvgr vg_sink vg_sense ivg ibv vdd 0 vgref_core
 xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v

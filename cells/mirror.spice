@@ -1,4 +1,4 @@
-.subckt mirror IREF ILA ILB IVG IBA IBB IBV VGL VSW VG MODE RANGE_A RANGE_B T3 T2 T1 T0 VDD VSS
+.subckt mirror IREF ILA ILB IVG IBA IBB IBV VGL VG MODE RANGE_A RANGE_B T3 T2 T1 T0 VDD VSS
 
 * Densities: pMOS 0.31 uA/um at L = 2 um, nMOS 0.63 uA/um at L = 4 um, both in moderate
 * inversion. The pMOS sources keep 0.19 V of drain-source voltage at slow (0.22 V at tt).
@@ -92,10 +92,9 @@ XMBV BVX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2         ; as XMBA
 XMBVC IBV PC BVX VDD sg13_lv_pmos w=16u l=0.5u ng=2
 
 * LADDER GATE BIAS
-* Plain sources on the reference's gate, with no cascode: VGL sits 0.85 V up at slow under a
-* 1.08 V supply, and the VSW source must pass VDD where the clamp lets go.
+* A plain source on the reference's gate, with no cascode, because VGL sits 0.85 V up at
+* slow under a 1.08 V supply
 XMGL VGL IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2          ; 5 uA into the VGL replica
-XMSW VSW IREF VDD VDD sg13_lv_pmos w=4u l=2u                ; 1.25 uA pull-up of VSW
 
 * WIRE LOADS
 XWPT PT VSS cparasitic c=30f

@@ -3,7 +3,7 @@
 + TRIM3 TRIM2 TRIM1 TRIM0 MODE RANGE_A RANGE_B STROBE DEC VDD VSS
 
 * BIAS
-XMIR IREF ILA ILB IVG IBA IBB IBV VGL VSW VG_DUMP MODE RANGE_A RANGE_B TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS mirror
+XMIR IREF ILA ILB IVG IBA IBB IBV VGL VG_DUMP MODE RANGE_A RANGE_B TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS mirror
 XVGR VG_SINK VG_SENSE IVG IBV VDD VSS vgref
 
 * LADDER
