@@ -2,7 +2,7 @@
 
 * FEEDBACK
 XRF OUT BUS VSS rppd w=1u l=104.04u b=0                     ; 26.8 kOhm
-XCF OUT BUS cap_cmim w=41u l=41u                            ; 2.5 pF, R_f C_f 67 ns, sized for the low range at 8 pF bus
+XCF OUT BUS cap_cmim w=44.9u l=44.9u                          ; 3.0 pF, R_f C_f 80 ns, the fastest full-scale step at slow and tt
 
 * GROUND LEG
 XRG BUS VSS VSS rppd w=1u l=25.81u b=0                      ; 6.70 kOhm, low range alone

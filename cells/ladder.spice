@@ -12,10 +12,11 @@
 .param wsw=16u lsw=0.13u
 * series dummy: twice the leg switch, half its resistance
 .param wsd=32u
-* twin switches carry tens of nA behind 250 kOhm, so size does not matter
+* twin switches carry tens of nA behind 50 kOhm, so size does not matter
 .param wtw=1u
-* twin rhigh: 250 kOhm keeps the twin's channel capacitance off the bus
-.param ltr=84.6u
+* twin rhigh: 50 kOhm keeps most of the twin's channel capacitance off the bus above 2 MHz, and its
+* 80 ns time constant lets the charge a full-scale step leaves on the twin die out within the step
+.param ltr=16.9u
 
 * TWIN SIZES
 * Each twin draws its leg's gate current, fitted at tt and fast from the leg's simulated excess:

@@ -37,9 +37,15 @@ V_L, which raises the share of the buffer's input error.
 
 ## Fix
 
-Not fixed yet. The current is set by the oxide and the unit area, so neither a smaller unit
-(mismatch grows) nor a lower gate bias (q falls, and the unit must grow to keep the ladder out
-of saturation) removes it alone. A hand estimate at the fast corner, with the leakage term
-scaled from these runs and the mismatch term from the review's budget, puts the best trade
-near 0.9 to 1.0 LSB before the buffer's share. The dnl row is therefore listed as unmet in
-the pending list, and the remedies are studied in the corner work.
+The ladder now follows the revised plan (architecture, section "Ladder gate bias").
+
+- The units are 9.6 um by 6.5 um (62 um^2). Their gates sit on VGL, made by a diode-connected replica of a twelfth of a unit (same length, source on VG) fed with 5 uA from the mirror. I_L of 30 uA is then about half of a unit's saturation current at every corner. VGL came out at 0.82 to 0.85 V at all three corners, because the slow corner's higher threshold and the fast corner's lower mobility cancel.
+- The steering, dummy, split and termination switches and the drivers' last stage run from VSW, one pMOS VGS above VGL. At tt and slow that is above VDD, so VSW sits at VDD; at fast it is about 1.1 V instead of 1.32 V.
+- Every leg except the terminations has a leakage twin: a long device on VGL and a short one on VSW, with source and drain joined, behind 250 kOhm of rhigh and a switch pair driven opposite to the leg. The twin's two widths were fitted per leg from the leg's simulated excess at tt and fast (a scratch sweep of the ladder alone with ideal gate drive, one operating point per one-hot code, and the devices' own gate current from the model's `ige`).
+
+The ladder bench (`benches/ladder.sp`) prints each leg's excess before and after its twin. At fast the excess is 17.7 to 30.1 nA before and -1.2 to 1.5 nA after, and the ladder's DNL from its one-hot operating points is 0.057 LSB (ladder bench, fast, schematic).
+
+| largest DNL, no mismatch | first cut | now |
+|---|---|---|
+| ladder alone, fast | 15.5 LSB | 0.057 LSB (ladder bench) |
+| whole circuit, tt | 1.88 LSB | 0.069 LSB (dnl bench) |
