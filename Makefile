@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all gmid test top signoff calibration-slow dnl comparator clean
+.PHONY: all gmid test top signoff calibration-slow dnl comparator noise clean
 
 all: rtl gmid
 
@@ -36,6 +36,9 @@ dnl: rtl
 
 comparator:
 	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml comparator --corner $$corner --samples 0 -j 1; done
+
+noise:
+	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml noise --corner $$corner --samples 0 -j 1; done
 
 clean:
 	rm -rf build
