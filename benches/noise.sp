@@ -53,9 +53,11 @@ xwire_b outb 0 cparasitic c=50f
 xload_dec dec 0 cparasitic c=5f
 
 * COMPARATOR IN THE INTEGRATION PHASE
-* A second comparator with its strobe held high, so the tail conducts and the reset devices
-* are off. Its internal nodes are reached by their flattened names: both pair drains are held
-* near the middle of their integration swing and both latch outputs at their reset level, through
+* The comparator is a clocked circuit and ngspice has no periodic noise analysis, so its figure
+* is an estimate from .noise of a static bias that stands for the integration phase. This copy
+* has its strobe held high, so the tail conducts and the reset devices are off. Its internal
+* nodes are reached by their flattened names. Both pair drains are held at 0.15 V, the middle of
+* their swing before the latch pMOS conduct, and both latch outputs at their reset level, through
 * noiseless resistors so that the clamps add no noise. The pair's noise current then flows in
 * the clamps, and .noise refers it to VIN.
 vfront_in front_in 0 0.30 ac 1
