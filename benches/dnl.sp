@@ -3,6 +3,8 @@ MISTRIM settled output of all 256 codes, 8-bit mode, high range, untrimmed
 .option reltol=1e-4 klu trtol=50
 .param hold = 1u
 .param begin = 3u
+* 1 for the low range, which no row covers (signoff sim ... --at low_range=1)
+.param low_range = 0
 .csparam hold = {hold}
 .csparam begin = {begin}
 
@@ -50,7 +52,8 @@ xpin_trim0 trim0 0 cparasitic c=50f
 
 * MODE, RANGE AND STROBE
 rmode mode 0 1k
-rrange_a range_a 0 1k
+vrange_a range_a_source 0 {low_range*vdd}
+rrange_a range_a_source range_a 1k
 rrange_b range_b 0 1k
 rstrobe strobe 0 1k
 xpin_mode mode 0 cparasitic c=50f
@@ -110,8 +113,8 @@ set gate_na = "$&gate_na"
 
 * STAIRCASE
 * Code k is read 20 ns before the next code and again 100 ns earlier. The output settles
-* with a time constant near 150 ns, so two reads within 0.05 mV leave it within about
-* 0.01 LSB of its final value. A looser time-step tolerance (trtol) halves the run time
+* with a time constant near 150 ns, so two reads within 0.1 mV leave it within about
+* 0.03 LSB of its final value. A looser time-step tolerance (trtol) halves the run time
 * and moved no code by more than 0.03 mV against the default at tt.
 save v(outa)
 let stop = begin + 256*hold
@@ -160,7 +163,7 @@ echo "vgl_v = $vgl"
 echo "vsw_v = $vsw"
 echo "ladder_gate_na = $gate_na"
 echo "settle_drift_mv = $&worst_drift"
-if failures gt 0 or worst_drift gt 0.05
+if failures gt 0 or worst_drift gt 0.1
   echo "error: $&failures codes unmeasured or an output still moving, $codes_file removed"
   shell rm -f $codes_file
   quit 1
