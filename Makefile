@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all gmid test top signoff calibration-slow dnl comparator clean
+.PHONY: all gmid test top signoff calibration-slow dnl comparator crossings clean
 
 all: rtl gmid
 
@@ -36,6 +36,29 @@ dnl: rtl
 
 comparator:
 	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml comparator --corner $$corner --samples 0 -j 1; done
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, one run at a time;
+# the calibration at typical_low_supply gives the trim of the headroom runs there
+CROSSINGS := fast_low_supply fast_low_supply_wcs typical_low_supply slow_high_supply
+CROSSINGS_OUT := build/crossings
+
+crossings: rtl
+	@mkdir -p $(CROSSINGS_OUT); status=0; \
+	run() { name=$$1; shift; echo "$(SIGNOFF) sim benches/crossings.toml $$* -j 1"; \
+		$(SIGNOFF) sim benches/crossings.toml "$$@" -j 1 --out $(CROSSINGS_OUT)/$$name \
+			> $(CROSSINGS_OUT)/$$name.txt 2>&1 || status=1; \
+		cat $(CROSSINGS_OUT)/$$name.txt; }; \
+	for corner in $(CROSSINGS); do \
+		for bench in loop step comparator; do run $$bench.$$corner $$bench --corner $$corner; done; \
+	done; \
+	run headroom.fast_low_supply_wcs headroom --corner fast_low_supply_wcs --at trim=4; \
+	run cal.typical_low_supply cal --corner typical_low_supply --samples 0; \
+	log="$(CROSSINGS_OUT)/cal.typical_low_supply/spec/cal/*/run.log"; \
+	high=$$(sed -n 's/^trim_high = //p' $$log); low=$$(sed -n 's/^trim_low = //p' $$log); \
+	run step_calibrated.typical_low_supply step_calibrated --corner typical_low_supply \
+		--at trim_high=$$high --at trim_low=$$low; \
+	run headroom.typical_low_supply headroom --corner typical_low_supply --at trim=$$high; \
+	exit $$status
 
 clean:
 	rm -rf build
