@@ -93,7 +93,7 @@ The high-range step misses its 1.5 mV at typical_low_supply and fast_low_supply_
 | slow | 0.912 V | 0.168 V | 1.01 mV | 2.31 mV | `signoff sim benches/crossings.toml step --corner slow -j 1` |
 | fast | 0.823 V | 0.497 V | 0.80 mV | 1.30 mV | `signoff sim benches/crossings.toml step --corner fast -j 1` |
 
-The buffer note (`doc/notes/buffer-supply-current.md`) gave 0.47 mV at tt and 0.02 mV at slow on the falling edge after the lighter buffer, before the new ladder bias and the VG star wiring were merged, so the miss came with the merge. Headroom at code 255 does not explain it, because tt at 1.2 V misses with 0.33 V to spare. We did not look for the cause, and no cell was changed. The late return of X after slewing (buffer note) and the VG dip on a falling step (`doc/notes/fast-falling-step.md`) are the first places to look.
+The buffer note (`doc/notes/buffer-supply-current.md`) gave 0.47 mV at tt and 0.02 mV at slow on the falling edge after the lighter buffer, before the new ladder bias and the VG star wiring were merged, so the miss probably came in with that merge. We did not run the earlier commits to confirm it. Headroom at code 255 does not explain it, because tt at 1.2 V misses with 0.33 V to spare. We did not look for the cause, and no cell was changed. The late return of X after slewing (buffer note) and the VG dip on a falling step (`doc/notes/fast-falling-step.md`) are the first places to look.
 
 ## Code 255 at the fast, hot, low-supply crossing (R2)
 
