@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who
 were given only the requirements and the plan. They worked concrete cases by hand (linear
 and square-law ladder models, two-pole settling models) and ran no circuit simulation. A
-second reading of the plan added case S1. Each finding below has been fixed in the plan,
-and no limit of the specification was eased.
+second reading of the plan added case S1. After the first cut had run at typical, it was
+read again as a review reads it (netlists, benches and waveforms), and the change to the
+ladder's gate bias was reviewed by one reviewer who had no part in it. That second review
+gave R9 to R17, three of them from simulation of the first cut (R9, R15 and the phase
+margin case of R17). Each finding below has been fixed in the plan, and no limit of the
+specification was eased.
 
 The last column names the bench or test that covers the finding. Where that run is not
 made yet, the entry says so, and the matching row stands in ``signoff/pending``.
@@ -97,3 +101,76 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
        begins when the wait ends.
      - Case "start 5 us after reset" of ``tb/controller_tb.sv``, and bench ``top``, which
        requests calibration 2 us after reset.
+   * - R9
+     - Every ladder gate sat at VDD. A unit drew 10.7 nA of gate current at tt and 60 nA
+       at fast, each leg carried about three units' worth at every code, and the largest
+       DNL with no mismatch was 1.88 LSB at tt and 16.9 LSB at fast.
+     - blocking
+     - Unit gates on VGL from a replica fed with 5 uA, switches and the drivers' last stage
+       on VSW, leakage twins on every leg (R11).
+     - Row ``dnl`` (bench ``dnl``, 20 seeds at every corner, in CI). Bench ``ladder``
+       prints each leg's excess before and after its twin and the ladder's own DNL.
+   * - R10
+     - Seen from N0 the ladder is one unit returned to VG, so a lower unit gate bias alone
+       saturates it: at q = 0.3 V the fast corner would need twice the unit's saturation
+       current.
+     - blocking
+     - The replica is a twelfth of a unit, so I_L is half of a unit's saturation current
+       at every corner. Units of 9.6 um by 6.5 um (62 um^2).
+     - Bench ``dnl`` prints ``n0_minus_vg_v``, ``vl_v``, ``vgl_v`` and ``vsw_v`` at each
+       corner. Row ``dnl``.
+   * - R11
+     - A lower gate bias alone leaves about 20 nA a leg at fast, half of it from the
+       switches, and twins placed straight on the bus add 20 to 30 pF at code 255.
+     - serious
+     - A twin on every leg except the terminations, on both rails, fitted from the leg's
+       simulated excess at tt and fast, behind rhigh. C_f sized again (3.0 pF) and the
+       loop bench rerun. The twins' resistor is 50 kOhm rather than 250 kOhm, because
+       250 kOhm left a 400 ns tail after a full-scale step (doc/notes/twin-settling-tail.md).
+     - Bench ``ladder`` at fast, row ``dnl`` at fast, rows ``pm_high`` and ``pm_low``.
+       The low-range DNL at fast is a single run of bench ``dnl`` with ``--at
+       low_range=1``, outside CI.
+   * - R12
+     - A calibration start with MODE high at reset release, or with MODE and CAL_START
+       raised in one clock, runs an 8-bit search over the dual-mode outputs.
+     - serious
+     - Refuse the start on the MODE pin as well as its register.
+     - Not made yet: the controller repair and its testbench cases are open.
+   * - R13
+     - A CAL_START edge inside the setup window can set BUSY while the state stays idle,
+       and the controller then refuses everything until reset.
+     - serious
+     - Two-flop synchronisers, synchronous reset release, BUSY decoded from the state.
+     - Not made yet: the controller repair and its testbench case are open.
+   * - R14
+     - At tt the gate current left code 0 about 18 mV low, the trim scaled the range up,
+       and calibrated code 255 needed 1.03 to 1.05 V under a 1.08 V supply.
+     - serious
+     - The gate current is cancelled (R9 to R11). Calibrated code 255 must stay 0.1 V
+       under VDD at 1.08 V.
+     - The step bench at the calibrated trim at tt and 1.08 V, outside CI
+       (doc/crossings.md).
+   * - R15
+     - The supply bench toggled the channels in antiphase between codes 0 and 15. Both
+       stepping 14 to 15 drew 397.6 uA at tt.
+     - serious
+     - The bench takes that pattern. The buffers' class-A sinks are halved.
+     - Row ``supply_current`` (bench ``idd``).
+   * - R16
+     - VG had no wire resistance. About 4 Ohm of shared dump bus adds about 1 mV at the
+       victim's output, and the bench never put the victim at code 0.
+     - serious
+     - VG is a star of dump, sink and tap wires with estimated resistance, and the
+       regulator senses at the buffer taps. The victim is held at codes 0 and 15.
+     - Row ``crosstalk`` (bench ``xtalk``).
+   * - R17
+     - Benches that could not show what they claimed: the loop bench read the bus from the
+       first AC point, the 10 pF loads were kit MIMs, the comparator bench cancelled its
+       own kickback, the top bench printed its figure without a clean calibration, and
+       the bench reference flowed before the supply rose.
+     - serious
+     - An operating point before each AC run, fixed 10 pF loads, VIN of the comparator
+       through the real buffer and feedback network, the figure only after a clean
+       CAL_DONE, a reference that ramps with the supply.
+     - Each bench as mended, in CI (``loop``, ``step``, ``cal``, ``top``), and bench
+       ``comparator`` outside CI.
