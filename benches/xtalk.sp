@@ -60,6 +60,12 @@ xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
 + trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
+* START-UP HINT
+* The mirror's cascode bias is self-biased, and with mismatch at slow the operating point can
+* fall into a low-current solution. These starting values only guide the first iterations.
+.nodeset v(xip.xmir.pc)=0.55 v(xip.xmir.nb)=0.30 v(xip.xmir.nc)=0.68 v(xip.xmir.pt)=0.75
++ v(xip.vg)=0.11 v(xip.vgl)=0.84
+
 * LOADS
 * The column lines are plain capacitors, because they do not follow the kit's MIM corner.
 cload_a outa 0 10p
