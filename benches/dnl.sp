@@ -92,7 +92,8 @@ set codes_file = dnl_codes.txt
 * LADDER BIAS AT CODE 0
 * I_L is the sum of the leg currents, each read at its bus-end unit. g is the drain
 * conductance of the bit-0 unit, whose drop is a fraction of a millivolt. The ladder's gate
-* current is what VGL and VSW draw beyond the replica and the clamp.
+* current is what VGL and VSW draw beyond the replica and the clamp. The buffer's share of
+* the DNL at the major carry is 85 LSB times its input error over V_L.
 op
 let op_outa = v(outa)
 let il = @n.xip.xlad.xu7b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu6b.nsg13_lv_nmos[ids]
@@ -103,6 +104,8 @@ let il = il + @n.xip.xlad.xeub.nsg13_lv_nmos[ids] + @n.xip.xlad.xtub.nsg13_lv_nm
 let unit_g = @n.xip.xlad.xu0b.nsg13_lv_nmos[gds]
 let vl = il/unit_g
 let n0_vg = v(xip.ila) - v(xip.vg)
+let bus_error = (v(xip.busa) - v(xip.vg_a))*1e3
+let buffer_share = 85*abs(bus_error)*1e-3/vl
 let gate_vgl = @n.xip.xmir.xmgl.nsg13_lv_pmos[ids] - @n.xip.xlad.xrep.nsg13_lv_nmos[ids]
 let gate_vsw = @n.xip.xlad.xpas.nsg13_lv_pmos[ids] - @n.xip.xlad.xclp.nsg13_lv_pmos[ids]
 let gate_na = (abs(gate_vgl) + abs(gate_vsw))*1e9
@@ -113,6 +116,8 @@ set il_ua = "$&il_ua"
 set unit_g_us = "$&unit_g_us"
 set vl = "$&vl"
 set n0_vg = "$&n0_vg"
+set bus_error = "$&bus_error"
+set buffer_share = "$&buffer_share"
 set vgl = "$&v(xip.vgl)"
 set vsw = "$&v(xip.vsw)"
 set gate_na = "$&gate_na"
@@ -165,6 +170,8 @@ echo "il_ua = $il_ua"
 echo "unit_g_us = $unit_g_us"
 echo "vl_v = $vl"
 echo "n0_minus_vg_v = $n0_vg"
+echo "bus_error_mv = $bus_error"
+echo "buffer_share_lsb = $buffer_share"
 echo "vgl_v = $vgl"
 echo "vsw_v = $vsw"
 echo "ladder_gate_na = $gate_na"
