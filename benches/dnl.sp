@@ -1,7 +1,7 @@
 MISTRIM settled output of all 256 codes, 8-bit mode, high range, untrimmed
 
-.option reltol=1e-4 klu trtol=50
-.param hold = 1u
+.option reltol=1e-4 trtol=50
+.param hold = 1.5u
 .param begin = 3u
 * 1 for the low range, which no row covers (signoff sim ... --at low_range=1)
 .param low_range = 0
@@ -71,8 +71,8 @@ xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
 .include $ROOT/cells/mistrim.spice
 
 * START-UP HINT
-* The mirror's cascode bias is self-biased, and with mismatch at slow the operating point can
-* fall into a low-current solution. These starting values only guide the first iterations.
+* The mirror's cascode bias is self-biased and may have a low-current solution. These
+* starting values only guide the first iterations.
 .nodeset v(xip.xmir.pc)=0.55 v(xip.xmir.nb)=0.30 v(xip.xmir.nc)=0.68 v(xip.xmir.pt)=0.75
 + v(xip.vg)=0.11 v(xip.vgl)=0.84
 
@@ -123,10 +123,13 @@ set vsw = "$&v(xip.vsw)"
 set gate_na = "$&gate_na"
 
 * STAIRCASE
-* Code k is read 20 ns before the next code and again 100 ns earlier. The output settles
-* with a time constant near 150 ns, so two reads within 0.1 mV leave it within about
-* 0.03 LSB of its final value. A looser time-step tolerance (trtol) halves the run time
-* and moved no code by more than 0.03 mV against the default at tt.
+* Code k is read 20 ns before the next code and again 100 ns earlier. With a tail time
+* constant near 150 ns, two reads within 0.1 mV leave it within about 0.03 LSB of its final
+* value. At fast the output still moved by
+* up to 0.14 mV in the last 100 ns of a 1 us hold after the larger carries, so the hold is
+* 1.5 us. A looser time-step tolerance (trtol) shortens the run and moved no code by more
+* than 0.03 mV against the default at tt. KLU is not used: with it the operating point
+* failed for some mismatch seeds.
 save v(outa)
 let stop = begin + 256*hold
 tran 5n $&stop 0 100n

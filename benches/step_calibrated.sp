@@ -68,8 +68,8 @@ xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
 .include $ROOT/cells/mistrim.spice
 
 * START-UP HINT
-* The mirror's cascode bias is self-biased, and with mismatch at slow the operating point can
-* fall into a low-current solution. These starting values only guide the first iterations.
+* The mirror's cascode bias is self-biased and may have a low-current solution. These
+* starting values only guide the first iterations.
 .nodeset v(xip.xmir.pc)=0.55 v(xip.xmir.nb)=0.30 v(xip.xmir.nc)=0.68 v(xip.xmir.pt)=0.75
 + v(xip.vg)=0.11 v(xip.vgl)=0.84
 

@@ -126,7 +126,8 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - A twin on every leg except the terminations, on both rails, fitted from the leg's
        simulated excess at tt and fast, behind rhigh. C_f sized again (3.0 pF) and the
        loop bench rerun. The twins' resistor is 50 kOhm rather than 250 kOhm, because
-       250 kOhm left a 400 ns tail after a full-scale step (doc/notes/twin-settling-tail.md).
+       250 kOhm left a 400 ns tail after a full-scale step (design note "Settling tail from
+       the leakage twins, and the feedback capacitor").
      - Bench ``ladder`` at fast, row ``dnl`` at fast, rows ``pm_high`` and ``pm_low``.
        The low-range DNL at fast is a single run of bench ``dnl`` with ``--at
        low_range=1``, outside CI.
@@ -148,8 +149,8 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - serious
      - The gate current is cancelled (R9 to R11). Calibrated code 255 must stay 0.1 V
        under VDD at 1.08 V.
-     - The step bench at the calibrated trim at tt and 1.08 V, outside CI
-       (doc/crossings.md).
+     - The step and headroom benches at the calibrated trim at tt and 1.08 V, outside CI
+       (``make crossings``, recorded in the note on the crossings).
    * - R15
      - The supply bench toggled the channels in antiphase between codes 0 and 15. Both
        stepping 14 to 15 drew 397.6 uA at tt.
