@@ -45,7 +45,7 @@ rrange_b range_b 0 1k
 * IP CORE
 * The blocks are wired as in the top level, with the bus of channel A brought out so that an
 * AC current can be injected there. The comparator is left out, because it only loads OUTA.
-xmir iref ila ilb ivg iba ibb ibv vgl vsw vg_dump mode range_a range_b trim3 trim2 trim1 trim0 vdd 0 mirror
+xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode range_a range_b trim3 trim2 trim1 trim0 vdd 0 mirror
 xvgr vg_sink vg_sense ivg ibv vdd 0 vgref
 xdrv code7 code6 code5 code4 code3 code2 code1 code0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v
@@ -84,6 +84,11 @@ cload_b outb 0 10p
 
 * PROBE
 iprobe 0 busa dc 0 ac 1
+
+* START-UP HINT
+* The mirror's cascode bias is self-biased and may have a low-current solution. These
+* starting values only guide the first iterations.
+.nodeset v(xmir.pc)=0.55 v(xmir.nb)=0.30 v(xmir.nc)=0.68 v(xmir.pt)=0.75 v(vg)=0.11 v(vgl)=0.84
 
 .control
 set num_threads=1
