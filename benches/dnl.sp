@@ -1,7 +1,7 @@
 MISTRIM settled output of all 256 codes, 8-bit mode, high range, untrimmed
 
 .option reltol=1e-4 trtol=50
-.param hold = 1.5u
+.param hold = 1u
 .param begin = 3u
 * 1 for the low range, which no row covers (signoff sim ... --at low_range=1)
 .param low_range = 0
@@ -125,14 +125,12 @@ set gate_na = "$&gate_na"
 * STAIRCASE
 * Code k is read 20 ns before the next code and again 100 ns earlier. With a tail time
 * constant near 150 ns, two reads within 0.1 mV leave it within about 0.03 LSB of its final
-* value. At fast the output still moved by
-* up to 0.14 mV in the last 100 ns of a 1 us hold after the larger carries, so the hold is
-* 1.5 us. A looser time-step tolerance (trtol) shortens the run and moved no code by more
-* than 0.03 mV against the default at tt. KLU is not used: with it the operating point
-* failed for some mismatch seeds.
+* value. A looser time-step tolerance (trtol) shortens the run. The time step is capped at
+* 50 ns, because with 100 ns the integration left steps of up to 0.14 mV late in a hold.
+* KLU is not used: with it the operating point failed for some mismatch seeds.
 save v(outa)
 let stop = begin + 256*hold
-tran 5n $&stop 0 100n
+tran 5n $&stop 0 50n
 let worst_drift = 0
 let code = 0
 let failures = 0

@@ -17,7 +17,9 @@ A slow code ramp (1 us edges) failed too, with 'timestep too small' while an inp
 
 ## Staircase
 
-The bench runs the 256 codes as one binary-count transient from 3 us, with the bit sources' real 5 ns edges, one code every 1.5 us. Code k is read 20 ns before the next code and again 100 ns earlier, and the two reads must agree within 0.1 mV. With a tail time constant near 150 ns that leaves each code within about 0.03 LSB of its final value. A 1 us hold was enough at tt and slow, but at fast 5 of 20 seeds still moved by 0.10 to 0.14 mV in the last 100 ns after the carries into codes 64 and 192 (dnl bench, 20 seeds at fast, schematic), so the hold is 1.5 us. The first point must agree with the operating point within 0.1 mV. Otherwise the bench removes its code file and exits with an error. The post script runs the project's linearity extraction on the file, which also fails on a short file.
+The bench runs the 256 codes as one binary-count transient from 3 us, with the bit sources' real 5 ns edges, one code every 1 us. Code k is read 20 ns before the next code and again 100 ns earlier, and the two reads must agree within 0.1 mV. With a tail time constant near 150 ns that leaves each code within about 0.03 LSB of its final value.
+
+With the time step capped at 100 ns, 5 of 20 seeds at fast failed that check by 0.10 to 0.14 mV after the carries into codes 64 and 192 (dnl bench, 20 seeds at fast, schematic), and a 1.5 us hold did not cure it. A transient of the failing seed showed the output settled to 5 uV by 900 ns and then a step of 0.08 mV at 1.38 us with no code change, an artifact of the loose time-step tolerance with large steps. With the cap at 50 ns the same seed moved by at most 0.01 mV, its codes agreed within 0.034 mV with a 1.5 us hold, and one run took 2 min 48 s (copies of that seed's deck, fast, schematic). The first point must agree with the operating point within 0.1 mV. Otherwise the bench removes its code file and exits with an error. The post script runs the project's linearity extraction on the file, which also fails on a short file.
 
 Most of the run time is the model evaluation at the time points of each code change. The time-step tolerance `trtol` is 50 instead of 7. The KLU solver was tried and dropped, because with it the operating point failed for some mismatch seeds (note on the operating points with mismatch). At tt with no mismatch this staircase and one with the default tolerances and solver (the first cut's settings, on the same circuit) differ by at most 0.019 mV (code 128, rms 0.0035 mV), and the largest DNL was 0.0687 LSB against 0.0707 LSB, both at code 254. The default settings took 3 min 27 s and ours about 2 min 20 s while the machine was shared (dnl bench at tt with KLU and a 1 us hold, schematic, and a copy of its deck with the option line changed).
 
