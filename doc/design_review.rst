@@ -31,9 +31,9 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - VG lowered from 0.25 to 0.12 V to raise q. The budget uses V_L from gm/ID tables at
        each corner. Buffer offset sigma near 0.1 mV and at least 80 dB of gain. Chopping or
        auto-zero of the first stage is the fallback, to be decided before layout.
-     - Row ``dnl`` (bench ``dnl``), which also prints ``vl_v``. The layout is not drawn yet,
-       so the bench runs on the schematic ladder. One run takes 5 to 9 minutes, so it runs
-       outside CI (``make dnl``) and the row stands pending.
+     - Row ``dnl`` (bench ``dnl``, 20 seeds at every corner, in CI), which also prints
+       ``vl_v`` and the buffer's share of the DNL. The layout is not drawn yet, so the bench
+       runs on the schematic ladder.
    * - R2
      - Every voltage is a mirror current times an rppd resistance. At the slow corner
        code 255 sits at 1.037 V under a 1.08 V supply, where the class-A output has 49 to
@@ -43,8 +43,9 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - A 4-bit range trim on the mirror ratio, searched before the code. Its reset value
        sits 6.25 % low, and the DNL row is measured at that value. Buffer B rests in its
        low range in 8-bit mode.
-     - Bench ``dnl`` at the slow corner (outside CI). The code-255 gain check at ff,
-       1.08 V, 85 C and rppd +10 % is not run yet.
+     - Row ``dnl`` at the slow corner. The code-255 check at ff, 1.08 V, 85 C and rppd
+       +10 % (bench ``headroom``, ``make crossings``) gave 63.8 dB of buffer gain, under the
+       80 dB budget, with the top five steps within 0.045 LSB. It stands in the pending list.
    * - R3
      - Units sized for matching hang 14 to 32 pF on the output bus at code 0. With
        R_f = 80 kOhm a falling step takes 2.5 to 4 us to settle to 1.5 mV, and a two-pole
@@ -62,7 +63,8 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - Comparator offset sigma at most 1.0 mV, the trim restores the nominal LSB, and a
        noise term is estimated from ``.noise``.
      - Rows ``cal_high`` and ``cal_low`` (bench ``cal``, 20 seeds at every corner). The
-       noise estimate from ``.noise`` is not made yet.
+       noise estimate from ``.noise`` (bench ``noise``, ``make noise``) gives 2.5 to
+       3.2 mV at 3 sigma, which does not fit the budget. It stands in the pending list.
    * - R5
      - Controller sequences end with a silent wrong result: a start in dual mode, an
        update during step 3, IREF arriving after the start, a target out of range.
