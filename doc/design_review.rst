@@ -33,7 +33,10 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
        auto-zero of the first stage is the fallback, to be decided before layout.
      - Row ``dnl`` (bench ``dnl``, 20 seeds at every corner, in CI), which also prints
        ``vl_v`` and the buffer's share of the DNL. The layout is not drawn yet, so the bench
-       runs on the schematic ladder.
+       runs on the schematic ladder. Over 20 seeds the share reaches 0.41, 0.51 and 0.73 LSB
+       at tt, slow and fast (an estimate, 85 LSB times the bus error over V_L), over its
+       0.25 LSB budget, although the row holds. The chopping or auto-zero fallback is
+       therefore due. It is not built yet and stands in the pending list.
    * - R2
      - Every voltage is a mirror current times an rppd resistance. At the slow corner
        code 255 sits at 1.037 V under a 1.08 V supply, where the class-A output has 49 to

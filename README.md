@@ -36,55 +36,73 @@ linear. The buffer's rppd network gives V_OUT = (1 + R_f/R_g) VG - R_f I_BUS. Ev
 of that transfer is a mirror current times an rppd resistance, so a 4-bit range trim on the
 mirror removes the resistor's spread.
 
+The ladder's units are thin-oxide devices, whose gates conduct a small current into their
+channels. The unit gates therefore sit on VGL, about 0.82 V, set by a diode-connected replica
+of a twelfth of a unit fed with 5 uA, so that I_L is half a unit's saturation current at every
+corner. The switches and the drivers' last stage run from VSW, one pMOS VGS above VGL or at
+VDD where that is lower, made by a flipped voltage follower. Every leg has a leakage twin that
+draws the leg's gate current and steers it to the other bus, so the output bus carries the
+same excess at every code.
+
 ## Results
 
-No figure below is signed off.
+No figure below is signed off. Each comes from the schematic, because no block is drawn yet,
+so the rows that name the extracted ladder run on the schematic ladder.
 
-Each figure below comes from the schematic, because no block is drawn yet. The rows that
-name the extracted ladder therefore run on the schematic ladder. Except for the DNL, the
-figures come from one run of `signoff run signoff/mistrim.toml` in a clean clone, as CI runs
-it (SIGNOFF OPEN, with the unmet and unbuilt rows pending). The calibration rows give the
-worst of 20 mismatch seeds at each corner; the other rows are single runs with no mismatch.
+The figures in the first table come from one `.ci/run` in a clean clone on commit 78f2b71,
+recorded under Run times. Rows with 20 mismatch seeds give the worst seed at each corner, and
+the other rows are single runs with no mismatch.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.047 | 0.169 | 0.364 | top | met |
-| largest DNL, 8-bit high range, untrimmed | 0.8 LSB | 1.88 | 0.13 | 16.9 | dnl | unmet, outside CI |
-| full-scale high-range step, error at 1 us | 1.5 mV | 0.21 | 0.39 | 0.21 | step | met |
-| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 3.81 | 2.84 | 7.14 | cal | met |
-| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 1.82 | 1.60 | 6.66 | cal | met |
-| error before calibration, high range, 20 seeds | | 12 to 66 | 4 to 42 | 70 to 126 | cal | printed |
-| error before calibration, low range, 20 seeds | | 29 to 68 | 0.4 to 40 | 102 to 143 | cal | printed |
-| dual-mode crosstalk | 3 mV | 0.79 | 0.84 | 1.27 | xtalk | met |
-| buffer phase margin, high range | 50 deg | 68.2 | 73.4 | no figure | loop | unmet at fast |
-| buffer phase margin, low range | 50 deg | 56.7 | 63.1 | 51.4 | loop | met |
-| VG regulator phase margin | 50 deg | 64.6 | 65.9 | 65.1 | loop | met |
-| supply current, dual mode, 1 MHz updates | 400 uA | 358 | | | idd | met |
-| low-range step, error at 2 us (stretch) | 0.4 mV | 0.004 | 0.004 | 0.003 | step | met |
+| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.142 | 0.289 | 0.036 | top | met |
+| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.605 | 0.690 | 0.646 | dnl | met |
+| largest INL, same runs | | 0.92 | 1.15 | 1.06 | dnl | printed |
+| buffer's share of the DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.41 | 0.51 | 0.73 | dnl | over budget, pending |
+| full-scale high-range step, error at 1 us | 1.5 mV | 0.43 | 0.78 | 0.12 | step | met |
+| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 3.19 | 4.29 | 4.74 | cal | met |
+| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 2.21 | 2.10 | 2.70 | cal | met |
+| error before calibration, high range, 20 seeds | | 16 to 61 | 1.3 to 41 | 37 to 80 | cal | printed |
+| error before calibration, low range, 20 seeds | | 28 to 64 | 2.3 to 42 | 51 to 83 | cal | printed |
+| dual-mode crosstalk, victim at codes 0 and 15 | 3 mV | 0.80 | 0.79 | 1.42 | xtalk | met |
+| buffer phase margin, high range | 50 deg | 83.8 | 93.5 | 75.4 | loop | met |
+| buffer phase margin, low range | 50 deg | 82.0 | 94.1 | 68.0 | loop | met |
+| VG regulator phase margin | 50 deg | 66.2 | 68.6 | 63.6 | loop | met |
+| supply current, dual mode, both channels 14 to 15 at 1 MHz | 400 uA | 341.0 | | | idd | met |
+| low-range step, error at 2 us (stretch) | 0.4 mV | 0.056 | 0.078 | 0.035 | step | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | reset_tb | met |
 
-The calibration errors in mV are |OUTA - VTGT|. The high-range phase margins at tt and slow
-come from single `signoff sim` runs of the `loop` bench, because CI withholds the row's figure
-when one corner fails. The DNL figures come from single `signoff sim` runs of the `dnl` bench
-with no mismatch. At fast the calibration errors come within 1.5 mV of their limit, because
-the range trim reaches its top code there and the code search has to make up the rest.
+The calibration errors in mV are |OUTA - VTGT|. At fast the range trim ends at its top code
+for most seeds and the code search makes up the rest.
 
-Over the first five mismatch seeds at tt the DNL bench gave 1.80 to 2.18 LSB. One run of it
-takes 5 to 9 minutes, so it runs outside CI (`make dnl`, configuration `benches/sweeps.toml`)
-and its row stands in the pending list.
-The DNL misses because the gate current of the thin-oxide ladder units adds an almost equal
-current to every leg, which is large against the low bits. The same current pulls the
-untrimmed code 0 down to 0.052 V at fast, where buffer A's loop cannot close. Both are
-described in `doc/notes/ladder-gate-leakage.md`. The Verilog-A model, the search bench around
-it, the controller's OpenROAD flow and the drawn ladder are not built yet. `signoff/pending`
-lists every such item.
+Further runs outside CI, all on the schematic:
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| largest DNL, no mismatch | 0.070 LSB | | 0.162 LSB | `dnl` bench, `signoff sim` |
+| buffer's share of that DNL, estimate | 0.023 LSB | | 0.25 LSB | same runs (`buffer_share_lsb`) |
+| largest DNL and INL, low range, no mismatch | | | 0.38 LSB, 0.86 LSB | `dnl` bench with `--at low_range=1` |
+| leg excess at fast, before and after the twins | | | 17.6 to 30.0 nA, -1.7 to 1.0 nA | `ladder` bench |
+| ladder alone, largest DNL from its operating points | | | 0.030 LSB | `ladder` bench |
+| noise at 3 sigma, buffer and comparator, estimate from .noise | 2.80 mV | 2.47 mV | 3.22 mV | `make noise` |
+
+The noise estimate was made on commit 44b33ed, before C_f and the twins' resistor took their
+final values. The other runs in this table were made on the circuits of commit 78f2b71.
+
+The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
+At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed full-scale step misses its limit
+and the calibrated top code has less than 0.1 V of headroom. The noise estimate does not fit
+the calibration budget, and the buffer's share of the DNL is over its budget, so the first
+stage's chopping or auto-zero is due. These stand in `signoff/pending` with the other open
+items: a start-up device for the mirror, the Verilog-A model and the search bench around it,
+the controller's repairs and its OpenROAD flow, the drawn ladder and its planted fault, and
+the datasheet.
 
 ![Transfer, DNL and INL at tt](doc/linearity_tt.png)
 
 The plot shows one run of the `dnl` bench at tt on the schematic, with no mismatch and the
 range trim at its reset value. `doc/plot_linearity.py` generates it from the bench's
-`dnl_codes.txt` (it needs matplotlib). The DNL dips at every carry of the low bits, the mark of
-an equal excess current in each leg.
+`dnl_codes.txt` (it needs matplotlib).
 
 ## Set-up and use
 
@@ -102,7 +120,9 @@ project's sign-off tool. Only a run of `signoff run` whose last line is `SIGNOFF
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 `make signoff` runs every configuration in `signoff/` whole, as CI does (`.ci/run`).
-`make gmid` writes the gm/ID tables to `build/gmid/`.
+`make gmid` writes the gm/ID tables to `build/gmid/`. The benches kept outside CI run with
+`make crossings` (the crossings of the supply and temperature ranges), `make noise`,
+`make comparator` and `make dnl-low` (the low range's DNL with no mismatch).
 
 ## Repository
 
@@ -117,13 +137,13 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 
 ## Run times
 
-One calibration run at the slow corner (bench `cal`, both ranges on transistors with the
-controller, 54.5 us of simulated time) took 184 s of wall time on this machine while other
-simulations shared it. The whole-circuit bench `top` takes about 6 minutes at each corner, and
-one run of the 256-code `dnl` bench 5 to 9 minutes. With 20 seeds at three corners, the
-`dnl` row alone would need about 8 CPU-hours, so its bench runs outside CI. The `cal_high` and
-`cal_low` rows (60 runs of the `cal` bench) take most of CI's time.
+One run of the 256-code `dnl` bench takes about 3 minutes (2 min 48 s for one seed at fast
+alone), so its 60 runs add about 20 minutes to CI on 8 cores. The `cal_high` and `cal_low` rows
+(60 runs of the `cal` bench) and the `loop` bench, which takes an operating point before each
+of its 16 AC cases, take most of the rest.
 
-A whole CI run (`.ci/run` in a clean clone with an empty HOME, on this machine's 8 cores) took
-1806 s, about 30 minutes, of which `signoff run` took 1578 s for the rows and 212 s for the
-planted faults. Its last line was SIGNOFF OPEN: every failing item stands in the pending list.
+A whole CI run (`.ci/run` in a clean clone of commit 78f2b71 with an empty HOME, on this
+machine's 8 cores) took 3232 s, about 54 minutes, above the 40 minutes we aim at. Its last line was SIGNOFF OPEN:
+every failing item stands in the pending list, the planted faults were both caught, and the
+29 Python tests and both Icarus testbenches passed. The commits after it
+change only documents and the pending list's own rows.

@@ -22,7 +22,7 @@ The corners are defined in `benches/crossings.toml`, which includes the locked l
 
 `make crossings` runs cal, step_calibrated and headroom at typical_low_supply, and headroom at fast_low_supply_wcs at the reset trim 4. We also ran cal, step_calibrated and headroom at fast_low_supply and at fast_low_supply_wcs with the trims their own cal runs gave.
 
-The committed `benches/headroom.sp` still connects VSW to the mirror, which lost that pin when the rail moved into the ladder, so ngspice stops with "Too many parameters for subcircuit type mirror" and every headroom run of `make crossings` fails. The headroom figures below come from a copy of the deck with that one pin removed (`build/scratch/headroom.sp`), run through a copy of `benches/crossings.toml` that points at it (`build/scratch/crossings_headroom.toml`). The copy has no `.nodeset`, but its code 0 and code 255 agree with the step benches at the same trim to within 0.01 mV, so it found the same operating point.
+At b76c1e7 the committed `benches/headroom.sp` still connected VSW to the mirror, which lost that pin when the rail moved into the ladder, so ngspice stopped with "Too many parameters for subcircuit type mirror". The headroom figures below come from a copy of the deck with that one pin removed (`build/scratch/headroom.sp`), run through a copy of `benches/crossings.toml` that points at it. The deck was then mended in the same way, with the `.nodeset` of the other benches added. The mended deck at typical_low_supply with trim 13 gave 85.7, 98.9 and 90.2 dB and 0.115 V of headroom, the same as the copy (`signoff sim benches/crossings.toml headroom --corner typical_low_supply --at trim=13 -j 1`).
 
 ## Results
 

@@ -21,7 +21,7 @@ The input pair is 640 um2 per device, not the 1000 um2 first planned. Each devic
 
 ## Feedback network
 
-R_f (26.8 kOhm) and C_f (2.5 pF MIM) run from OUT to BUS. R_g is the 6.70 kOhm low-range resistor, paralleled by 9.13 kOhm and an nMOS switch at its ground end for the high range. An inverter inside the block drives the switch from RANGE, so RANGE low selects the high range. C_f was chosen for the low range at 8 pF of bus capacitance, where R_g C_bus is longest.
+R_f (26.8 kOhm) and C_f (2.5 pF MIM) run from OUT to BUS. R_g is the 6.70 kOhm low-range resistor, paralleled by 9.13 kOhm and an nMOS switch at its ground end for the high range. An inverter inside the block drives the switch from RANGE, so RANGE low selects the high range. C_f was first chosen for the low range at 8 pF of bus capacitance, where R_g C_bus is longest. With the second ladder it is 3.0 pF (note on the settling tail from the leakage twins).
 
 | corner | R_g high | R_g low | R_f | 1 + R_f/R_g (high) |
 |---|---|---|---|---|

@@ -43,9 +43,10 @@ The ladder now follows the revised plan (architecture, section "Ladder gate bias
 - The steering, dummy, split and termination switches and the drivers' last stage run from VSW, one pMOS VGS above VGL. At tt and slow that is above VDD, so VSW sits at VDD; at fast it is about 1.1 V instead of 1.32 V.
 - Every leg except the terminations has a leakage twin: a long device on VGL and a short one on VSW, with source and drain joined, behind 250 kOhm of rhigh and a switch pair driven opposite to the leg. The twin's two widths were fitted per leg from the leg's simulated excess at tt and fast (a scratch sweep of the ladder alone with ideal gate drive, one operating point per one-hot code, and the devices' own gate current from the model's `ige`).
 
-The ladder bench (`benches/ladder.sp`) prints each leg's excess before and after its twin. At fast the excess is 17.7 to 30.1 nA before and -1.2 to 1.5 nA after, and the ladder's DNL from its one-hot operating points is 0.057 LSB (ladder bench, fast, schematic).
+The ladder bench (`benches/ladder.sp`) prints each leg's excess before and after its twin. At fast the excess is 17.6 to 30.0 nA before and -1.7 to 1.0 nA after, and the ladder's DNL from its one-hot operating points is 0.030 LSB (ladder bench, fast, schematic, commit 78f2b71).
 
 | largest DNL, no mismatch | first cut | now |
 |---|---|---|
-| ladder alone, fast | 15.5 LSB | 0.057 LSB (ladder bench) |
-| whole circuit, tt | 1.88 LSB | 0.069 LSB (dnl bench) |
+| ladder alone, fast | 15.5 LSB | 0.030 LSB (ladder bench) |
+| whole circuit, tt | 1.88 LSB | 0.070 LSB (dnl bench) |
+| whole circuit, fast | 16.9 LSB | 0.162 LSB (dnl bench) |
