@@ -5,7 +5,7 @@
 
 * UNIT SIZE
 * W/L 1.48 with a replica of a twelfth: I_L of 30 uA is half the unit's saturation current,
-* q about 0.44 V, V_L about 0.08 V at every corner
+* V_L 0.07 to 0.12 V over the corners
 * 62 um^2 gives 0.14 % conductance sigma at the slow corner's q (AVT 3.9 mV um, beta 0.5 % um)
 .param wu=9.6u lu=6.5u
 * leg switch under 1 % of a unit at slow with its gate on VSW
