@@ -20,7 +20,8 @@
 
 * TWIN SIZES
 * Each twin draws its leg's gate current, fitted at tt and fast from the leg's simulated excess:
-* a VGL part at the unit's length and a VSW part at the switch's length.
+* a VGL part at the unit's length and a VSW part at the switch's length. Each is split
+* into fingers of under 10 um, the width a finger the PSP model holds to.
 .param wt7u=20.36u wt6u=16.37u wt6s=111.29u wt5u=22.2u wt5s=93.7u wt4u=29.26u wt4s=64.61u
 .param wt3u=29.65u wt3s=36.03u wt2u=28.42u wt2s=35.18u wt1u=27.4u wt1s=29.21u wt0u=26.03u wt0s=9.45u
 
