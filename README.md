@@ -146,4 +146,4 @@ A whole CI run (`.ci/run` in a clean clone of commit 78f2b71 with an empty HOME,
 machine's 8 cores) took 3232 s, about 54 minutes, above the 40 minutes we aim at. Its last line was SIGNOFF OPEN:
 every failing item stands in the pending list, the planted faults were both caught, and the
 29 Python tests and both Icarus testbenches passed. The commits after it
-change only documents, one comment in a cell and the pending list's own rows.
+change only documents, comments in the ladder cell and the pending list's own rows.
