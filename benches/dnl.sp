@@ -107,7 +107,7 @@ let n0_vg = v(xip.ila) - v(xip.vg)
 let bus_error = (v(xip.busa) - v(xip.vg_a))*1e3
 let buffer_share = 85*abs(bus_error)*1e-3/vl
 let gate_vgl = @n.xip.xmir.xmgl.nsg13_lv_pmos[ids] - @n.xip.xlad.xrep.nsg13_lv_nmos[ids]
-let gate_vsw = @n.xip.xlad.xpas.nsg13_lv_pmos[ids] - @n.xip.xlad.xclp.nsg13_lv_pmos[ids]
+let gate_vsw = @n.xip.xswr.xpas.nsg13_lv_pmos[ids] - @n.xip.xswr.xclp.nsg13_lv_pmos[ids]
 let gate_na = (abs(gate_vgl) + abs(gate_vsw))*1e9
 let il_ua = il*1e6
 let unit_g_us = unit_g*1e6

@@ -54,7 +54,8 @@ xdrv code7 code6 code5 code4 code3 code2 code1 code0 mode
 xlad ila ilb busa busb vg_dump
 + g7o g7v g6o g6v g5o g5v g4o g4v
 + g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
-+ gsplit gterm vgl vsw vdd 0 ladder
++ gsplit gterm vgl vsw 0 ladder
+xswr vgl vsw vdd 0 swrail
 xbfa vg_a busa outa iba vdd 0 buffer
 xfba outa busa range_a vdd 0 fbnet
 xbfb vg_b busb outb ibb vdd 0 buffer

@@ -45,7 +45,8 @@ xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
 xlad ila ilb busa busb vg
 + g7o g7v g6o g6v g5o g5v g4o g4v
 + g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
-+ gsplit gterm vgl vsw vdd 0 ladder
++ gsplit gterm vgl vsw 0 ladder
+xswr vgl vsw vdd 0 swrail
 vvg vg 0 0.12
 vbusa busa 0 0.12
 vbusb busb 0 0.12

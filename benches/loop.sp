@@ -49,7 +49,8 @@ xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
 xlad ila ilb busa busb vg_dump
 + g7o g7v g6o g6v g5o g5v g4o g4v
 + g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
-+ gsplit gterm vgl vsw vdd 0 ladder
++ gsplit gterm vgl vsw 0 ladder
+xswr vgl vsw vdd 0 swrail
 xbfa vg_a busa amp_a iba vdd 0 buffer
 xfba outa busa range_a vdd 0 fbnet
 xbfb vg_b busb amp_b ibb vdd 0 buffer

@@ -1,7 +1,7 @@
 .subckt ladder INA INB OUTA OUTB VG
 + G7O G7V G6O G6V G5O G5V G4O G4V
 + G3A G3B G3V G2A G2B G2V G1A G1B G1V G0A G0B G0V
-+ GSPLIT GTERM VGL VSW VDD VSS
++ GSPLIT GTERM VGL VSW VSS
 
 * UNIT SIZE
 * W/L 1.48 with a replica of a twelfth: I_L of 30 uA is half the unit's saturation current,
@@ -28,16 +28,6 @@
 * GATE BIAS
 * diode-connected replica at the unit's length, fed with 5 uA
 XREP VGL VGL VG VSS sg13_lv_nmos w={wu/12} l={lu}
-* SWITCH RAIL
-* Flipped voltage follower: VSW sits one pMOS VGS above VGL, and the pass device replaces the
-* charge that the drivers take at every update within tens of ns. A slow rail moves the switch
-* gates after a code change, and their displacement current reaches the bus. Where VGL plus that
-* VGS exceeds VDD (slow, cold, 1.08 V), the clamp lets go and the pass device ties VSW to VDD.
-XCLP VX VGL VSW VSW sg13_lv_pmos w=4u l=0.5u                 ; about 0.35 V at 2 uA
-XRVX VX VSS VSS rhigh w=0.5u l=135u                          ; 400 kOhm, about 2 uA at VX 0.85 V
-XPAS VSW VX VDD VDD sg13_lv_pmos w=8u l=0.5u                 ; pass device, hundreds of uA when VX falls
-XCSW VSW VSS cap_cmim w=58u l=58u                            ; 5 pF, output pole well under the VX pole
-
 * BIT 7 AT N0
 XU7A INA VGL G7M VSS sg13_lv_nmos w={wu} l={lu}
 XU7B G7M VGL N7L VSS sg13_lv_nmos w={wu} l={lu}
@@ -193,5 +183,4 @@ XWIA INA VSS cparasitic c=10f
 XWIB INB VSS cparasitic c=10f
 XWL VGL VSS cparasitic c=40f
 XWS VSW VSS cparasitic c=40f
-XWX VX VSS cparasitic c=5f
 .ends ladder

@@ -14,7 +14,8 @@ XDRV CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 MODE
 XLAD ILA ILB BUSA BUSB VG_DUMP
 + G7O G7V G6O G6V G5O G5V G4O G4V
 + G3A G3B G3V G2A G2B G2V G1A G1B G1V G0A G0B G0V
-+ GSPLIT GTERM VGL VSW VDD VSS ladder
++ GSPLIT GTERM VGL VSW VSS ladder
+XSWR VGL VSW VDD VSS swrail
 
 * CHANNEL A
 XBFA VG_A BUSA OUTA IBA VDD VSS buffer
