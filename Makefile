@@ -4,9 +4,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all gmid test top signoff calibration-slow dnl-low comparator noise crossings clean
+.PHONY: all gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings clean
 
-all: rtl gmid
+all: rtl gmid layout
+
+# drawn ladder core
+layout:
+	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet gdstk
+	$(PYTHON) layout/ladder.py build/gds/ladder.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/ladder.gds doc/ladder_layout.png
 
 # gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the three corners
 gmid:

@@ -174,13 +174,4 @@ XEUA N7 VGL EUM VSS sg13_lv_nmos w={wu} l={lu}
 XEUB EUM VGL EUL VSS sg13_lv_nmos w={wu} l={lu}
 XEUS EUL VSW VG VSS sg13_lv_nmos w={wsw} l={lsw} ng=2
 
-* WIRE LOADS
-* estimates for a common-centroid array about 200 um across
-XWA OUTA VSS cparasitic c=80f
-XWB OUTB VSS cparasitic c=50f
-XWG VG VSS cparasitic c=80f
-XWIA INA VSS cparasitic c=10f
-XWIB INB VSS cparasitic c=10f
-XWL VGL VSS cparasitic c=40f
-XWS VSW VSS cparasitic c=40f
 .ends ladder
