@@ -229,10 +229,14 @@ rows_of = {}
 for placed, track_y, _ in channels:
     for net in track_y:
         rows_of.setdefault(net, []).append(track_y[net])
+# Grounded trunks keep the switch gate lines off the output buses.
 trunk_nets = [net for net in rows_of if net in PORTS or len(rows_of[net]) > 1]
+gates = [net for net in trunk_nets if net.startswith("G") and net in PORTS]
+others = [net for net in trunk_nets if net not in gates and net not in ("VG", "OUTA", "OUTB")]
+order = others + ["shield0", "VG", "shield1", "OUTA", "shield2", "OUTB", "shield3"] + gates
 trunk_left = right_edge + 1.0
-trunk_x = {net: trunk_left + index * TRACK_PITCH for index, net in enumerate(trunk_nets)}
-width_all = trunk_left + len(trunk_nets) * TRACK_PITCH + 0.5
+trunk_x = {net: trunk_left + index * TRACK_PITCH for index, net in enumerate(order)}
+width_all = trunk_left + len(order) * TRACK_PITCH + 0.5
 bottom = channels[-1][2] - 1.0
 
 # ROUTING
@@ -254,6 +258,13 @@ for placed, track_y, tie_y in channels:
     rect(METAL1, -1.2, tie_y + 0.05, width_all + 0.2, tie_y + 0.35)
     contacts_along(tie_y + 0.12, 0.0, width_all - 0.5, vertical=False)
 for net, x in trunk_x.items():
+    if net.startswith("shield"):
+        rect(METAL3, x - TRACK_WIDTH / 2, bottom + 0.05, x + TRACK_WIDTH / 2, channels[0][2] + 0.35)
+        for _, _, tie_y in channels:
+            rect(METAL2, x - 0.3, tie_y + 0.05, x + 0.3, tie_y + 0.35)
+            rect(VIA1, x - 0.095, tie_y + 0.105, x + 0.095, tie_y + 0.295)
+            rect(VIA2, x - 0.095, tie_y + 0.105, x + 0.095, tie_y + 0.295)
+        continue
     rect(METAL3, x - TRACK_WIDTH / 2, min(rows_of[net]) - 0.2, x + TRACK_WIDTH / 2, max(rows_of[net]) + 0.2)
     if net in PORTS:
         cell.add(gdstk.Label(net, (snap(x), snap(max(rows_of[net]))), layer=METAL3_TEXT[0],
