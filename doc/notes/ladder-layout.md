@@ -45,7 +45,7 @@ The spec row comes from the same run (ladder bench, `benches/ladder_drawn.sp`), 
 
 The schematic figure at fast is from `signoff sim signoff/ladder.toml ladder --corner fast --schematic`. The difference comes from the junction areas that Magic gives the drawn diffusions. At fast the leg excesses after the twins are -1.54 to 0.91 nA on the extracted ladder.
 
-The row holds at all three corners. Signoff still reports it as failed, because the bench's mirror, drivers and switch rail have no layout, so the row needs a pending entry until they are drawn.
+The row holds at all three corners with capacitance only, but not once wire resistance is counted (see Open). Signoff still reports it as failed, because the bench's mirror, drivers and switch rail have no layout, so the row needs a pending entry until they are drawn.
 
 ## Bus capacitance
 
@@ -72,7 +72,7 @@ Every bus is two to four times its estimate, and VGL is sixteen times, because o
 
 ## Open
 
-- Wire resistance is not extracted. The tracks are 0.3 um wide. At the kit's Metal2 and Metal3 sheet resistance of about 0.1 Ohm/sq, a 50 um track is about 17 Ohm, or about 0.25 % of a unit in series with a leg. That is more than the switches' budget allows if it differs between legs. VG and the output buses also run as single 0.3 um trunks. The bus and leg tracks need widening, equal lengths per leg, or a check with resistance extracted.
+- Wire resistance breaks the DNL budget. The configuration extracts capacitance only. One run of the ladder bench at fast on a scratch copy of the configuration with `parasitics = "rc"` (`signoff sim`, extracted with resistance, mirror, drivers and switch rail as schematics) gave a largest DNL of 0.181 LSB at code 128, against 0.0277 LSB with capacitance only. Bit 7's excess rose to 35.6 nA and bit 3's to 7.9 nA. The tracks and trunks are 0.3 um wide, and at about 0.1 Ohm/sq a 50 um track is about 17 Ohm, or about 0.25 % of a unit in series with a leg. The leg tracks (N0L to N7L and the series nodes), the VG trunk and the output bus trunks need widening and equal lengths for each leg. The row should then be checked with resistance extracted.
 - The switch gate lines run beside the output buses in the twin channels.
 - XR34 is not common-centroid, and the series units pair off only as a set.
 - Most of the area goes to the routing channels and the eight twin rows, and the array's channels hold up to 15 tracks. A denser floorplan would share tracks between rows.
