@@ -90,25 +90,24 @@ set num_threads=1
 set codes_file = dnl_codes.txt
 
 * LADDER BIAS AT CODE 0
-* I_L is the sum of the leg currents, each read at its bus-end unit. g is the drain
-* conductance of the bit-0 unit, whose drop is a fraction of a millivolt. The ladder's gate
-* current is what VGL and VSW draw beyond the replica and the clamp. The buffer's share of
-* the DNL at the major carry is 85 LSB times its input error over V_L.
+* I_L is what the mirror's ladder-A outputs deliver. The ladder is drawn and its extracted
+* devices are renumbered, so it is read through its nets: the bit-0 bus-end unit carries
+* I_L/256 at a drain-source voltage of a fraction of a millivolt, which gives the unit's
+* conductance and V_L = I_L/g. The gate current drawn from VSW is what the switch rail's pass
+* device delivers beyond its clamp. The gate current drawn from VGL cannot be told apart from
+* the replica's on the extracted ladder; the ladder's schematic bench prints it leg by leg.
+* The buffer's share of the DNL at the major carry is 85 LSB times its input error over V_L.
 op
 let op_outa = v(outa)
-let il = @n.xip.xlad.xu7b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu6b.nsg13_lv_nmos[ids]
-let il = il + @n.xip.xlad.xu5b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu4b.nsg13_lv_nmos[ids]
-let il = il + @n.xip.xlad.xu3b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu2b.nsg13_lv_nmos[ids]
-let il = il + @n.xip.xlad.xu1b.nsg13_lv_nmos[ids] + @n.xip.xlad.xu0b.nsg13_lv_nmos[ids]
-let il = il + @n.xip.xlad.xeub.nsg13_lv_nmos[ids] + @n.xip.xlad.xtub.nsg13_lv_nmos[ids]
-let unit_g = @n.xip.xlad.xu0b.nsg13_lv_nmos[gds]
-let vl = il/unit_g
+let il = abs(@n.xip.xmir.xma1c.nsg13_lv_pmos[ids]) + abs(@n.xip.xmir.xma2c.nsg13_lv_pmos[ids])
+let il = il + abs(@n.xip.xmir.xma3c.nsg13_lv_pmos[ids]) + abs(@n.xip.xmir.xma4c.nsg13_lv_pmos[ids])
+let vl = 256*(v(xip.xlad.g0m) - v(xip.xlad.n0l))
+let unit_g = il/vl
 let n0_vg = v(xip.ila) - v(xip.vg)
 let bus_error = (v(xip.busa) - v(xip.vg_a))*1e3
 let buffer_share = 85*abs(bus_error)*1e-3/vl
-let gate_vgl = @n.xip.xmir.xmgl.nsg13_lv_pmos[ids] - @n.xip.xlad.xrep.nsg13_lv_nmos[ids]
 let gate_vsw = @n.xip.xswr.xpas.nsg13_lv_pmos[ids] - @n.xip.xswr.xclp.nsg13_lv_pmos[ids]
-let gate_na = (abs(gate_vgl) + abs(gate_vsw))*1e9
+let gate_na = abs(gate_vsw)*1e9
 let il_ua = il*1e6
 let unit_g_us = unit_g*1e6
 set op_outa = "$&op_outa"
@@ -175,7 +174,7 @@ echo "bus_error_mv = $bus_error"
 echo "buffer_share_lsb = $buffer_share"
 echo "vgl_v = $vgl"
 echo "vsw_v = $vsw"
-echo "ladder_gate_na = $gate_na"
+echo "switch_gate_na = $gate_na"
 echo "settle_drift_mv = $&worst_drift"
 if failures gt 0 or worst_drift gt 0.1
   echo "error: $&failures codes unmeasured or an output still moving, $codes_file removed"
