@@ -26,28 +26,28 @@ test: rtl
 	$(MAKE) --no-print-directory tb
 
 # whole circuit at the typical corner
-top: rtl
+top: rtl layout
 	$(SIGNOFF) sim signoff/mistrim.toml top --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # one calibration run at the slow corner, timed
-calibration-slow: rtl
+calibration-slow: rtl layout
 	time $(SIGNOFF) sim signoff/mistrim.toml cal --corner slow
 
 # runs outside CI; each prints its figures and leaves them under build/
 # the low range's DNL with no mismatch, which no row covers
-dnl-low: rtl
+dnl-low: rtl layout
 	for corner in tt slow fast; do $(SIGNOFF) sim signoff/mistrim.toml dnl --corner $$corner --samples 0 -j 1 \
 		--at low_range=1 --out build/dnl_low_$$corner; done
 
-comparator:
+comparator: layout
 	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml comparator --corner $$corner --samples 0 -j 1; done
 
-noise:
+noise: layout
 	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml noise --corner $$corner --samples 0 -j 1; done
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, one run at a time;
@@ -55,7 +55,7 @@ noise:
 CROSSINGS := fast_low_supply fast_low_supply_wcs typical_low_supply slow_high_supply
 CROSSINGS_OUT := build/crossings
 
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p $(CROSSINGS_OUT); status=0; \
 	run() { name=$$1; shift; echo "$(SIGNOFF) sim benches/crossings.toml $$* -j 1"; \
 		$(SIGNOFF) sim benches/crossings.toml "$$@" -j 1 --out $(CROSSINGS_OUT)/$$name \
