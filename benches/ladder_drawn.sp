@@ -2,65 +2,74 @@ MISTRIM drawn ladder alone: leg excess currents after the leakage twins
 
 .option reltol=1e-5
 
-* SUPPLY, REFERENCE AND BIAS
-vsupply vdd 0 {vdd}
-iref iref 0 10u
-.csparam vd = {vdd}
+* LADDER CURRENTS
+* The mirror's values at the reset trim in the high range and 8-bit mode, set for each corner
+* in the configuration. In 8-bit mode the mirror steers its B source into VG, so INB gets none.
+iina 0 ina_source {ina_current}
+vila ina_source ina 0
+iinb 0 inb 0
+ivgl 0 vgl {vgl_current}
 
-* CODE, MODE AND RANGE
-vc7 c7s 0 0
-vc6 c6s 0 0
-vc5 c5s 0 0
-vc4 c4s 0 0
-vc3 c3s 0 0
-vc2 c2s 0 0
-vc1 c1s 0 0
-vc0 c0s 0 0
-rc7 c7s c7 1k
-rc6 c6s c6 1k
-rc5 c5s c5 1k
-rc4 c4s c4 1k
-rc3 c3s c3 1k
-rc2 c2s c2 1k
-rc1 c1s c1 1k
-rc0 c0s c0 1k
-rmode mode 0 1k
-rrange_a range_a 0 1k
-rrange_b range_b 0 1k
-* trim at its reset value, 4
-rt3 t3 0 1k
-rt2 t2 vdd 1k
-rt1 t1 0 1k
-rt0 t0 0 1k
+* SWITCH RAIL
+* the rail's voltage under this load, behind about its output resistance at DC (1.0 to 1.6 kOhm)
+vrail rail 0 {rail_voltage}
+rrail rail vsw 1.3k
 
-* MIRROR, DRIVERS AND LADDER
-* The buses sit on sources at VG, which stand for the buffers' virtual grounds. The ladder's
-* input current passes an ammeter so that each leg can be compared with its binary share.
-xmir iref ila_mirror ilb ivg iba ibb ibv vgl vg mode range_a range_b t3 t2 t1 t0 vdd 0 mirror
-vila ila_mirror ila 0
-xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
-+ g7o g7v g6o g6v g5o g5v g4o g4v
-+ g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
-+ gsplit gterm range_b range_be vsw vdd 0 drivers
-xlad ila ilb busa busb vg
+* SWITCH GATES
+* As the drivers set them in 8-bit mode at code 0: every leg on its output bus, the split on, the
+* dual-mode termination and the OUTB switches off. A gate that the code moves has a pull-up to VSW
+* and a pull-down to ground, one of them 1 kOhm and the other open.
+rh_g7o g7o vsw 1k
+rl_g7o g7o 0 1e12
+rh_g7v g7v vsw 1e12
+rl_g7v g7v 0 1k
+rh_g6o g6o vsw 1k
+rl_g6o g6o 0 1e12
+rh_g6v g6v vsw 1e12
+rl_g6v g6v 0 1k
+rh_g5o g5o vsw 1k
+rl_g5o g5o 0 1e12
+rh_g5v g5v vsw 1e12
+rl_g5v g5v 0 1k
+rh_g4o g4o vsw 1k
+rl_g4o g4o 0 1e12
+rh_g4v g4v vsw 1e12
+rl_g4v g4v 0 1k
+rh_g3a g3a vsw 1k
+rl_g3a g3a 0 1e12
+rh_g3v g3v vsw 1e12
+rl_g3v g3v 0 1k
+rh_g2a g2a vsw 1k
+rl_g2a g2a 0 1e12
+rh_g2v g2v vsw 1e12
+rl_g2v g2v 0 1k
+rh_g1a g1a vsw 1k
+rl_g1a g1a 0 1e12
+rh_g1v g1v vsw 1e12
+rl_g1v g1v 0 1k
+rh_g0a g0a vsw 1k
+rl_g0a g0a 0 1e12
+rh_g0v g0v vsw 1e12
+rl_g0v g0v 0 1k
+rl_g3b g3b 0 1k
+rl_g2b g2b 0 1k
+rl_g1b g1b 0 1k
+rl_g0b g0b 0 1k
+rh_gsplit gsplit vsw 1k
+rl_gterm gterm 0 1k
+
+* LADDER
+* The buses sit on sources at VG, which stand for the buffers' virtual grounds.
+xlad ina inb busa busb vg
 + g7o g7v g6o g6v g5o g5v g4o g4v
 + g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
 + gsplit gterm vgl vsw 0 ladder
-xswr vgl vsw vdd 0 swrail
 vvg vg 0 0.12
 vbusa busa 0 0.12
 vbusb busb 0 0.12
 
-* BIAS LOADS
-* the regulator's, buffers' and regulator bias inputs as diodes of the same size
-xdvg ivg ivg 0 0 sg13_lv_nmos w=6u l=2u
-xdba iba iba 0 0 sg13_lv_nmos w=6u l=2u
-xdbb ibb ibb 0 0 sg13_lv_nmos w=6u l=2u
-xdbv ibv ibv 0 0 sg13_lv_nmos w=6u l=2u
-
 .control
 set num_threads=1
-set failures = 0
 
 * ONE-HOT CODES
 * Every ladder node stays where it is when the code changes, so the bus current of any code
@@ -68,37 +77,40 @@ set failures = 0
 * binary share of I_L plus its excess less its twin's current. The extracted ladder renumbers
 * its devices, so the twins' own gate currents are not probed here.
 op
+set first = $curplot
 let il = i(vila)
 let bus0 = i(vbusa)
-set il = "$&il"
-set bus0 = "$&bus0"
-
-* Each operating point makes a new plot, so the results are kept as variables.
-set contributions = ( )
-foreach source vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
-  alter $source = vd
-  op
-  let contribution = $bus0 - i(vbusa)
-  set contributions = ( $contributions $&contribution )
-  alter $source = 0
-end
 let contribution = vector(8)
-let k = 0
-foreach value $contributions
-  let contribution[k] = $value
-  let k = k + 1
+
+* A set bit moves its leg from the output bus to VG, and its twin the other way. The currents
+* stay as vectors in the first plot, because a printed value keeps only six digits.
+set clear = ( g0a g1a g2a g3a g4o g5o g6o g7o )
+set steer = ( g0v g1v g2v g3v g4v g5v g6v g7v )
+foreach bit 1 2 3 4 5 6 7 8
+  set off = $clear[$bit]
+  set on = $steer[$bit]
+  alter rh_$off = 1e12
+  alter rl_$off = 1k
+  alter rh_$on = 1k
+  alter rl_$on = 1e12
+  op
+  set last = $curplot
+  setplot $first
+  let contribution[$bit - 1] = bus0 - {$last}.vbusa#branch
+  alter rh_$off = 1k
+  alter rl_$off = 1e12
+  alter rh_$on = 1e12
+  alter rl_$on = 1k
 end
 
 * EXCESS OF EACH LEG
 let k = 7
-let worst_after = 0
 while k ge 0
-  let share = $il*2^k/256
+  let share = il*2^k/256
   let after = (contribution[k] - share)*1e9
   echo "excess_after_na_bit$&k = $&after"
   let k = k - 1
 end
-
 * LINEARITY OF THE BUS CURRENT
 * DNL at every code from the contributions, against the end-point LSB
 let code = 1
@@ -125,7 +137,7 @@ while code lt 256
   end
   let code = code + 1
 end
-let il_ua = $il*1e6
+let il_ua = il*1e6
 echo "il_ua = $&il_ua"
 echo "ladder_dnl_lsb = $&worst"
 echo "ladder_dnl_code = $&worst_code"
