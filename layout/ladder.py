@@ -1,6 +1,7 @@
 """Draws the M-2M ladder core as build/gds/ladder.gds, top cell ladder."""
 
 import os
+import re
 import sys
 
 import gdstk
@@ -10,7 +11,7 @@ GRID = 0.005
 # KIT LAYERS
 ACTIV, GATPOLY, CONT, NSD, METAL1, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0)
 SALBLOCK, SUBSTRATE, EXTBLOCK, POLYRES, HEATRES = (28, 0), (40, 0), (111, 0), (128, 0), (52, 0)
-VIA1, METAL2, VIA2, METAL3 = (19, 0), (10, 0), (29, 0), (30, 0)
+VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 METAL1_TEXT, METAL3_TEXT = (8, 25), (30, 25)
 
 # DEVICE SIZES
@@ -98,7 +99,11 @@ SD_END, SD_INNER = 0.34, 0.38        # diffusion beyond the last gate, between t
 ENDCAP = 0.18                        # gate beyond diffusion
 SLOT = 8.2                           # unit pitch in the array
 GAP = 1.0                            # between devices in a row
-TRACK_PITCH, TRACK_WIDTH = 0.62, 0.3
+TRACK_WIDTH, TRACK_SPACE = 0.3, 0.32
+WIDE_TRACK, WIDE_SPACE = 1.3, 0.4  # nets in series with the legs
+WIDE_TRUNK = 2.4                   # Metal3 with a Metal4 strap
+UNIT_STUB = 1.2                    # drain and source drops of a unit
+VIA, VIA_SPACE = 0.19, 0.29        # one cut, and the spacing that any array may use
 FIRST_TRACK = 0.95                   # below the diffusion
 ROW_WIDTH = 75.0
 ROW_NETS = 30
@@ -106,6 +111,10 @@ ROW_NETS = 30
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def carries_leg_current(net):
+    return re.fullmatch(r"INA|INB|OUTA|OUTB|VG|VGL|N\d[DL]?|G\dM|TU[ML]|EU[ML]", net) is not None
 
 
 cell = gdstk.Cell("ladder")
@@ -121,11 +130,25 @@ def contacts_along(x, y0, y1, vertical=True):
     count = max(1, int((y1 - y0 - 0.16) / 0.36) + 1)
     start = (y0 + y1) / 2 - ((count - 1) * 0.36 + 0.16) / 2
     for index in range(count):
-        position = start + index * 0.36
+        position = snap(start + index * 0.36)
+        x = snap(x)
         if vertical:
             rect(CONT, x, position, x + 0.16, position + 0.16)
         else:
             rect(CONT, position, x, position + 0.16, x + 0.16)
+
+
+def via_array(layer, x0, y0, x1, y1, margin_x, margin_y):
+    """As many cuts as fit in the box, centred, at least one."""
+    pitch = VIA + VIA_SPACE
+    columns = max(1, int((x1 - x0 - 2 * margin_x + VIA_SPACE) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 - 2 * margin_y + VIA_SPACE) / pitch + 1e-6))
+    left = snap((x0 + x1) / 2 - (columns * pitch - VIA_SPACE) / 2)
+    low = snap((y0 + y1) / 2 - (rows * pitch - VIA_SPACE) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, low + row * pitch
+            cell.add(gdstk.rectangle((x, y), (x + VIA, y + VIA), layer=layer[0], datatype=layer[1]))
 
 
 def mos_width(length, fingers):
@@ -144,7 +167,13 @@ def draw_mos(x, y, nets, width, length, fingers):
         contact = sd_left + 0.07 if index == 0 else sd_left + 0.11
         contacts_along(contact, y + 0.07, y + finger - 0.07)
         rect(METAL1, contact, y, contact + 0.16, y + finger)
-        terminals.append((contact + 0.08, y, source if index % 2 == 0 else drain, 0.16))
+        net = source if index % 2 == 0 else drain
+        if fingers == 1 and length > 2 * UNIT_STUB:
+            # The drop widens under the gate, away from the gate contact.
+            left, right = (contact, contact + UNIT_STUB) if index == 0 else (contact + 0.16 - UNIT_STUB, contact + 0.16)
+            terminals.append(((left + right) / 2, y, net, UNIT_STUB))
+        else:
+            terminals.append((contact + 0.08, y, net, 0.16))
         gate_left = contact + 0.16 + 0.11
         if index < fingers:
             rect(GATPOLY, gate_left, y - 0.48, gate_left + length, y + finger + ENDCAP)
@@ -202,13 +231,16 @@ def pack(groups):
 # PLACEMENT
 # Rows run from the top down. Every row has its own channel below it: one Metal2 track per net,
 # then a substrate tie. Metal1 stubs drop from each terminal to its net's track.
-rows = [(row, True) for row in array_rows] + [(row, False) for row in pack(switch_groups) + pack(twin_groups)]
+# Only the array and switch rows carry leg current; a twin row's tracks carry tens of nA and stay
+# narrow, so that the buses there keep their coupling to the gate lines small.
+rows = ([(row, True, True) for row in array_rows] + [(row, False, True) for row in pack(switch_groups)]
+        + [(row, False, False) for row in pack(twin_groups)])
 limit = WU + ENDCAP
 channels = []
 right_edge = 0.0
-for row, slotted in rows:
+for row, slotted, leg_rows in rows:
     height = WU if slotted else max(devices[name][2] / devices[name][4] for name in row)
-    y = limit - ENDCAP - height
+    y = snap(limit - ENDCAP - height)
     x, placed = 0.0, []
     for name in row:
         terminals, width, height = draw(name, x + 0.55, y)
@@ -219,39 +251,62 @@ for row, slotted in rows:
     for _, _, net, _ in placed:
         if net != "VSS" and net not in nets:
             nets.append(net)
-    track_y = {net: y - FIRST_TRACK - index * TRACK_PITCH for index, net in enumerate(nets)}
-    tie_y = y - FIRST_TRACK - max(len(nets) - 1, 0) * TRACK_PITCH - 0.75
+    track_y, edge = {}, y - FIRST_TRACK + TRACK_WIDTH / 2
+    for net in nets:
+        wide = leg_rows and carries_leg_current(net)
+        width = WIDE_TRACK if wide else TRACK_WIDTH
+        track_y[net] = (edge - width / 2, width)
+        edge -= width + (WIDE_SPACE if wide else TRACK_SPACE)
+    tie_y = edge - 0.3
     channels.append((placed, track_y, tie_y))
     limit = tie_y - 1.05
 
 # TRUNKS
 rows_of = {}
 for placed, track_y, _ in channels:
-    for net in track_y:
-        rows_of.setdefault(net, []).append(track_y[net])
+    for net, track in track_y.items():
+        rows_of.setdefault(net, []).append(track)
 # Grounded trunks keep the switch gate lines off the output buses.
 trunk_nets = [net for net in rows_of if net in PORTS or len(rows_of[net]) > 1]
 gates = [net for net in trunk_nets if net.startswith("G") and net in PORTS]
 others = [net for net in trunk_nets if net not in gates and net not in ("VG", "OUTA", "OUTB")]
-order = others + ["shield0", "VG", "shield1", "OUTA", "shield2", "OUTB", "shield3"] + gates
-trunk_left = right_edge + 1.0
-trunk_x = {net: trunk_left + index * TRACK_PITCH for index, net in enumerate(order)}
-width_all = trunk_left + len(order) * TRACK_PITCH + 0.5
+# The buses and gate lines take the trunks nearest the rows, so that the twin rows' tracks, where
+# they run side by side, stay short.
+order = ["shield0", "VG", "shield1", "OUTA", "shield2", "OUTB", "shield3"] + gates + ["shield4"] + others
+trunk_x, trunk_width, edge = {}, {}, right_edge + 1.0
+for net in order:
+    wide = carries_leg_current(net)
+    trunk_width[net] = WIDE_TRUNK if wide else TRACK_WIDTH
+    trunk_x[net] = edge + trunk_width[net] / 2
+    edge += trunk_width[net] + (WIDE_SPACE if wide else TRACK_SPACE)
+width_all = edge + 0.5
 bottom = channels[-1][2] - 1.0
 
 # ROUTING
+# Every drop lands on its track through a column of Via1 cuts, and every track meets its trunk
+# through an array of Via2 and, on a strapped trunk, Via3 cuts.
 for placed, track_y, tie_y in channels:
     for x, top, net, stub in placed:
-        low = tie_y + 0.2 if net == "VSS" else track_y[net] - 0.145
-        rect(METAL1, x - stub / 2, top, x + stub / 2, low)
-        if net != "VSS":
-            rect(METAL1, x - 0.105, track_y[net] - 0.145, x + 0.105, track_y[net] + 0.145)
-            rect(VIA1, x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
-    for net, track in track_y.items():
-        xs = [x for x, _, n, _ in placed if n == net] + ([trunk_x[net]] if net in trunk_x else [])
-        rect(METAL2, min(xs) - 0.2, track - TRACK_WIDTH / 2, max(xs) + 0.2, track + TRACK_WIDTH / 2)
+        if net == "VSS":
+            rect(METAL1, x - stub / 2, top, x + stub / 2, tie_y + 0.2)
+            continue
+        track, width = track_y[net]
+        pad = max(stub, 0.21)
+        rect(METAL1, x - stub / 2, top, x + stub / 2, track - width / 2)
+        rect(METAL1, x - pad / 2, track - width / 2, x + pad / 2, track + width / 2)
+        via_array(VIA1, x - pad / 2, track - width / 2, x + pad / 2, track + width / 2, 0.01, 0.06)
+    for net, (track, width) in track_y.items():
+        ends = [x - max(stub, 0.21) / 2 - 0.2 for x, _, n, stub in placed if n == net]
+        ends += [x + max(stub, 0.21) / 2 + 0.2 for x, _, n, stub in placed if n == net]
         if net in trunk_x:
-            rect(VIA2, trunk_x[net] - 0.095, track - 0.095, trunk_x[net] + 0.095, track + 0.095)
+            ends += [trunk_x[net] - trunk_width[net] / 2, trunk_x[net] + trunk_width[net] / 2]
+        rect(METAL2, min(ends), track - width / 2, max(ends), track + width / 2)
+        if net in trunk_x:
+            half = trunk_width[net] / 2 if width == WIDE_TRACK or not carries_leg_current(net) else TRACK_WIDTH / 2
+            box = (trunk_x[net] - half, track - width / 2, trunk_x[net] + half, track + width / 2)
+            via_array(VIA2, *box, 0.06, 0.06)
+            if width == WIDE_TRACK:
+                via_array(VIA3, *box, 0.06, 0.06)
     rect(ACTIV, -1.2, tie_y, width_all + 0.2, tie_y + 0.4)
     rect(SUBSTRATE, -1.2, tie_y, width_all + 0.2, tie_y + 0.4)
     rect(PSD, -1.1, tie_y - 0.1, width_all + 0.1, tie_y + 0.5)
@@ -265,10 +320,20 @@ for net, x in trunk_x.items():
             rect(VIA1, x - 0.095, tie_y + 0.105, x + 0.095, tie_y + 0.295)
             rect(VIA2, x - 0.095, tie_y + 0.105, x + 0.095, tie_y + 0.295)
         continue
-    rect(METAL3, x - TRACK_WIDTH / 2, min(rows_of[net]) - 0.2, x + TRACK_WIDTH / 2, max(rows_of[net]) + 0.2)
+    # A strapped trunk narrows below its last wide track.
+    half = trunk_width[net] / 2
+    low = min(track - width / 2 for track, width in rows_of[net])
+    high = max(track + width / 2 for track, width in rows_of[net])
+    wide = [track - width / 2 for track, width in rows_of[net] if width == WIDE_TRACK]
+    if wide:
+        rect(METAL3, x - half, min(wide), x + half, high)
+        rect(METAL4, x - half, min(wide), x + half, high)
+        rect(METAL3, x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, high)
+    else:
+        rect(METAL3, x - half, low, x + half, high)
     if net in PORTS:
-        cell.add(gdstk.Label(net, (snap(x), snap(max(rows_of[net]))), layer=METAL3_TEXT[0],
-                             texttype=METAL3_TEXT[1]))
+        top = max(track for track, _ in rows_of[net])
+        cell.add(gdstk.Label(net, (snap(x), snap(top)), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
 # SUBSTRATE RING
 ring_top = 0.0 + WU + ENDCAP + 1.2
