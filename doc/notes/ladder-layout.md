@@ -4,13 +4,17 @@ The ladder core is drawn by `layout/ladder.py` with gdstk into build/gds/ladder.
 
 ## Floorplan
 
-The cell is 118.0 um by 319.9 um (37,841 um^2 as LVS reports it). From the top down it contains:
+The cell is 203.7 um by 414.0 um (84,445 um^2 as LVS reports it). From the top down it contains:
 
 - the unit array, 9 columns by 7 rows of 9.6 um by 6.5 um units on an 8.2 um pitch, with one ring of dummy units around the inner 7 by 5 grid;
 - two rows of leg switches, series dummies, the split switch and the termination switches;
 - eight twin rows, one for each bit, each holding the twin's VGL part, its VSW part, its rhigh and its switches.
 
-Every row has a routing channel below it, with one Metal2 track for each net that the row uses and a ptap strip to VSS at the bottom. Each terminal drops on Metal1 to its net's track. Nets used in more than one row, and every port, continue on a vertical Metal3 trunk in a field to the right of the rows, where each port is labelled on Metal3. VSS is the ptap strips and the ptap ring around the cell, labelled on Metal1. Four grounded Metal3 trunks, tied to every ptap strip, separate VG, OUTA and OUTB from each other and from the switch gate lines.
+Every row has a routing channel below it, with one Metal2 track for each net that the row uses and a ptap strip to VSS at the bottom. Each terminal drops on Metal1 to its net's track. Nets used in more than one row, and every port, continue on a vertical Metal3 trunk in a field to the right of the rows, where each port is labelled on Metal3. VSS is the ptap strips and the ptap ring around the cell, labelled on Metal1.
+
+The nets in series with the legs are routed wide, because a unit is about 3.3 kOhm and 0.1 % of it is 3 Ohm. These are the ladder nodes, the series and leg nodes, the termination nodes, OUTA, OUTB, VG and VGL. In the array and switch rows their tracks are 1.3 um wide and every drop lands through a column of Via1 cuts. The drain and source drops of a unit are 1.2 um wide and carry three such columns. Their trunks are 2.4 um of Metal3 strapped with Metal4, joined to each track by arrays of Via2 and Via3. A single cut is 9 Ohm in Magic's extraction, so no leg current passes a lone via. The twin rows carry only gate current, so their tracks stay 0.3 um wide and each wide trunk narrows to 0.3 um below the switch rows.
+
+The trunks of VG, OUTA, OUTB and the switch gate lines sit nearest the rows, so the tracks of the twin rows, where buses and gate lines run side by side, end within a few um of the devices. Five grounded Metal3 trunks, tied to every ptap strip, separate VG, OUTA and OUTB from each other, from the gate lines and from the wide trunks.
 
 The dummies have gate, source and drain on VSS, so LVS drops them as shorted devices. The ptap strips keep every nMOS within the 20 um of a substrate tie that LU.b asks for.
 
@@ -33,35 +37,41 @@ The inner grid, with the replica at its centre (column 3, row 2, counted from th
 
 ## Results
 
-DRC and LVS are from `signoff run signoff/ladder.toml` on the present script. The kit's KLayout deck finds no violation (one thread, density and antenna rules not run). LVS matches 108 devices and 30 ports. The drawn twin fingers differ from the schematic's widths by at most 0.03 % after snapping to the 5 nm grid.
+DRC and LVS are from `signoff run signoff/ladder.toml` on the present script. The kit's KLayout deck finds no violation (one thread, density and antenna rules not run). LVS matches 108 devices and 30 ports. The drawn twin fingers differ from the schematic's widths by at most 0.03 % after snapping to the 5 nm grid. The run ends in SIGNOFF PASS, and the planted fault (the upper twins' switch gates exchanged) is caught by LVS.
 
-The spec row comes from the same run (ladder bench, `benches/ladder_drawn.sp`), extracted ladder with capacitance only, mirror, drivers and switch rail as schematics, no mismatch:
+The spec row comes from the same run. The bench, `benches/ladder_drawn.sp`, holds the drawn ladder alone. INA is fed by a current source at the mirror's high-range value at the reset trim, INB gets nothing because the mirror steers its B source into VG in 8-bit mode, and VGL gets the replica's current from a source. VSW comes from a source at the switch rail's voltage behind 1.3 kOhm, about the rail's output resistance at DC (1.0 to 1.6 kOhm over the corners). Each switch gate is pulled to VSW or to ground through 1 kOhm, as the drivers set it in 8-bit mode. The buses sit on sources at VG. The values for each corner are in the configuration, read from an operating point of the schematic ladder bench:
 
-| corner | largest DNL, extracted | largest DNL, schematic |
-|---|---|---|
-| tt | 0.0128 LSB | |
-| slow | 0.0112 LSB | |
-| fast | 0.0277 LSB | 0.0300 LSB |
+| corner | INA | VGL current | VSW |
+|---|---|---|---|
+| tt | 27.70 uA | 5.087 uA | 1.1989 V |
+| slow | 26.43 uA | 5.044 uA | 1.0800 V |
+| fast | 29.40 uA | 5.097 uA | 1.1847 V |
 
-The schematic figure at fast is from `signoff sim signoff/ladder.toml ladder --corner fast --schematic`. The difference comes from the junction areas that Magic gives the drawn diffusions. At fast the leg excesses after the twins are -1.54 to 0.91 nA on the extracted ladder.
+These follow the mirror and the switch rail as they stand, and must be read again when either changes. Largest DNL, extracted ladder with capacitance only, no mismatch:
 
-The row holds at all three corners with capacitance only, but not once wire resistance is counted (see Open). Signoff still reports it as failed, because the bench's mirror, drivers and switch rail have no layout, so the row needs a pending entry until they are drawn.
+| corner | wide routing | 0.3 um routing | 0.3 um routing, old bench |
+|---|---|---|---|
+| tt | 0.0121 LSB (code 128) | 0.0121 LSB | 0.0128 LSB |
+| slow | 0.0109 LSB (code 128) | 0.0109 LSB | 0.0112 LSB |
+| fast | 0.0287 LSB (code 32) | 0.0287 LSB | 0.0277 LSB |
+
+The first column is the run above. The second is the same bench on the previous layout. The third is the old bench, with the mirror, drivers and switch rail as schematics, as it was signed. The old bench kept the bus currents as printed values with six digits, which is 0.1 nA on bit 7's 13.9 uA, or about 0.001 LSB. With that mended and nothing else changed, it gives the second column's figures within 1e-5 LSB at every corner (`signoff sim` on a scratch copy), so the bench sources stand in for the mirror, drivers and rail to that accuracy. At fast the leg excesses after the twins are -1.52 to 0.93 nA.
 
 ## Bus capacitance
 
 Extracted wiring capacitance (`signoff extract signoff/ladder.toml ladder`), summed over every capacitor on the net, against the schematic's old estimates:
 
-| net | estimate | extracted, to VSS | extracted, to other nets | extracted, total |
-|---|---|---|---|---|
-| OUTA | 80 fF | 69.2 fF | 154.9 fF | 224.1 fF |
-| OUTB | 50 fF | 49.3 fF | 103.4 fF | 152.7 fF |
-| VG | 80 fF | 86.5 fF | 223.1 fF | 309.6 fF |
-| INA | 10 fF | 2.2 fF | 38.1 fF | 40.3 fF |
-| INB | 10 fF | 5.0 fF | 62.9 fF | 67.9 fF |
-| VGL | 40 fF | 366.8 fF | 264.2 fF | 631.1 fF |
-| VSW | 40 fF | 64.6 fF | 144.1 fF | 208.7 fF |
+| net | estimate | 0.3 um routing, to VSS | 0.3 um routing, total | wide routing, to VSS | wide routing, total |
+|---|---|---|---|---|---|
+| OUTA | 80 fF | 69.2 fF | 224.1 fF | 42.7 fF | 172.1 fF |
+| OUTB | 50 fF | 49.3 fF | 152.7 fF | 19.9 fF | 106.6 fF |
+| VG | 80 fF | 86.5 fF | 309.6 fF | 78.5 fF | 273.2 fF |
+| INA | 10 fF | 2.2 fF | 40.3 fF | 11.8 fF | 89.4 fF |
+| INB | 10 fF | 5.0 fF | 67.9 fF | 27.3 fF | 175.6 fF |
+| VGL | 40 fF | 366.8 fF | 631.1 fF | 405.2 fF | 804.8 fF |
+| VSW | 40 fF | 64.6 fF | 208.7 fF | 104.9 fF | 331.2 fF |
 
-Every bus is two to four times its estimate, and VGL is sixteen times, because of its track in every array row and the twin rows. Most of the bus capacitance is coupling. The largest switch gate couplings are GSPLIT to OUTA (30.7 fF), GTERM to OUTB (30.5 fF) and GTERM to VG (25.9 fF). They come from Metal2 tracks that run side by side in the twin rows' channels. A gate edge of about 1 V puts up to 31 fC on the bus. The step, loop and crosstalk rows have not been run with these loads yet.
+The buses lost capacitance although their tracks in the switch rows widened, because the twin rows' tracks are now short. The ladder nodes and VGL gained it from their wide tracks and trunks. Most of every figure is coupling. The largest switch gate couplings are now OUTB to GTERM (21.3 fF), OUTA to GSPLIT (20.4 fF) and OUTB to GSPLIT (19.0 fF), against 30.7 fF before. A gate edge of about 1 V puts up to 21 fC on a bus. The step, loop and crosstalk rows have not been run with these loads yet.
 
 ## Failures met
 
@@ -69,10 +79,14 @@ Every bus is two to four times its estimate, and VGL is sixteen times, because o
 - The first twin row was placed from the height of the switch row above it, so the top of XT6S (9.27 um fingers) ran into that row's ptap strip. DRC reported Act.c, Cnt.f and Cnt.j near XT6S. Each row is now placed from its own tallest finger.
 - The grounded Metal2 pads on the ptap strips, 0.3 um by 0.3 um, broke the Metal2 minimum area of 0.144 um^2 (M2.d). They are now 0.6 um wide.
 - The ladder bench reads the twins' gate currents through the schematic's device names, which the extracted netlist renumbers. The drawn ladder's configuration therefore uses `benches/ladder_drawn.sp`, which prints the same DNL and excesses after the twins, without the excesses before them.
+- With the mirror, drivers and switch rail in its bench, the row failed in signoff even where it held, because those blocks have no layout. The bench now feeds the ladder alone from sources.
+- The drawn ladder's bench carried the bus currents from one operating point to the next as printed values, with six digits, which moved the DNL by up to 0.0007 LSB. It now keeps them as vectors in the first plot.
+- The first wide routing placed the rows off the 5 nm grid, so the contact squares snapped to unequal sides and DRC reported CntB.a1 and CntB.d in the twin rows. Rows and contacts are now snapped before they are drawn.
+- The first wide routing also put the wide trunks between the rows and the bus trunks. The twin rows' bus and gate tracks then ran side by side across 100 um of trunks, and OUTA to GSPLIT rose to 77.9 fF with OUTA at 413 fF in all. The bus and gate trunks now come first.
 
 ## Open
 
-- Wire resistance breaks the DNL budget. The configuration extracts capacitance only. One run of the ladder bench at fast on a scratch copy of the configuration with `parasitics = "rc"` (`signoff sim`, extracted with resistance, mirror, drivers and switch rail as schematics) gave a largest DNL of 0.181 LSB at code 128, against 0.0277 LSB with capacitance only. Bit 7's excess rose to 35.6 nA and bit 3's to 7.9 nA. The tracks and trunks are 0.3 um wide, and at about 0.1 Ohm/sq a 50 um track is about 17 Ohm, or about 0.25 % of a unit in series with a leg. The leg tracks (N0L to N7L and the series nodes), the VG trunk and the output bus trunks need widening and equal lengths for each leg. The row should then be checked with resistance extracted.
-- The switch gate lines run beside the output buses in the twin channels.
+- Wire resistance. With 0.3 um routing, one run of the ladder bench at fast on a scratch copy of the configuration with `parasitics = "rc"` gave a largest DNL of 0.181 LSB at code 128 (`signoff sim`, extracted with resistance, bench sources), with bit 7's excess at 35.5 nA and bit 3's at 7.8 nA. The resistance from the port or the first device to the other terminals of a net was 35 to 110 Ohm on the ladder nodes and 40 to 120 Ohm on OUTA and VG, mostly single vias and 0.3 um trunks. The wide routing is meant to bring this under 0.10 LSB, but it has not been measured with resistance yet. Magic's resistance extraction of the wide routing runs for more than 15 minutes, against under 5 for the 0.3 um routing, because of its many via cuts.
+- Leg lengths are not equalised. A leg's tracks run from its column to the trunk field, so the legs at the left of the array have up to about 60 um more of 1.3 um track, about 4 Ohm.
 - XR34 is not common-centroid, and the series units pair off only as a set.
-- Most of the area goes to the routing channels and the eight twin rows, and the array's channels hold up to 15 tracks. A denser floorplan would share tracks between rows.
+- The wide routing more than doubles the area. Most of it goes to the routing channels, the eight twin rows and the field of wide trunks. A denser floorplan would share tracks between rows.
