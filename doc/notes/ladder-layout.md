@@ -86,7 +86,7 @@ The buses lost capacitance although their tracks in the switch rows widened, bec
 
 ## Open
 
-- Wire resistance. With 0.3 um routing, one run of the ladder bench at fast on a scratch copy of the configuration with `parasitics = "rc"` gave a largest DNL of 0.181 LSB at code 128 (`signoff sim`, extracted with resistance, bench sources), with bit 7's excess at 35.5 nA and bit 3's at 7.8 nA. The resistance from the port or the first device to the other terminals of a net was 35 to 110 Ohm on the ladder nodes and 40 to 120 Ohm on OUTA and VG, mostly single vias and 0.3 um trunks. The wide routing is meant to bring this under 0.10 LSB, but it has not been measured with resistance yet. Magic's resistance extraction of the wide routing runs for more than 15 minutes, against under 5 for the 0.3 um routing, because of its many via cuts.
+- Wire resistance. With 0.3 um routing, one run of the ladder bench at fast on a scratch copy of the configuration with `parasitics = "rc"` gave a largest DNL of 0.181 LSB at code 128 (`signoff sim`, extracted with resistance, bench sources), with bit 7's excess at 35.5 nA and bit 3's at 7.8 nA. The resistance from the port or the first device to the other terminals of a net was 35 to 110 Ohm on the ladder nodes and 40 to 120 Ohm on OUTA and VG, mostly single vias and 0.3 um trunks. The wide routing is meant to bring this under 0.10 LSB, but it has not been measured with resistance yet. One resistance extraction of the wide routing was stopped after 24 minutes unfinished, against under 5 minutes for the whole run on the 0.3 um routing, most likely because of its many via cuts.
 - Leg lengths are not equalised. A leg's tracks run from its column to the trunk field, so the legs at the left of the array have up to about 60 um more of 1.3 um track, about 4 Ohm.
 - XR34 is not common-centroid, and the series units pair off only as a set.
 - The wide routing more than doubles the area. Most of it goes to the routing channels, the eight twin rows and the field of wide trunks. A denser floorplan would share tracks between rows.
