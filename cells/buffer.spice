@@ -7,7 +7,7 @@ XMB3 PB PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1              ; pMOS unit, 2.4 uA,
 XMB4 NS PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1              ; 2.4 uA for the sink reference
 XMB5 NS NS VSS VSS sg13_lv_nmos w=10u l=30u ng=1            ; same L and density as the sinks
 XMB8 PC IBIAS VSS VSS sg13_lv_nmos w=3u l=2u ng=1           ; 2.4 uA for the pMOS cascode gate
-XMB9 PC PC VDD VDD sg13_lv_pmos w=1u l=5u ng=1              ; narrow diode puts PC near VDD - 0.8 V
+XMB9 PC PC VDD VDD sg13_lv_pmos w=1u l=3u ng=1              ; PC 0.34 to 0.62 V keeps the mirror 50 to 80 mV out of triode
 
 * INPUT PAIR
 XMT TAIL PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4            ; 18.5 uA tail, 8 units
@@ -21,8 +21,8 @@ XMN2 F2 NS VSS VSS sg13_lv_nmos w=60u l=30u ng=6            ; matched to XMN1
 * CASCODES
 XMC1 Y G1 F1 VSS sg13_lv_nmos w=10u l=1u ng=1               ; 5.1 uA, short for a small gate load
 XMC2 X G2 F2 VSS sg13_lv_nmos w=10u l=1u ng=1
-XMPC3 Y PC P3 VDD sg13_lv_pmos w=10u l=1u ng=1
-XMPC4 X PC P4 VDD sg13_lv_pmos w=10u l=1u ng=1
+XMPC3 Y PC P3 VDD sg13_lv_pmos w=40u l=1u ng=4              ; wide for a low Vdsat, X sits only 0.37 V under VDD at fast
+XMPC4 X PC P4 VDD sg13_lv_pmos w=40u l=1u ng=4
 XMP3 P3 Y VDD VDD sg13_lv_pmos w=16u l=8u ng=2              ; 128 um2 for offset, gm/ID 7.5
 XMP4 P4 Y VDD VDD sg13_lv_pmos w=16u l=8u ng=2              ; matched to XMP3
 
@@ -35,7 +35,7 @@ XMRL1 G1 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1           ; 1.5 uA load
 XMRL2 G2 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1
 
 * OUTPUT STAGE
-XM6 OUT X VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6            ; 31 to 62 uA, narrowed with XM5 to hold X and the cascode headroom
+XM6 OUT X VDD VDD sg13_lv_pmos w=36u l=1u ng=6              ; 21 to 59 uA, long enough to pull X off VDD at fast, short enough for X at slow
 XM5 OUT IBIAS VSS VSS sg13_lv_nmos w=30u l=2u ng=6          ; about 31 uA sink, sets the supply row and the falling slew
 
 * COMPENSATION
