@@ -16,3 +16,7 @@ The mirror is now 16 um by 8 um and the boost devices stay small. The offset sig
 | bias and output stage | 1 uV |
 
 Reaching 0.1 mV needs either more pair current, so that every load device counts less, or the chopping fallback.
+
+## Gain at code 0 at the fast corner
+
+At fast code 0 the X-side pMOS cascode was in triode, because the output pMOS carries only 21 uA there and X rose to 0.33 V under VDD. The nominal input error was 353 uV, a quarter of an LSB of DNL on its own. The pMOS cascodes are now 40 um wide, the output pMOS is 1 um long and the cascode bias diode 3 um long, which brings the error to 96 uV (buffer_error bench, fast, schematic). The note "Buffer gain at code 0 and a chopped first stage" has the cause, the figures at every corner and the rows rerun after the change. The offset shares above were measured on the buffer before this change.
