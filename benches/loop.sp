@@ -1,5 +1,7 @@
 MISTRIM buffer and VG regulator loop gain with the real ladder, mirror and drivers
 
+.option itl1=400
+
 * SUPPLY
 vsupply vdd 0 {vdd}
 .csparam vd = {vdd}
