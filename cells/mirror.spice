@@ -18,6 +18,13 @@ XMNCP NCX IREF VDD VDD sg13_lv_pmos w=8u l=2u              ; a quarter of the re
 XMNCPC NC PC NCX VDD sg13_lv_pmos w=8u l=0.5u              ; cascode at the copy's width
 XMNCD NC NC VSS VSS sg13_lv_nmos w=1u l=16u                ; long, so NC sits a strong-inversion VGS up
 
+* START-UP
+* With the supply ramping, PC follows VDD and NB and NC stay near VSS, and the loop leaves that
+* state on leakage alone. This diode conducts from PC into NC only while PC is more than a
+* threshold above NC, which happens only in that state. Once the loop is up PC sits 0.1 to 0.3 V
+* below NC, so its gate is at its source and it carries only leakage.
+XMSU PC PC NC VSS sg13_lv_nmos w=1u l=1u                    ; short enough to start within the ramp, long for low leakage
+
 * NMOS REFERENCE
 * 10 uA copy into a cascoded nMOS diode; the trim sources see the same drain voltage
 XMN1P NRX IREF VDD VDD sg13_lv_pmos w=32u l=2u ng=4         ; unity copy

@@ -1,0 +1,132 @@
+MISTRIM bias start-up from a slow supply ramp
+
+.option method=gear reltol=1e-4
+.param tramp=100u
+
+* SUPPLY
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+
+* BENCH REFERENCE
+* The bench's 10 uA sink is a cascoded nMOS mirror whose input rises with the supply. It can
+* pull IREF no lower than VSS, so it cannot force a dead mirror on the way an ideal current
+* source would. The cascode gate at 0.5 V keeps both cascodes saturated at every corner.
+iref_in vdd sink_in pwl(0 0 {tramp} 10u)
+vsink_cas sink_cas 0 pwl(0 0 {tramp} 0.5)
+xsink_inc sink_in sink_cas sink_inx 0 sg13_lv_nmos w=8u l=1u
+xsink_in sink_inx sink_in 0 0 sg13_lv_nmos w=8u l=4u
+xsink_outc iref sink_cas sink_x 0 sg13_lv_nmos w=8u l=1u
+xsink_out sink_x sink_in 0 0 sg13_lv_nmos w=8u l=4u
+csink_in sink_in 0 10p                                 ; bench wiring, and keeps the input steady when IREF jumps
+xpin_iref iref 0 cparasitic c=200f                     ; pad and bench wiring
+
+* CODE 0, 8-BIT MODE, HIGH RANGE, TRIM AT RESET (4)
+rcode7 code7 0 1k
+rcode6 code6 0 1k
+rcode5 code5 0 1k
+rcode4 code4 0 1k
+rcode3 code3 0 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+rtrim3 trim3 0 1k
+rtrim2 vdd trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+rmode mode 0 1k
+rrange_a range_a 0 1k
+rrange_b range_b 0 1k
+rstrobe strobe 0 1k
+rtarget vtgt 0 1k
+
+* IP
+xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
++ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
+.include $ROOT/cells/mistrim.spice
+
+* LOADS
+cload_a outa 0 10p
+cload_b outb 0 10p
+xload_dec dec 0 cparasitic c=5f
+
+.control
+set num_threads=1
+set failures = 0
+set worst_time = 0
+set worst_ila = 1e30
+set worst_nc = 1e30
+set worst_device = 0
+
+* RAMPS
+* In high range the ladder takes the 16-unit and the 48-unit sources. The start time is counted
+* from the end of the ramp and is 0 when the mirror is up before the supply is.
+foreach ramp 100u 1m
+  alterparam tramp = $ramp
+  reset
+
+  * A reset drops the saved device currents, so the list is given again.
+  save v(vdd) v(iref) v(xip.xmir.nc) v(xip.xmir.pc) v(outa)
+  + @n.xsink_out.nsg13_lv_nmos[ids]
+  + @n.xip.xmir.xma1c.nsg13_lv_pmos[ids] @n.xip.xmir.xma2c.nsg13_lv_pmos[ids]
+  + @n.xip.xmir.xmsu.nsg13_lv_nmos[ids]
+  let ramp_end = $ramp
+  let stop = ramp_end + 50u
+  set plot_count = $#plots
+  tran 0.1u $&stop 0 0.2u
+  if $#plots eq $plot_count
+    echo "ramp $ramp: the transient failed"
+    set failures = 1
+    continue
+  end
+  let ila = abs(@n.xip.xmir.xma1c.nsg13_lv_pmos[ids] + @n.xip.xmir.xma2c.nsg13_lv_pmos[ids])*1e6
+  let iref_ua = @n.xsink_out.nsg13_lv_nmos[ids]*1e6
+  let device = @n.xip.xmir.xmsu.nsg13_lv_nmos[ids]*1e9
+  let ila_end = -1
+  let nc_end = -1
+  let device_end = 1e30
+  let rise = -1
+  let iref_end = -1
+  meas tran ila_end find ila at=$&stop
+  meas tran iref_end find iref_ua at=$&stop
+  meas tran nc_end find v(xip.xmir.nc) at=$&stop
+  meas tran device_end find device at=$&stop
+  let threshold = 0.9*ila_end
+  meas tran rise when ila=threshold cross=last
+  if ila_end lt 0 or nc_end lt 0 or device_end gt 1e29
+    echo "ramp $ramp: a measure failed"
+    set failures = 1
+    continue
+  end
+  let delay_us = 0
+  if rise gt ramp_end
+    let delay_us = (rise - ramp_end)*1e6
+  end
+  if rise lt 0
+    let delay_us = 1e30
+  end
+  let device_na = abs(device_end)
+  echo "ramp $ramp: IREF $&iref_end uA, ILA $&ila_end uA, NC $&nc_end V, 90 % at $&rise s, start-up device $&device_na nA"
+  if delay_us gt $worst_time
+    set worst_time = "$&delay_us"
+  end
+  if ila_end lt $worst_ila
+    set worst_ila = "$&ila_end"
+  end
+  if nc_end lt $worst_nc
+    set worst_nc = "$&nc_end"
+  end
+  if device_na gt $worst_device
+    set worst_device = "$&device_na"
+  end
+end
+
+* FIGURES
+if $failures eq 0
+  echo "startup_time_us = $worst_time"
+  echo "startup_ila_ua = $worst_ila"
+  echo "startup_nc_v = $worst_nc"
+  echo "startup_device_na = $worst_device"
+else
+  quit 1
+end
+.endc
+.end
