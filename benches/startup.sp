@@ -1,22 +1,21 @@
 MISTRIM bias start-up from a slow supply ramp
 
-.option method=gear reltol=1e-4
+* The mirror's start is a fast regenerative edge. With the default truncation control ngspice
+* stalled there on some mismatch seeds at slow, so trtol is 1.
+.option method=gear reltol=1e-4 trtol=1
 .param tramp=100u
 
 * SUPPLY
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 
 * BENCH REFERENCE
-* The bench's 10 uA sink is a cascoded nMOS mirror whose input rises with the supply. It can
-* pull IREF no lower than VSS, so it cannot force a dead mirror on the way an ideal current
-* source would. The cascode gate at 0.5 V keeps both cascodes saturated at every corner.
-iref_in vdd sink_in pwl(0 0 {tramp} 10u)
-vsink_cas sink_cas 0 pwl(0 0 {tramp} 0.5)
-xsink_inc sink_in sink_cas sink_inx 0 sg13_lv_nmos w=8u l=1u
-xsink_in sink_inx sink_in 0 0 sg13_lv_nmos w=8u l=4u
-xsink_outc iref sink_cas sink_x 0 sg13_lv_nmos w=8u l=1u
-xsink_out sink_x sink_in 0 0 sg13_lv_nmos w=8u l=4u
-csink_in sink_in 0 10p                                 ; bench wiring, and keeps the input steady when IREF jumps
+* The bench draws 10 uA out of IREF as the supply rises, through 100 MOhm of output resistance
+* and with a compliance of about -0.5 V (the diode), as a source-measure unit would. An ideal
+* source would drag a dead IREF to any negative voltage.
+iref_source iref 0 pwl(0 0 {tramp} 10u)
+rref_source iref 0 100meg
+dref_clamp 0 iref compliance
+.model compliance d(is=1e-15)
 xpin_iref iref 0 cparasitic c=200f                     ; pad and bench wiring
 
 * CODE 0, 8-BIT MODE, HIGH RANGE, TRIM AT RESET (4)
@@ -65,7 +64,6 @@ foreach ramp 100u 1m
 
   * A reset drops the saved device currents, so the list is given again.
   save v(vdd) v(iref) v(xip.xmir.nc) v(xip.xmir.pc) v(outa)
-  + @n.xsink_out.nsg13_lv_nmos[ids]
   + @n.xip.xmir.xma1c.nsg13_lv_pmos[ids] @n.xip.xmir.xma2c.nsg13_lv_pmos[ids]
   + @n.xip.xmir.xmsu.nsg13_lv_nmos[ids]
   let ramp_end = $ramp
@@ -78,7 +76,6 @@ foreach ramp 100u 1m
     continue
   end
   let ila = abs(@n.xip.xmir.xma1c.nsg13_lv_pmos[ids] + @n.xip.xmir.xma2c.nsg13_lv_pmos[ids])*1e6
-  let iref_ua = @n.xsink_out.nsg13_lv_nmos[ids]*1e6
   let device = @n.xip.xmir.xmsu.nsg13_lv_nmos[ids]*1e9
   let ila_end = -1
   let nc_end = -1
@@ -86,7 +83,7 @@ foreach ramp 100u 1m
   let rise = -1
   let iref_end = -1
   meas tran ila_end find ila at=$&stop
-  meas tran iref_end find iref_ua at=$&stop
+  meas tran iref_end find v(iref) at=$&stop
   meas tran nc_end find v(xip.xmir.nc) at=$&stop
   meas tran device_end find device at=$&stop
   let threshold = 0.9*ila_end
@@ -104,7 +101,7 @@ foreach ramp 100u 1m
     let delay_us = 1e30
   end
   let device_na = abs(device_end)
-  echo "ramp $ramp: IREF $&iref_end uA, ILA $&ila_end uA, NC $&nc_end V, 90 % at $&rise s, start-up device $&device_na nA"
+  echo "ramp $ramp: IREF at $&iref_end V, ILA $&ila_end uA, NC $&nc_end V, 90 % at $&rise s, start-up device $&device_na nA"
   if delay_us gt $worst_time
     set worst_time = "$&delay_us"
   end
