@@ -130,10 +130,11 @@ foreach n 1 2 3
   end
 
   * MARGIN
-  * With the clamp off the loop gain stays under 0 dB at every frequency, and the case is
+  * With VSW at VDD the loop gain stays under 0 dB at every frequency, and the case is
   * reported as open rather than given a margin.
-  if loop_mag[0] le 1
-    echo "case $n: loop gain $&dc_gain_db dB at 1 kHz, no crossover; the loop is open"
+  let peak_gain_db = db(vecmax(loop_mag))
+  if vecmax(loop_mag) lt 1
+    echo "case $n: loop gain $&dc_gain_db dB at 1 kHz and at most $&peak_gain_db dB; the loop is open"
     set open_cases = "$&k"
     continue
   end
@@ -159,10 +160,15 @@ foreach n 1 2 3
 end
 
 * DROOP AFTER A FULL-SCALE STEP
-* 8-bit mode. The droop is read on VSW itself. The recovery is read on VSW - VGL, the clamp's
-* own error, because the switch edges also kick VGL, which returns over about 0.5 us on the
-* ladder's time constant, and VSW follows it. Recovery is the time from the edge until that
-* difference is back within 2 mV of its value before the edge.
+* 8-bit mode. The droop is read on VSW itself. Where the loop is closed the recovery is read on
+* VSW - VGL, the clamp's own error, because the switch edges also kick VGL, which returns over
+* about 0.5 us on the ladder's time constant, and VSW follows it. Where it is open VSW is tied
+* to VDD and the recovery is read on VSW. Recovery is the time from the edge until that
+* voltage is back within 2 mV of its value before the edge.
+set follows_vgl = 1
+if $open_cases gt 0
+  set follows_vgl = 0
+end
 alter vmode = 0
 alter vcode = 0
 set plot_count = $#plots
@@ -171,7 +177,7 @@ if $#plots eq $plot_count
   echo "the transient failed"
   set failures = 1
 else
-  let clamp_error = v(xip.vsw) - v(xip.vgl)
+  let clamp_error = v(xip.vsw) - $follows_vgl*v(xip.vgl)
   let before_rise = -1
   let before_fall = -1
   let low_rise = 1e30
@@ -214,8 +220,8 @@ else
   end
   let peak_rise_mv = peak_rise*1e3
   let peak_fall_mv = peak_fall*1e3
-  echo "rising code: VSW droop $&droop_rise_mv mV, clamp error up to $&peak_rise_mv mV, within 2 mV after $&recovery_rise_ns ns"
-  echo "falling code: VSW droop $&droop_fall_mv mV, clamp error up to $&peak_fall_mv mV, within 2 mV after $&recovery_fall_ns ns"
+  echo "rising code: VSW droop $&droop_rise_mv mV, error up to $&peak_rise_mv mV, within 2 mV after $&recovery_rise_ns ns"
+  echo "falling code: VSW droop $&droop_fall_mv mV, error up to $&peak_fall_mv mV, within 2 mV after $&recovery_fall_ns ns"
   if recovery_rise_ns lt 0 or recovery_fall_ns lt 0
     echo "a recovery measure failed"
     set failures = 1
