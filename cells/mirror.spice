@@ -21,8 +21,9 @@ XMNCD NC NC VSS VSS sg13_lv_nmos w=1u l=16u                ; long, so NC sits a 
 * START-UP
 * With the supply ramping, PC follows VDD and NB and NC stay near VSS, and the loop leaves that
 * state on leakage alone. This diode conducts from PC into NC only while PC is more than a
-* threshold above NC, which happens only in that state. Once the loop is up PC sits 0.1 to 0.3 V
-* below NC, so its gate is at its source and it carries only leakage.
+* threshold above NC, which happens only in that state. Once the loop is up PC sits between
+* 0.29 V below NC (slow) and 35 mV above it (fast), far under a threshold, so it carries at most
+* about 1 nA, into cascode gates only.
 XMSU PC PC NC VSS sg13_lv_nmos w=1u l=1u                    ; short enough to start within the ramp, long for low leakage
 
 * NMOS REFERENCE

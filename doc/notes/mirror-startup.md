@@ -6,13 +6,13 @@ The mirror's cascode gate PC, its nMOS reference NB and its nMOS cascode gate NC
 
 We broke the loop at the gate of XMCBN, drove that gate from a swept source and read the NB that the rest of the mirror returned (scratch DC sweep of the mirror, drivers, ladder and switch rail with the buses on sources, schematic). At tt, slow and fast the returned NB crosses the driven one once, at the working point (0.31, 0.36 and 0.26 V). With the gate at 0 V the loop still returns 0.10, 0.09 and 0.13 V, because leakage and gate current pull PC 0.2 V below VDD. The mirror therefore has no second DC solution at the corners, and the low-current state is a slow start.
 
-A supply ramp puts the mirror into that state. PC follows VDD and NB and NC stay low, and the loop then leaves the state on leakage alone. In a scratch ramp of the mirror, drivers, ladder and switch rail at slow, ILA stayed at zero through a 100 us ramp, with PC at 0.85 V and NC at 0.17 V when the supply settled. At slow with a 100 us ramp the mirror stayed off until 7.6 us after the supply had settled (startup bench, slow, schematic, mirror without the start-up device). With an nMOS mirror as the bench reference instead of the source-measure model, the same wait was 16.6 us, so the delay depends on leakage that nothing controls. The controller's bias wait is 20 us from reset. At tt and fast, and with the 1 ms ramp at slow, the mirror came up during the ramp even without help.
+A supply ramp puts the mirror into that state. PC follows VDD and NB and NC stay low, and the loop then leaves the state on leakage alone. In a scratch ramp of the mirror, drivers, ladder and switch rail at slow, ILA stayed at zero through a 100 us ramp, with PC at 0.85 V and NC at 0.17 V when the supply settled. At slow with a 100 us ramp the mirror stayed off until 7.6 us after the supply had settled (startup bench, slow, schematic, mirror without the start-up device). Over 20 mismatch seeds at slow the wait was 5.3 to 10.2 us (startup bench, slow, schematic, device removed). Removing a device changes the draws, so these are not the same samples as the runs with it. With an nMOS mirror as the bench reference instead of the source-measure model, the nominal wait was 16.6 us, so the delay depends on leakage that nothing controls. The controller's bias wait is 20 us from reset. At tt and fast, and with the 1 ms ramp at slow, the mirror came up during the ramp even without help.
 
 The state seen earlier on the slow seed 2 deck (NC at 0.23 V, VG near zero) matches this picture, since NC crept from 0.17 to 0.21 V in the scratch ramp while the mirror waited.
 
 ## Fix
 
-A diode-connected nMOS (XMSU, 1 um by 1 um) runs from PC to NC. In the dead state PC is more than a threshold above NC, so XMSU pulls PC down and lifts NC, and both moves turn the loop on. Once the mirror is up PC sits 0.1 to 0.3 V below NC, the gate is at the source end, and only leakage flows. XMSU touches only cascode gates, so it cannot move the trimmed currents.
+A diode-connected nMOS (XMSU, 1 um by 1 um) runs from PC to NC. In the dead state PC is more than a threshold above NC, so XMSU pulls PC down and lifts NC, and both moves turn the loop on. Once the mirror is up, PC sits 0.29 V below NC at slow, 0.13 V below at tt and 26 mV above at fast, far under a threshold, so XMSU carries only a subthreshold current. Over 20 seeds at fast PC was 16 to 34 mV above NC and XMSU carried 0.25 to 0.81 nA (operating points of the whole IP, fast, schematic). XMSU touches only cascode gates, so it cannot move the trimmed currents.
 
 The startup bench ramps the supply over 100 us and over 1 ms with the whole IP on transistors. The bench reference draws 10 uA that rises with the supply, through 100 MOhm, with a diode as its compliance limit. With XMSU the mirror follows the reference during the ramp at every corner, and ILA reaches 90 % of its final value at 0.90 to 0.91 of the ramp time, as the reference does (startup bench, tt, slow and fast, schematic).
 
