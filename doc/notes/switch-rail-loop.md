@@ -19,7 +19,7 @@ At fast the loop is closed, with 151 mV of headroom under VDD and 3.5 uA in the 
 | fast | 1.168 V | 23.4 dB | 23.4 dB | 10.6 MHz | 64.1 deg |
 | slow at 1.32 V | 1.310 V | 4.6 dB | | 3.2 MHz | 99.7 deg |
 
-The figures come from the swrail_loop bench at each corner, schematic. The last row was run with `--at vdd=1.32` to see the loop just after it closes. The margin is above 55 degrees wherever the loop is closed, so the cell was not changed beyond the wire.
+The figures come from the swrail_loop bench at each corner, schematic. The last row was run with `--at vdd=1.32` to see the loop just after it closes. The margin is above 55 degrees wherever the loop is closed, so the cell was not changed beyond the wire. With the wire in place, and the mirror's start-up diode, the dnl bench at fast without mismatch gave the same largest DNL as before (0.163 LSB at code 15), and the step bench at tt the same errors (0.434 mV high range, 0.056 mV low range), both schematic.
 
 ## Droop after a full-scale step
 
