@@ -32,3 +32,7 @@ The same bench steps every bit from 0 to 255 and back. The drivers take the swit
 | fast | 57.3 mV | 79 ns | VSW - VGL |
 
 At fast, after the falling code, VGL is kicked up by 20 mV and VSW overshoots by 32 mV, 12 mV of it the clamp's own error. Once the pass device has shut, only the clamp's 3.5 uA can pull the rail down (scratch transient of the bench at fast, schematic).
+
+## With the drawn ladder
+
+With the drawn ladder extracted (capacitance only) in place of the schematic one, the same bench at fast gave 66.3 degrees at 9.7 MHz, a droop of 150 mV and a recovery of 121 ns (swrail_loop bench, fast, no mismatch, extracted ladder). The droop row is a stretch row with a 100 mV bound, so it is missed at fast and gates nothing. The drawn VSW net carries 331 fF of wiring, two thirds of it coupling, much of it to the switch gate lines, which swing the full rail at the code edge. We have not yet looked at shielding VSW from the gate lines or adding capacitance to the rail. The dnl, step and crosstalk rows at fast hold with the drawn ladder.
