@@ -31,12 +31,15 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - VG lowered from 0.25 to 0.12 V to raise q. The budget uses V_L from gm/ID tables at
        each corner. Buffer offset sigma near 0.1 mV and at least 80 dB of gain. Chopping or
        auto-zero of the first stage is the fallback, to be decided before layout.
-     - Row ``dnl`` (bench ``dnl``, 20 seeds at every corner, in CI), which also prints
-       ``vl_v`` and the buffer's share of the DNL. The layout is not drawn yet, so the bench
-       runs on the schematic ladder. Over 20 seeds the share reaches 0.41, 0.51 and 0.73 LSB
-       at tt, slow and fast (an estimate, 85 LSB times the bus error over V_L), over its
-       0.25 LSB budget, although the row holds. The chopping or auto-zero fallback is
-       therefore due. It is not built yet and stands in the pending list.
+     - Row ``dnl`` (bench ``dnl``, 20 seeds at every corner, in CI, on the drawn ladder
+       extracted with capacitance only), which also prints ``vl_v`` and the buffer's share of
+       the DNL (an estimate, 85 LSB times the bus error over V_L). On the schematic ladder the
+       share reached 0.41, 0.51 and 0.73 LSB at tt, slow and fast over 20 seeds, over its
+       0.25 LSB budget, although the row held. The buffer's gain at code 0 was mended
+       (0.25 to 0.07 LSB nominal at fast). Three attempts on the random part failed: a
+       larger pMOS mirror and larger boost devices broke settling, and a chopped first stage,
+       tried in a scratch copy only, left 0.73 LSB at fast from charge injection and 0.7 to
+       2.4 LSB of ripple. The share stands in the pending list with its best figure.
    * - R2
      - Every voltage is a mirror current times an rppd resistance. At the slow corner
        code 255 sits at 1.037 V under a 1.08 V supply, where the class-A output has 49 to
@@ -113,8 +116,11 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - blocking
      - Unit gates on VGL from a replica fed with 5 uA, switches and the drivers' last stage
        on VSW, leakage twins on every leg (R11).
-     - Row ``dnl`` (bench ``dnl``, 20 seeds at every corner, in CI). Bench ``ladder``
-       prints each leg's excess before and after its twin and the ladder's own DNL.
+     - Row ``dnl`` (bench ``dnl``, 20 seeds at every corner, in CI, drawn ladder). Row
+       ``ladder_dnl`` of the ladder's own configuration (bench ``ladder_drawn``, the drawn
+       ladder alone at every corner, in CI). Bench ``ladder`` on the schematic prints each
+       leg's excess before and after its twin. The drawn ladder's DNL with wire resistance
+       is not measured on its final routing, which stands in the pending list.
    * - R10
      - Seen from N0 the ladder is one unit returned to VG, so a lower unit gate bias alone
        saturates it: at q = 0.3 V the fast corner would need twice the unit's saturation

@@ -84,6 +84,12 @@ The buses lost capacitance although their tracks in the switch rows widened, bec
 - The first wide routing placed the rows off the 5 nm grid, so the contact squares snapped to unequal sides and DRC reported CntB.a1 and CntB.d in the twin rows. Rows and contacts are now snapped before they are drawn.
 - The first wide routing also put the wide trunks between the rows and the bus trunks. The twin rows' bus and gate tracks then ran side by side across 100 um of trunks, and OUTA to GSPLIT rose to 77.9 fF with OUTA at 413 fF in all. The bus and gate trunks now come first.
 
+## In the whole circuit
+
+The main configuration simulates the drawn ladder from its extraction with capacitance only, and so do the configurations of the runs outside CI. The wire loads that the schematic ladder carried are gone. The extracted netlist renumbers the ladder's devices, so the dnl bench no longer reads them. It takes I_L from the mirror's ladder-A outputs and V_L as 256 times the drain-source voltage of the bit-0 bus-end unit, read on its nets (G0M and N0L). On the schematic at tt that gives V_L = 93.1 mV, against 89 to 92 mV from the unit's output conductance before. The gate current drawn from VGL can no longer be told apart from the replica's current, so the bench prints only the part drawn from VSW (`switch_gate_na`). The schematic ladder bench (`ladder`) still prints every leg's gate current, and runs with `--schematic`.
+
+With the wide routing, single runs without mismatch gave on the extracted ladder: loop margins of 78.2, 74.0 and 65.2 degrees at tt, 87.4, 86.2 and 67.6 at slow and 70.8, 60.3 and 62.5 at fast (high range, low range, VG); a step error of 0.84 mV at fast; a crosstalk of 1.44 mV at fast; a supply current of 341.4 uA at tt; a largest DNL of 0.094 LSB at slow; and a whole-circuit error of 0.157 LSB at tt (benches loop, step, xtalk, idd, dnl and top, `signoff sim`). The buffer's gain mend at code 0 was in place for all of them.
+
 ## Open
 
 - Wire resistance. With 0.3 um routing, one run of the ladder bench at fast on a scratch copy of the configuration with `parasitics = "rc"` gave a largest DNL of 0.181 LSB at code 128 (`signoff sim`, extracted with resistance, bench sources), with bit 7's excess at 35.5 nA and bit 3's at 7.8 nA. The resistance from the port or the first device to the other terminals of a net was 35 to 110 Ohm on the ladder nodes and 40 to 120 Ohm on OUTA and VG, mostly single vias and 0.3 um trunks. The wide routing is meant to bring this under 0.10 LSB, but it has not been measured with resistance yet. One resistance extraction of the wide routing was stopped after 24 minutes unfinished, against under 5 minutes for the whole run on the 0.3 um routing, most likely because of its many via cuts.
