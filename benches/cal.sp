@@ -1,6 +1,6 @@
 MISTRIM calibration in both ranges on transistors with the controller
 
-.option reltol=1e-3
+.option method=gear reltol=1e-3
 
 * SUPPLY AND REFERENCE
 * The bench starts from the operating point with the supply up, so the controller is built
