@@ -44,65 +44,87 @@ VDD where that is lower, made by a flipped voltage follower. Every leg has a lea
 draws the leg's gate current and steers it to the other bus, so the output bus carries the
 same excess at every code.
 
+## Layout
+
+The ladder core is drawn (`layout/ladder.py`, gdstk, `make layout` writes
+`build/gds/ladder.gds`). The units sit in a 7 by 5 common-centroid array with the replica at
+its centre and a ring of dummy units, and the switches, series dummies and twins are placed
+in rows below it. The nets that carry leg current run on wide tracks and trunks of Metal2 to
+Metal4. The cell is 203.7 um by 414.0 um. Its own configuration, `signoff/ladder.toml`, takes
+it through the kit's KLayout DRC, LVS and a capacitance-only extraction, runs its bench at
+three corners and plants a layout fault (the note on the drawn ladder has the details). The
+other blocks are still schematics.
+
+![Drawn ladder core](doc/ladder_layout.png)
+
+`layout/plot.py` generates the picture from the GDS (`make layout-plot`).
+
 ## Results
 
-No figure below is signed off. Each comes from the schematic, because no block is drawn yet,
-so the rows that name the extracted ladder run on the schematic ladder.
+No figure below is signed off. Every transistor row is simulated with the drawn ladder,
+extracted with capacitance only, and with every other block as a schematic with estimated
+wire loads. `signoff` words such rows "met on the schematic", while its notes list the
+blocks simulated from their SPICE netlists, and the ladder is not among them. The ladder's
+wire resistance is not extracted.
 
-The figures in the first table come from one `.ci/run` in a clean clone on commit 78f2b71,
+The figures in the first table come from one `.ci/run` in a clean clone on commit CI_COMMIT,
 recorded under Run times. Rows with 20 mismatch seeds give the worst seed at each corner, and
 the other rows are single runs with no mismatch.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.142 | 0.289 | 0.036 | top | met |
-| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.605 | 0.690 | 0.646 | dnl | met |
-| largest INL, same runs | | 0.92 | 1.15 | 1.06 | dnl | printed |
-| buffer's share of the DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.41 | 0.51 | 0.73 | dnl | over budget, pending |
-| full-scale high-range step, error at 1 us | 1.5 mV | 0.43 | 0.78 | 0.12 | step | met |
-| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 3.19 | 4.29 | 4.74 | cal | met |
-| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 2.21 | 2.10 | 2.70 | cal | met |
-| error before calibration, high range, 20 seeds | | 16 to 61 | 1.3 to 41 | 37 to 80 | cal | printed |
-| error before calibration, low range, 20 seeds | | 28 to 64 | 2.3 to 42 | 51 to 83 | cal | printed |
-| dual-mode crosstalk, victim at codes 0 and 15 | 3 mV | 0.80 | 0.79 | 1.42 | xtalk | met |
-| buffer phase margin, high range | 50 deg | 83.8 | 93.5 | 75.4 | loop | met |
-| buffer phase margin, low range | 50 deg | 82.0 | 94.1 | 68.0 | loop | met |
-| VG regulator phase margin | 50 deg | 66.2 | 68.6 | 63.6 | loop | met |
-| supply current, dual mode, both channels 14 to 15 at 1 MHz | 400 uA | 341.0 | | | idd | met |
-| low-range step, error at 2 us (stretch) | 0.4 mV | 0.056 | 0.078 | 0.035 | step | met |
+| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.157 | 0.219 | 0.401 | top | met |
+| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.400 | 0.481 | 0.475 | dnl | met |
+| largest INL, same runs | | 0.82 | 1.01 | 1.22 | dnl | printed |
+| buffer's share of the DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.42 | 0.55 | 0.63 | dnl | over budget, pending |
+| full-scale high-range step, error at 1 us | 1.5 mV | 0.46 | 0.83 | 0.84 | step | met |
+| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | CAL_H | cal | met |
+| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | CAL_L | cal | met |
+| dual-mode crosstalk, victim at codes 0 and 15 | 3 mV | 0.80 | 0.79 | 1.44 | xtalk | met |
+| buffer phase margin, high range | 50 deg | 78.2 | 87.4 | 70.8 | loop | met |
+| buffer phase margin, low range | 50 deg | 74.0 | 86.2 | 60.3 | loop | met |
+| VG regulator phase margin | 50 deg | 65.2 | 67.6 | 62.5 | loop | met |
+| supply current, dual mode, both channels 14 to 15 at 1 MHz | 400 uA | 341.4 | | | idd | met |
+| low-range step, error at 2 us (stretch) | 0.4 mV | 0.056 | 0.080 | 0.036 | step | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | reset_tb | met |
+| bias start-up after the supply ramp, also 20 seeds at slow | 5 us | 0 | 0 | 0 | startup | met |
+| ILA after start-up | 22 uA min | 27.7 | 26.4 | 29.4 | startup | met |
+| current left in the start-up diode | 2 nA | 0.012 | 0.0002 | 0.46 | startup | met |
+| switch rail phase margin (loop open at tt and slow) | 55 deg | | | 66.3 | swrail_loop | met |
+| switch rail recovery after a full-scale code edge | 200 ns | 41 | 36 | 121 | swrail_loop | met |
+| switch rail droop after a full-scale code edge (stretch) | 100 mV | 115 | 86 | 150 | swrail_loop | missed, stretch |
+| drawn ladder alone, largest DNL, no mismatch | 0.10 LSB | 0.012 | 0.011 | 0.029 | ladder_drawn | met |
 
-The calibration errors in mV are |OUTA - VTGT|. At fast the range trim ends at its top code
-for most seeds and the code search makes up the rest.
+The calibration errors in mV are |OUTA - VTGT|. The last row is the ladder's own
+configuration, with the drawn ladder between bench sources. The start-up, switch-rail and
+drawn-ladder rows are the project's own.
 
-Further runs outside CI, all on the schematic:
+Further runs outside CI:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| largest DNL, no mismatch | 0.070 LSB | | 0.162 LSB | `dnl` bench, `signoff sim` |
-| buffer's share of that DNL, estimate | 0.023 LSB | | 0.25 LSB | same runs (`buffer_share_lsb`) |
-| largest DNL and INL, low range, no mismatch | | | 0.38 LSB, 0.86 LSB | `dnl` bench with `--at low_range=1` |
-| leg excess at fast, before and after the twins | | | 17.6 to 30.0 nA, -1.7 to 1.0 nA | `ladder` bench |
-| ladder alone, largest DNL from its operating points | | | 0.030 LSB | `ladder` bench |
-| noise at 3 sigma, buffer and comparator, estimate from .noise | 2.80 mV | 2.47 mV | 3.22 mV | `make noise` |
-
-The noise estimate was made on commit 44b33ed, before C_f and the twins' resistor took their
-final values. The other runs in this table were made on the circuits of commit 78f2b71.
+| largest DNL, no mismatch | | 0.094 LSB | 0.067 LSB | `dnl` bench, `signoff sim`, drawn ladder, commit 5de422e |
+| buffer's share of that DNL, estimate | | 0.008 LSB | 0.060 LSB | same runs (`buffer_share_lsb`) |
+| largest DNL and INL, low range, no mismatch | | | 0.38 LSB, 0.86 LSB | `dnl` bench with `--at low_range=1`, commit 78f2b71, schematic |
+| leg excess at fast, before and after the twins | | | 17.6 to 30.0 nA, -1.7 to 1.0 nA | `ladder` bench, commit 78f2b71, schematic |
+| noise at 3 sigma, buffer and comparator, estimate from .noise | 2.80 mV | 2.47 mV | 3.22 mV | `make noise`, commit 44b33ed, schematic |
 
 The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
-At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed full-scale step misses its limit
-and the calibrated top code has less than 0.1 V of headroom. The noise estimate does not fit
-the calibration budget, and the buffer's share of the DNL is over its budget, so the first
-stage's chopping or auto-zero is due. These stand in `signoff/pending` with the other open
-items: a start-up device for the mirror, the Verilog-A model and the search bench around it,
-the controller's repairs and its OpenROAD flow, the drawn ladder and its planted fault, and
-the datasheet.
+They were made on commit 78f2b71, before the buffer's gain mend and the drawn ladder, and
+have not been made again. At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed
+full-scale step missed its limit and the calibrated top code had less than 0.1 V of
+headroom. The noise estimate does not fit the calibration budget, the buffer's share of the
+DNL is over its budget after three attempts (the last a chopped first stage, tried in a
+scratch copy and not adopted), and the ladder's DNL with wire resistance is not measured on
+its final routing. These stand in `signoff/pending` with the other open items: the
+Verilog-A model and the search bench around it, the controller's repairs and its OpenROAD
+flow, the second circuit fault and the datasheet.
 
 ![Transfer, DNL and INL at tt](doc/linearity_tt.png)
 
-The plot shows one run of the `dnl` bench at tt on the schematic, with no mismatch and the
-range trim at its reset value. `doc/plot_linearity.py` generates it from the bench's
-`dnl_codes.txt` (it needs matplotlib).
+The plot shows one run of the `dnl` bench at tt on the schematic ladder, with no mismatch
+and the range trim at its reset value (commit 78f2b71). `doc/plot_linearity.py` generates
+it from the bench's `dnl_codes.txt` (it needs matplotlib).
 
 ## Set-up and use
 
@@ -115,7 +137,7 @@ make test    # the Python tests (pytest) and the controller's Icarus testbenches
 ```
 
 The project needs the machine's tools: ngspice 45 with its d_cosim and ivlng libraries,
-Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
+Icarus Verilog, Python 3 with pytest and gdstk (the layout target installs gdstk where it is missing), Magic, netgen and KLayout for the ladder's checks, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
 project's sign-off tool. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -132,7 +154,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 | `benches/` | ngspice decks, one for each row of the specification |
 | `rtl/`, `tb/`, `mk/` | the controller in SystemVerilog, its Icarus testbenches, its make rules |
 | `mistrim/`, `tests/` | linearity and gm/ID code, with its tests and test cases |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the gdstk script of the ladder core and the script of its picture |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review, design notes and plots |
 
 ## Run times
