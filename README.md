@@ -110,7 +110,7 @@ Further runs outside CI:
 | noise at 3 sigma, buffer and comparator, estimate from .noise | 2.80 mV | 2.47 mV | 3.22 mV | `make noise`, commit 44b33ed, schematic |
 
 The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
-They were made on commit 78f2b71, before the buffer's gain mend and the drawn ladder, and
+They were made on commit b76c1e7, before the buffer's gain mend and the drawn ladder, and
 have not been made again. At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed
 full-scale step missed its limit and the calibrated top code had less than 0.1 V of
 headroom. The noise estimate does not fit the calibration budget, the buffer's share of the

@@ -1,6 +1,6 @@
 # Crossings of the supply and temperature ranges
 
-CI judges MISTRIM at three corners, each of which ties the process to one end of the supply and temperature ranges. The specification allows 1.08 to 1.32 V and -20 to 85 C in any combination, so we ran each block's shortest bench once more at the crossings below, outside CI. Every figure comes from the schematic, with no mismatch. The runs were made at commit b76c1e7, whose cells have the switch rail VSW on a flipped voltage follower, the leakage twins behind 50 kOhm, C_f at 3.0 pF and benches that give `.nodeset` starting values for the mirror's bias loop.
+CI judges MISTRIM at three corners, each of which ties the process to one end of the supply and temperature ranges. The specification allows 1.08 to 1.32 V and -20 to 85 C in any combination, so we ran each block's shortest bench once more at the crossings below, outside CI. Every figure comes from the schematic, with no mismatch. The runs were made at commit b76c1e7, whose cells have the switch rail VSW on a flipped voltage follower, the leakage twins behind 50 kOhm, C_f at 3.0 pF and benches that give `.nodeset` starting values for the mirror's bias loop. They have not been run again since the buffer's gain mend at code 0, the mirror's start-up diode and the drawn ladder.
 
 | crossing | process | VDD | temperature | rppd and MIM |
 |---|---|---|---|---|
