@@ -67,7 +67,7 @@ wire loads. `signoff` words such rows "met on the schematic", while its notes li
 blocks simulated from their SPICE netlists, and the ladder is not among them. The ladder's
 wire resistance is not extracted.
 
-The figures in the first table come from one `.ci/run` in a clean clone on commit CI_COMMIT,
+The figures in the first table come from one `.ci/run` in a clean clone on commit 880690d,
 recorded under Run times. Rows with 20 mismatch seeds give the worst seed at each corner, and
 the other rows are single runs with no mismatch.
 
@@ -78,8 +78,8 @@ the other rows are single runs with no mismatch.
 | largest INL, same runs | | 0.82 | 1.01 | 1.22 | dnl | printed |
 | buffer's share of the DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.42 | 0.55 | 0.63 | dnl | over budget, pending |
 | full-scale high-range step, error at 1 us | 1.5 mV | 0.46 | 0.83 | 0.84 | step | met |
-| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | CAL_H | cal | met |
-| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | CAL_L | cal | met |
+| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 3.33 | 3.79 | 3.76 | cal | met |
+| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 1.56 | 2.55 | 2.29 | cal | met |
 | dual-mode crosstalk, victim at codes 0 and 15 | 3 mV | 0.80 | 0.79 | 1.44 | xtalk | met |
 | buffer phase margin, high range | 50 deg | 78.2 | 87.4 | 70.8 | loop | met |
 | buffer phase margin, low range | 50 deg | 74.0 | 86.2 | 60.3 | loop | met |
@@ -160,13 +160,16 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 
 ## Run times
 
-One run of the 256-code `dnl` bench takes about 3 minutes (2 min 48 s for one seed at fast
-alone), so its 60 runs add about 20 minutes to CI on 8 cores. The `cal_high` and `cal_low` rows
-(60 runs of the `cal` bench) and the `loop` bench, which takes an operating point before each
-of its 16 AC cases, take most of the rest.
+One run of the 256-code `dnl` bench takes about 4.5 minutes with the drawn ladder under a full
+CI load, so its 60 runs take about 270 CPU minutes. The 60 runs of the `cal` bench take about
+150, and the `loop` bench, whose 16 operating points each fall back to gmin stepping, about
+10 minutes a corner.
 
-A whole CI run (`.ci/run` in a clean clone of commit 78f2b71 with an empty HOME, on this
-machine's 8 cores) took 3232 s, about 54 minutes, above the 40 minutes we aim at. Its last line was SIGNOFF OPEN:
-every failing item stands in the pending list, the planted faults were both caught, and the
-29 Python tests and both Icarus testbenches passed. The commits after it
-change only documents, comments in the ladder cell and the pending list's own rows.
+A CI run (`.ci/run` in a clean clone of commit 5de422e with an empty HOME, on this machine's
+8 cores) took 4594 s and failed on one seed of the `cal` bench, which stopped on its time step
+(note on the calibration bench's time-step stop). After the bench was moved to gear
+integration, a second run on commit 880690d gave SIGNOFF PASS for the ladder's configuration
+and SIGNOFF OPEN for the main one, whose spec check took 4339 s with 18 of 25 items passed and
+the other seven (the model, the search bench and the five flow rows) in the pending list. The second run
+exited with 0 in 5169 s, with both planted faults caught, the 29 Python tests and both Icarus
+testbenches passed. The commits after it change only documents. Both runs are far above the 40 minutes we aim at.
