@@ -101,3 +101,7 @@ The prototype does not close the 0.25 LSB budget. It would at tt (0.098 LSB wors
 - every transient bench run with the clock, at a 0.5 ns step over 0.3 ns edges, which makes the step and dnl benches several times slower, and the loop bench replaced by a periodic analysis or a transient one
 
 The product keeps the continuous-time buffer. With the gain mended at fast, the nominal share at fast is 0.068 LSB, and the random part is 0.19 mV of offset sigma, as measured before.
+
+## Loop bench at slow
+
+The loop bench now raises Newton's iteration limit for its operating points (`itl1=400`). With that, and with the drawn ladder, it ran through all 16 cases at slow with the mended buffer: 87.4, 86.2 and 67.6 degrees (loop bench, slow, drawn ladder extracted with capacitance only, other blocks schematic, CI run on commit 880690d). We have not shown which of the two changes let case 8 converge.
