@@ -74,6 +74,27 @@ module controller_tb;
             timing_errors++;
     end
 
+    // STATE MONITOR
+    // busy must agree with the state after every clock, and the comparator is strobed only
+    // inside a search.
+    int state_errors = 0;
+    int busy_clocks = 0;
+    bit searching;
+
+    always @(posedge clk) begin
+        #1;
+        searching = dut.state == dut.S_TRIM || dut.state == dut.S_CODE;
+        if (busy === 1'b1)
+            busy_clocks++;
+        if (busy !== (searching || dut.state == dut.S_HELD))
+            state_errors++;
+        if (strobe === 1'b1 && !searching)
+            state_errors++;
+        if (!searching && dut.state != dut.S_SETTLE && dut.state != dut.S_IDLE &&
+            dut.state != dut.S_HELD)
+            state_errors++;
+    end
+
     // CASE BOOKKEEPING
     int    failures = 0;
     string case_name;
@@ -85,6 +106,7 @@ module controller_tb;
         case_failed = 1'b0;
         case_reason = "";
         timing_errors = 0;
+        state_errors = 0;
     endtask
 
     task automatic check(input bit ok, input string reason);
@@ -96,6 +118,7 @@ module controller_tb;
 
     task automatic end_case();
         check(timing_errors == 0, $sformatf("%0d strobe timing errors", timing_errors));
+        check(state_errors == 0, $sformatf("%0d clocks with busy and the state at odds", state_errors));
         if (case_failed) begin
             failures++;
             $display("FAIL %s: %s", case_name, case_reason);
@@ -125,6 +148,10 @@ module controller_tb;
     endfunction
 
     // STIMULUS TASKS
+    // busy rises on the fourth clock after the start pin rises: two synchroniser flops, the
+    // edge, and the clock in which it is judged against MODE.
+    localparam int START_DELAY = 3;            // clocks after pulse_start returns
+
     task automatic apply_reset();
         @(negedge clk);
         rst_n = 1'b0;
@@ -151,6 +178,22 @@ module controller_tb;
         update = 1'b1;
         @(negedge clk);
         update = 1'b0;
+    endtask
+
+    // holds one cal_start flop at the opposite of the value it would take next, from one falling
+    // clock edge to the next, as a flop that resolves the wrong way
+    task automatic split_synchroniser(input bit second);
+        if (!second && cal_start)
+            force dut.cal_start_meta = 1'b0;
+        else if (!second)
+            force dut.cal_start_meta = 1'b1;
+        else if (dut.cal_start_meta)
+            force dut.cal_start_sync = 1'b0;
+        else
+            force dut.cal_start_sync = 1'b1;
+        @(negedge clk);
+        release dut.cal_start_meta;
+        release dut.cal_start_sync;
     endtask
 
     // waits for busy to fall, at most limit clocks; returns 1 if it fell
@@ -183,6 +226,7 @@ module controller_tb;
         trim_ref = expected_trim(low);
         code_ref = expected_code(trim_ref, low);
         pulse_start();
+        wait_clocks(START_DELAY);
         check(busy, "busy not asserted after cal_start");
         wait_idle(200, ended);
         check(ended, "search did not end");
@@ -203,6 +247,7 @@ module controller_tb;
     logic [7:0] code_ref;
     logic [3:0] trim_ref;
     int         strobes_before;
+    int         busy_before;
 
     initial begin
         // normal searches
@@ -244,6 +289,7 @@ module controller_tb;
         mode = 1'b0;
         wait_clocks(2);
         pulse_start();
+        wait_clocks(START_DELAY);
         check(cal_err === 1'b0, "cal_err not cleared by the next start");
         wait_idle(200, ended);
         check(ended && cal_done, "search after refusal did not finish");
@@ -261,8 +307,8 @@ module controller_tb;
         trim_ref = expected_trim(1'b0);
         code_ref = expected_code(trim_ref, 1'b0);
         pulse_start();
-        wait_clocks(4 * 7 + 2 * 7 + 3);
-        check(busy && dut.state == 2'd3 && dut.bit_index == 3'd5, "not in code step 3");
+        wait_clocks(START_DELAY + 4 * 7 + 2 * 7 + 3);
+        check(busy && dut.state == dut.S_CODE && dut.bit_index == 3'd5, "not in code step 3");
         host_update(8'hC3);
         mode = 1'b1;
         range_a = 1'b1;
@@ -299,7 +345,7 @@ module controller_tb;
         cal_start = 1'b1;
         @(negedge clk);
         cal_start = 1'b0;
-        @(negedge clk);
+        wait_clocks(START_DELAY);
         check(busy === 1'b1, "busy not raised at once");
         wait_clocks(70);
         check(strobe_count == strobes_before, "strobed during the bias wait");
@@ -319,6 +365,7 @@ module controller_tb;
         apply_reset();
         wait_clocks(19);
         pulse_start();
+        wait_clocks(START_DELAY);
         check(busy === 1'b1, "busy not raised at once");
         wait_idle(300, ended);
         check(ended && cal_done, "cal_done never came");
@@ -333,7 +380,7 @@ module controller_tb;
         apply_reset();
         wait_clocks(90);
         pulse_start();
-        wait_clocks(50);
+        wait_clocks(START_DELAY + 50);
         check(busy === 1'b1, "not searching");
         #30 rst_n = 1'b0;
         #10;
@@ -348,8 +395,151 @@ module controller_tb;
         trim_ref = expected_trim(1'b0);
         code_ref = expected_code(trim_ref, 1'b0);
         pulse_start();
+        wait_clocks(START_DELAY);
         wait_idle(200, ended);
         check(ended && cal_done && cal_code === code_ref, "search after abort wrong");
+        end_case();
+
+        // reset released with MODE and CAL_START already high
+        begin_case("mode_and_start_at_reset_release");
+        range_a = 1'b0;
+        vtgt = 0.30;
+        process_scale = 1.0;
+        offset = 0.0;
+        strobes_before = strobe_count;
+        @(negedge clk);
+        rst_n = 1'b0;
+        update = 1'b0;
+        mode = 1'b1;
+        cal_start = 1'b1;
+        repeat (2) @(negedge clk);
+        busy_before = busy_clocks;
+        rst_n = 1'b1;
+        wait_clocks(120);
+        check(busy_clocks == busy_before, "busy raised");
+        check(strobe_count == strobes_before, "comparator strobed");
+        check(cal_err === 1'b1, "cal_err not raised");
+        check(cal_done === 1'b0, "cal_done asserted");
+        check(mode_q === 1'b1, "mode_q does not follow mode");
+        check(code === 8'd0 && trim === 4'd4, "code or trim moved");
+        cal_start = 1'b0;
+        mode = 1'b0;
+        wait_clocks(4);
+        trim_ref = expected_trim(1'b0);
+        code_ref = expected_code(trim_ref, 1'b0);
+        pulse_start();
+        wait_clocks(START_DELAY);
+        wait_idle(200, ended);
+        check(ended && cal_done && !cal_err && cal_code === code_ref, "later search wrong");
+        end_case();
+
+        // MODE and CAL_START raised in the same clock from idle
+        begin_case("mode_and_start_same_clock");
+        apply_reset();
+        wait_clocks(90);
+        host_update(8'h33);
+        strobes_before = strobe_count;
+        busy_before = busy_clocks;
+        @(negedge clk);
+        mode = 1'b1;
+        cal_start = 1'b1;
+        @(negedge clk);
+        cal_start = 1'b0;
+        wait_clocks(120);
+        check(busy_clocks == busy_before, "busy raised");
+        check(strobe_count == strobes_before, "comparator strobed");
+        check(cal_err === 1'b1 && cal_done === 1'b0, "start not refused");
+        check(mode_q === 1'b1, "mode_q does not follow mode");
+        check(code === 8'h33 && trim === 4'd4, "code or trim moved");
+        mode = 1'b0;
+        end_case();
+
+        // as above, with the MODE synchroniser one clock late, as after a metastable first flop
+        begin_case("mode_synchroniser_late");
+        apply_reset();
+        wait_clocks(90);
+        strobes_before = strobe_count;
+        busy_before = busy_clocks;
+        @(negedge clk);
+        mode = 1'b1;
+        cal_start = 1'b1;
+        force dut.mode_meta = 1'b0;
+        @(negedge clk);
+        release dut.mode_meta;
+        cal_start = 1'b0;
+        wait_clocks(120);
+        check(busy_clocks == busy_before, "busy raised");
+        check(strobe_count == strobes_before, "comparator strobed");
+        check(cal_err === 1'b1 && cal_done === 1'b0, "start not refused");
+        mode = 1'b0;
+        end_case();
+
+        // cal_start rising exactly at a clock edge, high for three clocks
+        begin_case("start_at_clock_edge");
+        range_a = 1'b1;
+        vtgt = 0.45;
+        process_scale = 1.04;
+        trim_ref = expected_trim(1'b1);
+        code_ref = expected_code(trim_ref, 1'b1);
+        apply_reset();
+        wait_clocks(90);
+        strobes_before = strobe_count;
+        @(posedge clk);
+        cal_start = 1'b1;
+        repeat (3) @(posedge clk);
+        cal_start = 1'b0;
+        wait_clocks(START_DELAY);
+        check(busy === 1'b1, "busy not raised");
+        wait_idle(200, ended);
+        check(ended && cal_done, "search did not finish");
+        check(strobe_count - strobes_before == 12, $sformatf("%0d strobes, expected 12",
+              strobe_count - strobes_before));
+        check(cal_code === code_ref, $sformatf("cal_code %0d, expected %0d", cal_code, code_ref));
+        end_case();
+
+        // the two cal_start flops forced apart for one clock, the first flop against the pin or
+        // the second against the first, at each clock around a start pulse and with the pin low
+        begin_case("start_synchroniser_split");
+        range_a = 1'b0;
+        vtgt = 0.30;
+        process_scale = 0.97;
+        trim_ref = expected_trim(1'b0);
+        code_ref = expected_code(trim_ref, 1'b0);
+        apply_reset();
+        wait_clocks(90);
+        for (int flop = 0; flop < 2; flop++)
+            for (int pulse = 0; pulse < 2; pulse++)
+                for (int delay = 0; delay < 5; delay++) begin
+                    strobes_before = strobe_count;
+                    @(negedge clk);
+                    fork
+                        begin
+                            cal_start = pulse[0];
+                            wait_clocks(2);
+                            cal_start = 1'b0;
+                        end
+                        begin
+                            wait_clocks(delay);
+                            split_synchroniser(flop == 1);
+                        end
+                    join
+                    wait_clocks(START_DELAY + 2);
+                    wait_idle(200, ended);
+                    check(ended && dut.state == dut.S_IDLE,
+                          $sformatf("not idle after flop %0d split, pulse %0d, delay %0d",
+                                    flop, pulse, delay));
+                    check(strobe_count == strobes_before ||
+                          (strobe_count - strobes_before == 12 && cal_done),
+                          $sformatf("partial search after flop %0d split, pulse %0d, delay %0d",
+                                    flop, pulse, delay));
+                end
+        strobes_before = strobe_count;
+        pulse_start();
+        wait_clocks(START_DELAY);
+        check(busy === 1'b1, "later start not taken");
+        wait_idle(200, ended);
+        check(ended && cal_done && strobe_count - strobes_before == 12, "later search did not run");
+        check(cal_code === code_ref, $sformatf("cal_code %0d, expected %0d", cal_code, code_ref));
         end_case();
 
         $display("failures = %0d", failures);
