@@ -1,0 +1,5 @@
+* CONTROLLER MODEL
+* 20 us bias wait after reset
+.model controller_model d_cosim simulation="/usr/local/lib/ngspice/ivlng.so"
++ sim_args=["$ROOT/build/rtl/controller_cosim.vvp"]
++ lib_args=["/usr/local/lib/ngspice/libvvp.so" "/usr/local/lib/ngspice/ivlng.vpi"]
