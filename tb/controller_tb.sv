@@ -180,8 +180,8 @@ module controller_tb;
         update = 1'b0;
     endtask
 
-    // holds one cal_start flop at the opposite of the value it would take next, from one falling
-    // clock edge to the next, as a flop that resolves the wrong way
+    // holds one cal_start flop at the opposite of the value it would take next until the next
+    // falling clock edge, as a flop that resolves the wrong way
     task automatic split_synchroniser(input bit second);
         if (!second && cal_start)
             force dut.cal_start_meta = 1'b0;
@@ -520,7 +520,7 @@ module controller_tb;
                         end
                         begin
                             wait_clocks(delay);
-                            split_synchroniser(flop == 1);
+                            #1 split_synchroniser(flop == 1);
                         end
                     join
                     wait_clocks(START_DELAY + 2);
