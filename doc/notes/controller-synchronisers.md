@@ -33,6 +33,7 @@ The case start_synchroniser_split forces either CAL_START flop to the wrong valu
 | yosys `synth -top controller` on rtl/controller.sv | 65 flops, no latch, `check` reports 0 problems |
 | verilator `--lint-only -Wall` | no warnings |
 | bench cal through `signoff sim` at tt, no mismatch | error_high_mv = 1.8867, error_low_mv = 1.1435, codes 48 and 66, trims 14 and 12 (first RTL: 2.1719 and 1.158 with the same codes and trims) |
+| bench top through `signoff sim` at tt | cal_done = 1, cal_err = 0, cal_error_mv = 2.1742, settle_lsb = 0.1526; the first host code change comes at 50.76 us, on the third rising clock edge after UPDATE rises |
 | benches/cosim_smoke.sp, plain ngspice at 1.2 V | cal_code = 63, busy rises at 7.01 us (6.26 us before), cal_done at 42.51 us (42.01 us before) |
 
 Metastability itself is not simulated, the forced flops only stand in for it. The controller has not been through the OpenROAD flow yet.
