@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings clean
+.PHONY: all gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings flow clean
 
 all: rtl gmid layout
 
@@ -24,6 +24,11 @@ test: rtl
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory tb
+
+# controller through the kit's stock OpenROAD flow, from a clean run folder
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
 
 # whole circuit at the typical corner
 top: rtl layout
