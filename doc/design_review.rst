@@ -147,13 +147,18 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
        raised in one clock, runs an 8-bit search over the dual-mode outputs.
      - serious
      - Refuse the start on the MODE pin as well as its register.
-     - Not made yet: the controller repair and its testbench cases are open.
+     - Cases ``mode_and_start_at_reset_release``, ``mode_and_start_same_clock`` and
+       ``mode_synchroniser_late`` of the controller's self-checking testbench (note on the
+       controller synchronisers).
    * - R13
      - A CAL_START edge inside the setup window can set BUSY while the state stays idle,
        and the controller then refuses everything until reset.
      - serious
      - Two-flop synchronisers, synchronous reset release, BUSY decoded from the state.
-     - Not made yet: the controller repair and its testbench case are open.
+     - Cases ``start_at_clock_edge`` and ``start_synchroniser_split`` of the controller's
+       testbench, a check of BUSY against the state after every clock of every case, and
+       the reset test (row ``reset_test``). Icarus has no setup window, so the split is
+       forced on the synchroniser's flops rather than produced by a late edge.
    * - R14
      - At tt the gate current left code 0 about 18 mV low, the trim scaled the range up,
        and calibrated code 255 needed 1.03 to 1.05 V under a 1.08 V supply.
