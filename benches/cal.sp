@@ -77,6 +77,9 @@ save v(outa) v(vtgt) v(cal_done) v(cal_err) v(busy)
 + v(trim3) v(trim2) v(trim1) v(trim0)
 tran 2n 54.5u 0 50n
 
+* trace for the datasheet's calibration plot
+wrdata cal_trace.txt v(outa) v(vtgt)
+
 * A measure that fails keeps its old value, so each one starts from a mark that is checked.
 set measures_high = ( pre_high tgt_pre_high post_high tgt_high done_high err_high c7h c6h c5h c4h c3h c2h c1h c0h t3h t2h t1h t0h )
 set measures_low = ( pre_low tgt_pre_low post_low tgt_low done_low err_low c7l c6l c5l c4l c3l c2l c1l c0l t3l t2l t1l t0l )

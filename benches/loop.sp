@@ -203,6 +203,9 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_mag = abs(loop)
   let loop_phase = cph(loop)*180/pi
+  if $n eq 2
+    wrdata loop_case2.txt loop_mag loop_phase
+  end
   let dc_gain_db = db(loop_mag[0])
   let fc = -1
   let phase_at_fc = 1e30

@@ -106,6 +106,9 @@ foreach index 1 2
   let t_fall = 1e30
   meas tran t_rise when v(code7)=$&half rise=1 from=2.5u to=4u
   meas tran t_fall when v(code7)=$&half fall=1 from=14.5u to=16u
+  if $index eq 1
+    wrdata step_high.txt v(outa)
+  end
 
   * START-UP
   * The level at 0 and 2.9 us must agree, so the transient starts from a converged operating point.
