@@ -35,7 +35,7 @@ XMRL1 G1 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1           ; 1.5 uA load
 XMRL2 G2 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1
 
 * OUTPUT STAGE
-XM6 OUT X VDD VDD sg13_lv_pmos w=36u l=1u ng=6              ; 21 to 59 uA, long enough to pull X off VDD at fast, short enough for X at slow
+XM6 OUT X VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6            ; short for headroom at the top codes at ff and 1.08 V, where l=1u settled 3 to 5 times slower
 XM5 OUT IBIAS VSS VSS sg13_lv_nmos w=30u l=2u ng=6          ; about 31 uA sink, sets the supply row and the falling slew
 
 * COMPENSATION
