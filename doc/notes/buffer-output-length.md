@@ -10,7 +10,7 @@ The gain mend at code 0 lengthened the output pMOS XM6 from 0.5 um to 1 um, so t
 
 Code 255 sits 70 to 124 mV under VDD there. The longer device needs more gate drive for the same current, so X comes closer to ground at the top codes, the cascode and the output device leave saturation sooner, and the loop's crossover at code 255 drops. The calibrated steps, which the product sees after power-up, missed the settling row at both fast crossings.
 
-We went back to 0.5 um and kept the wide pMOS cascodes and the shorter cascode bias diode. Runs on a scratch copy with that one change, before it was committed:
+We went back to 0.5 um and kept the wide pMOS cascodes and the shorter cascode bias diode. Runs on a scratch copy with that one change, before it was committed, against the figures of the 1 um buffer from the CI run on commit 880690d (the dnl row at fast from its nominal run of the same session):
 
 | bench, corner | XM6 1 um | XM6 0.5 um |
 |---|---|---|
