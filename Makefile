@@ -1,12 +1,22 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings clean
+.PHONY: all model gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings clean
 
-all: rtl gmid layout
+all: rtl model gmid layout
+
+# Verilog-A models of the ladder, the buffer and the comparator
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # drawn ladder core
 layout:
@@ -26,21 +36,21 @@ test: rtl
 	$(MAKE) --no-print-directory tb
 
 # whole circuit at the typical corner
-top: rtl layout
+top: rtl model layout
 	$(SIGNOFF) sim signoff/mistrim.toml top --corner tt
 
-signoff: rtl layout
+signoff: rtl model layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 # one calibration run at the slow corner, timed
-calibration-slow: rtl layout
+calibration-slow: rtl model layout
 	time $(SIGNOFF) sim signoff/mistrim.toml cal --corner slow
 
 # runs outside CI; each prints its figures and leaves them under build/
 # the low range's DNL with no mismatch, which no row covers
-dnl-low: rtl layout
+dnl-low: rtl model layout
 	for corner in tt slow fast; do $(SIGNOFF) sim signoff/mistrim.toml dnl --corner $$corner --samples 0 -j 1 \
 		--at low_range=1 --out build/dnl_low_$$corner; done
 
