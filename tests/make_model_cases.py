@@ -95,7 +95,7 @@ def cases():
 
     chatter = ramp(UP, DOWN)
     chatter[48] = (chatter[48][0], 0)
-    broken = {
+    variants = {
         "ladder_light_first.txt": ladder({1: -0.7, 5: 0.4}, "bit 1 -0.7 LSB, bit 5 +0.4 LSB"),
         "ladder_light_last.txt": ladder({1: 0.4, 5: -0.7}, "bit 1 +0.4 LSB, bit 5 -0.7 LSB"),
         "ladder_missing.txt": "".join(line for line in good["ladder.txt"].splitlines(True)
@@ -112,7 +112,7 @@ def cases():
         "comparator_swapped.txt": comparator(ramp(DOWN, UP),
                                              "thresholds +0.75 mV rising, +1.25 mV falling"),
     }
-    cases.update({f"broken/{name}": text for name, text in broken.items()})
+    cases.update({f"variants/{name}": text for name, text in variants.items()})
     return cases
 
 

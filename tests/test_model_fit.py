@@ -10,13 +10,13 @@ from mistrim.model_fit import (LADDER, MIRROR, Comparator, FitError, agreement, 
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 GOOD = CASES / "good"
-BROKEN = CASES / "broken"
+VARIANTS = CASES / "variants"
 ROOT = CASES.parent.parent.parent
 IL = 28e-6
 
 
 def ladder_case(name):
-    return fit_ladder(read_values(BROKEN / name, LADDER), IL)
+    return fit_ladder(read_values(VARIANTS / name, LADDER), IL)
 
 
 # KNOWN ANSWERS
@@ -57,7 +57,7 @@ def test_whole_fit():
 
 
 def test_swapped_comparator_thresholds():
-    comparator = fit_comparator(read_table(BROKEN / "comparator_swapped.txt", 2))
+    comparator = fit_comparator(read_table(VARIANTS / "comparator_swapped.txt", 2))
     assert comparator.offset == pytest.approx(1.0e-3, abs=1e-9)
     assert comparator.hysteresis == pytest.approx(-0.5e-3, abs=1e-9)
 
@@ -98,7 +98,7 @@ def test_decisions_checked_outside_the_loop():
     assert decision_errors(levels, [1, 0, 1, 1, 0], 0.30, comparator, 1e-3) == 2
 
 
-# BROKEN INPUTS
+# VARIANTS INPUTS
 
 @pytest.mark.parametrize("reader, name, message", [
     (lambda path: read_values(path, LADDER), "ladder_missing.txt", "missing contribution3"),
@@ -111,7 +111,7 @@ def test_decisions_checked_outside_the_loop():
 ])
 def test_broken_input_is_refused(reader, name, message):
     with pytest.raises(FitError, match=message):
-        reader(BROKEN / name)
+        reader(VARIANTS / name)
 
 
 @pytest.mark.parametrize("replacement, target, message", [
@@ -120,7 +120,7 @@ def test_broken_input_is_refused(reader, name, message):
 ])
 def test_broken_sweep_fails_the_fit(tmp_path, replacement, target, message):
     shutil.copytree(GOOD, tmp_path, dirs_exist_ok=True)
-    shutil.copy(BROKEN / replacement, tmp_path / target)
+    shutil.copy(VARIANTS / replacement, tmp_path / target)
     with pytest.raises(FitError, match=message):
         fit(tmp_path)
 
@@ -155,7 +155,7 @@ def test_command_writes_parameters(tmp_path):
 
 def test_command_fails_on_a_cut_file(tmp_path):
     shutil.copytree(GOOD, tmp_path / "runs")
-    shutil.copy(BROKEN / "ladder_cut.txt", tmp_path / "runs" / "ladder.txt")
+    shutil.copy(VARIANTS / "ladder_cut.txt", tmp_path / "runs" / "ladder.txt")
     params = tmp_path / "params.spice"
     result = run("fit", str(tmp_path / "runs"), "--params", str(params))
     assert result.returncode != 0

@@ -1,0 +1,94 @@
+# Verilog-A model of ladder, buffer and comparator
+
+The model stands in for channel A of the IP in 8-bit mode: the ladder, buffer A with its feedback network, and the comparator. The mirror, the drivers and the VG regulator are parameters of it. Each module is one file under `model/`, compiled by OpenVAF (`make model`, into `build/model/`), and every main-configuration simulation loads the three through `[spice] osdi`. The modules use `ddt` and `tanh` only. OpenVAF compiles `cross`, `timer`, `transition`, `idtmod`, `absdelay` and `@` events but gives wrong results with them, so none is used.
+
+## Equations
+
+**Ladder** (`mistrim_ladder`). Bit k is set by a smooth decision of its input level, s_k = (1 + tanh((V_k - V_th)/w))/2, with V_th = VDD/2 and w = 20 mV. The drivers are folded into it, so the input is the code bit itself. The bus current is
+
+    I_BUS = I_off + I_L * sum_k (1 - s_k) w_k
+
+and the dump bus takes I_tot - I_BUS. Here w_k is bit k's leg current less its twin's, over I_L, so it carries the leg's excess gate current, and I_off is the twins' current, which stays on the bus at every code.
+
+**Buffer** (`mistrim_buffer`), with its feedback network. The bus is held at VG + V_os - V_OUT/A, and its current returns through the output, as it does through R_f. The settled output is
+
+    V_set = ((1 + R_f/R_g)(VG + V_os) - R_f I_BUS) / (1 + (1 + R_f/R_g)/A)
+
+which is exact for an amplifier of gain A and offset V_os in that network. One pole on an internal node, tau dV/dt = V_set - V, with tau = 1/(2 pi f_3dB), is followed by a softplus clamp with a 5 mV knee to [V_min, V_max].
+
+**Comparator** (`mistrim_comparator`). The internal state x runs from -1 to +1:
+
+    tau_r dx/dt = (e + 1e-6)(tanh((V_IN - V_TGT - V_os + x H/2)/20 uV) - x)
+
+where e = (1 + tanh((V_CLK - VDD/2)/20 mV))/2 is the strobe. The decision follows the input while the strobe is high and holds while it is low, as the StrongARM's latch does, with a loop of width H around V_os. DEC = VDD (1 + x)/2 swings between the rails, so the controller can read it through an adc_bridge.
+
+**Virtual ground.** VG = VG_0 + R_VG I_dump, where I_dump is the ladder's dump current plus the mirror's B source, which 8-bit mode steers into VG.
+
+## Parameters
+
+Every parameter comes from a block run at the same corner, made in the same run of the `model` bench. `python3 -m mistrim.model_fit fit RUNS --params FILE` reads the block runs' files and writes the `.param` file of the model deck.
+
+| parameter | block run | how it is taken |
+|---|---|---|
+| I_L, B source, bias currents | mirror, outputs on sources at their blocks' potentials, trim 4, 8-bit high range | current into each source; run again at the ladder's N0 and VGL |
+| VG_0, R_VG | VG regulator fed with the mirror's currents, sense on VG, dump at 10, 30 and 50 uA | straight line through VG against dump current |
+| w_k, I_off, I_tot | drawn ladder (extracted, capacitance only) and switch rail, fed with I_L and the VGL feed, buses on sources at VG, gates on 1 kOhm to VSW or ground | code 0, each bit alone and code 255; w_k from the drop of the bus current, I_off from code 0 less every bit |
+| R_f, R_g | buffer A with its feedback network, bus driven by a current over the ladder's span, 17 points | V_BUS = (R_f parallel R_g) I + R_g/(R_f + R_g) V_OUT, least squares |
+| A, V_os | same sweep | V_BUS - VG = V_os - V_OUT/A, straight line |
+| V_min, V_max | same block | output at 90 uA and -60 uA into the bus |
+| f_3dB | same block, 10 pF load, mid-span | half-power frequency of the transimpedance |
+| V_os, H of the comparator | comparator strobed every 500 ns, VTGT at 0.30 V through 1 kOhm, VIN ramped over +-3 mV and back in 60 strobes each way | midpoint and width between the steps where DEC turns on the rising and the falling ramp |
+
+The ladder's bus currents at codes 0 and 255 set the span of the buffer sweep, and the mirror's second run takes the ladder's N0 and VGL. The comparator's resolution is the ramp step, 0.1 mV, so a hysteresis below a step reads as zero or a fraction of a microvolt of either sign. The model takes a negative value as zero.
+
+## Bench
+
+The command bench `model` (`benches/model.py`) writes its decks into the run folder, each including the run's header and cells. It runs the block decks of `benches/model/`, the fit, the model deck over 256 codes (one operating point a code, 8-bit mode, high range, trim at reset) and the transistor deck, which is the dnl bench's staircase with a check that its operating point converged. It then prints `error_lsb`, the worst |V_model - V_transistor| over the 256 codes in LSB of the transistor transfer's end points. It exits with 1 when ngspice exits with an error, a log carries an error, an operating point gives no plot, a result file is missing, short or garbled, or a fit meets a value that is not physical.
+
+The model deck also runs the comparator with its strobe held high against 0.30 V, and `model_decision_errors` counts the codes whose decision disagrees with the output more than 1 mV outside the comparator's loop.
+
+## Figures
+
+`signoff sim signoff/mistrim.toml model --corner CORNER -j 1 --out build/model_sim/CORNER` at each corner, drawn ladder extracted with capacitance only, every other block a schematic, no mismatch.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model against transistors, worst code (LSB) | 0.155 | 0.213 | 0.129 |
+| code of the worst difference | 212 | 212 | 2 |
+| transistor LSB (mV) | 2.903 | 3.025 | 2.804 |
+| I_L (uA) | 27.70 | 26.43 | 29.40 |
+| VG_0 (V) | 0.10924 | 0.11492 | 0.10416 |
+| R_VG (Ohm) | 3.83 | 4.18 | 5.98 |
+| I_off (nA) | 38.0 | 6.6 | 198.5 |
+| largest bit weight error (LSB) | 0.0059 | 0.0044 | 0.0144 |
+| R_f, R_g (kOhm) | 26.80, 3.870 | 29.27, 4.226 | 24.39, 3.524 |
+| buffer gain (dB) | 103.2 | 106.1 | 80.5 |
+| buffer offset (mV) | 0.0106 | 0.0076 | 0.0832 |
+| buffer fit residual (mV) | 0.005 | 0.001 | 0.279 |
+| buffer bandwidth (MHz) | 1.18 | 0.98 | 1.46 |
+| output range (V) | 0.032 to 1.168 | 0.030 to 1.050 | 0.034 to 1.284 |
+| comparator offset (mV) | 1.06 | 0.76 | 1.36 |
+| comparator hysteresis (mV) | under one step | under one step | under one step |
+| run time | 5 min 22 s | 5 min 49 s | 5 min 37 s |
+
+The tt and slow runs were made at the same time, and the fast run beside a run of the planted fault, on a machine shared with other work.
+
+The comparator's offset comes from runs with no mismatch, with VIN on a bench source and VTGT behind 1 kOhm onto the comparator's 10 pF. It therefore includes whatever kickback imbalance that arrangement gives, and we have not separated the two. Against OUTA behind its buffer the offset can differ.
+
+At fast the buffer's gain changes along the output range, so the straight-line fit of the bus error leaves 0.28 mV (0.1 LSB) at the ends of the sweep.
+
+## What the model leaves out
+
+At tt the model sits above the transistors by an amount that follows the number of bits set, on average 0.03 mV with none set, 0.26 mV with five and -0.05 mV with all eight. The dump bus reaches VG through the 2.06 Ohm wire estimate, so it rises by up to 80 uV with the dump current while the output bus stays at VG_A. With legs on both buses that difference drives a current from the dump bus into the output bus through the ladder, and the current-only ladder model has no path for it. An operating point of the run's transistor deck at code 212 (tt) with that wire set to 1 mOhm moved OUTA by +0.55 mV, from 0.45 mV below the model to 0.11 mV above it. Modelling it needs the ladder's conductance between its two buses at every code. The worst codes at slow are the same, and their cause there was not checked.
+
+The model also leaves out the ladder's conductance seen from the bus, which multiplies the buffer's input error differently at each code, the change of the buffer's gain along the range, and the ladder's bus capacitance in the bandwidth, which was measured on buffer and feedback network alone into 10 pF.
+
+## Planted fault
+
+`tests/faults/driver_bit1_exchanged.patch` exchanges the OUTA and VG outputs of bit 1's drivers, so bit 1 and its twin steer the wrong way. In a patched copy of the project, `signoff sim signoff/mistrim.toml model --corner tt -j 1` gave `error_lsb` 2.17 LSB at code 214, against 0.155 LSB without the patch. The drivers are in none of the block runs, because the model takes the code bits directly, so the fit does not follow the fault and only the transistor staircase sees it. A fault in a block that the block runs cover (the feedback network, the ladder's twins) would be fitted into the model and pass.
+
+## Failures met
+
+- The first buffer model held its bus with a branch from the bus to VG, so the bus current returned through VG and raised it by R_VG times I_BUS, 0.1 mV. The first tt run gave 0.31 LSB, with the model 0.87 mV high at code 0 and 0.05 mV at code 255. The branch now runs from the bus to ground, and tt gave 0.155 LSB.
+- ngspice prints "singular matrix: check node xbuffer.cz" before it falls back to gmin stepping at the buffer's operating points, which then converge. The bench read that line as a failure. It now takes an operating point as failed only when it gives no plot.
+- A control line in the comparator deck used the parameter name `vdd`, which a control section cannot see (`RHS "vdd/2" invalid`). The deck now takes the supply from a `.csparam`.
