@@ -290,7 +290,7 @@ def fit(runs):
     return mirror, ladder, ground, buffer, comparator
 
 
-def figures(mirror, ladder, ground, buffer, comparator):
+def figures(ladder, ground, buffer, comparator):
     return {
         "il_ua": ladder.il * 1e6,
         "vg_v": ground.level,
@@ -370,7 +370,7 @@ def main(argv=None):
         if options.command == "fit":
             mirror, ladder, ground, buffer, comparator = fit(options.runs)
             write_parameters(options.params, parameters(ladder, ground, buffer, comparator, mirror))
-            _print(figures(mirror, ladder, ground, buffer, comparator))
+            _print(figures(ladder, ground, buffer, comparator))
         else:
             model = read_codes(options.model, BITS)
             transistor = read_codes(options.transistor, BITS)

@@ -49,7 +49,7 @@ The model deck also runs the comparator with its strobe held high against 0.30 V
 
 ## Figures
 
-`signoff sim signoff/mistrim.toml model --corner CORNER -j 1 --out build/model_sim/CORNER` at each corner, drawn ladder extracted with capacitance only, every other block a schematic, no mismatch.
+`signoff sim signoff/mistrim.toml model --corner CORNER -j 1 --out build/model_sim/CORNER` at each corner, with the bench, decks and models of commit fa8dcbb, drawn ladder extracted with capacitance only, every other block a schematic, no mismatch.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
