@@ -28,9 +28,7 @@ def environment(name):
     return value
 
 
-FOLDER = Path(environment("SIGNOFF_DIR"))
-HEADER = Path(environment("SIGNOFF_HEADER"))
-NETLIST = Path(environment("SIGNOFF_NETLIST"))
+FOLDER = HEADER = NETLIST = None
 
 
 # DECKS
@@ -92,6 +90,10 @@ def transistor_deck():
 # RUN
 
 def run():
+    global FOLDER, HEADER, NETLIST
+    FOLDER = Path(environment("SIGNOFF_DIR"))
+    HEADER = Path(environment("SIGNOFF_HEADER"))
+    NETLIST = Path(environment("SIGNOFF_NETLIST"))
     vdd = float(environment("SIGNOFF_VDD"))
 
     # BLOCK RUNS
