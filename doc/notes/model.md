@@ -71,7 +71,7 @@ The model deck also runs the comparator with its strobe held high against 0.30 V
 | comparator hysteresis (mV) | under one step | under one step | under one step |
 | run time | 5 min 22 s | 5 min 49 s | 5 min 37 s |
 
-The tt and slow runs were made at the same time, and the fast run beside a run of the planted fault, on a machine shared with other work.
+The tt and slow runs were made at the same time, and the fast run beside a run of the planted fault, on a machine shared with other work. The tt and slow runs were repeated on commits e12291f and 32c73d2, which change only the fit's printing and the bench's start, and gave the same figures in 4 min 20 s and 4 min 27 s.
 
 The comparator's offset comes from runs with no mismatch, with VIN on a bench source and VTGT behind 1 kOhm onto the comparator's 10 pF. It therefore includes whatever kickback imbalance that arrangement gives, and we have not separated the two. Against OUTA behind its buffer the offset can differ.
 
