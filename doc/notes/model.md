@@ -1,6 +1,6 @@
 # Verilog-A model of ladder, buffer and comparator
 
-The model stands in for channel A of the IP in 8-bit mode: the ladder, buffer A with its feedback network, and the comparator. The mirror, the drivers and the VG regulator are parameters of it. Each module is one file under `model/`, compiled by OpenVAF (`make model`, into `build/model/`), and every main-configuration simulation loads the three through `[spice] osdi`. The modules use `ddt` and `tanh` only. OpenVAF compiles `cross`, `timer`, `transition`, `idtmod`, `absdelay` and `@` events but gives wrong results with them, so none is used.
+The model stands in for channel A of the IP in 8-bit mode: the ladder, buffer A with its feedback network, and the comparator. The mirror, the drivers and the VG regulator are parameters of it. Each module is one file under `model/`, compiled by OpenVAF (`make model`, into `build/model/`), and every main-configuration simulation loads the three through `[spice] osdi`. The only analog operator in them is `ddt`. OpenVAF compiles `cross`, `timer`, `transition`, `idtmod`, `absdelay` and `@` events but gives wrong results with them, so none is used.
 
 ## Equations
 
