@@ -1,0 +1,55 @@
+`include "disciplines.vams"
+
+// Range trim, range and reference scaling of the mirror's outputs, around the ladder model:
+// the ladder runs at its reset current into sense branches, and its currents leave here scaled.
+module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, dump, level, vdd, vss);
+    inout iref, bus_sense, bus, dump_sense, dump, level, vdd, vss;
+    input t3, t2, t1, t0, range;
+    electrical iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, dump, level, vdd, vss;
+    branch (vdd, iref) reference;
+    branch (bus_sense, vss) bus_in;
+    branch (dump_sense, vss) dump_in;
+
+    parameter real iref_nominal = 10e-6 from (0:inf);   // bench reference of the fit (A)
+    parameter real trim_base = 56.0 from (0:inf);       // fixed share of I_T, in 1/64 of IREF
+    parameter real trim_reset = 4.0 from [0:15];        // trim of the fit
+    parameter real low_share = 0.25 from (0:1];         // I_L of the low range over the high range's
+    parameter real offset = 0.0;                        // bus current that the mirror does not scale (A)
+    parameter real vg_level = 0.11;                     // VG at no dump current, trim at reset (V)
+    parameter real b_source = 0.0;                      // ladder B source into VG in 8-bit mode (A)
+    parameter real headroom = 0.45 from (0:inf);        // IREF below VDD (V)
+    parameter real sense = 1.0 from (0:inf);            // sense branch resistance (Ohm)
+    parameter real threshold = 0.6;                     // level of a half-set bit (V)
+    parameter real width = 0.02 from (0:inf);           // level span of a bit (V)
+
+    real set3, set2, set1, set0, low, trim, reference_share, scale, ladder_scale;
+
+    analog begin
+        // REFERENCE
+        V(reference) <+ headroom;
+        reference_share = max(I(reference), 0.0)/iref_nominal;
+
+        // TRIM AND RANGE
+        set3 = 0.5*(1 + tanh((V(t3, vss) - threshold)/width));
+        set2 = 0.5*(1 + tanh((V(t2, vss) - threshold)/width));
+        set1 = 0.5*(1 + tanh((V(t1, vss) - threshold)/width));
+        set0 = 0.5*(1 + tanh((V(t0, vss) - threshold)/width));
+        low = 0.5*(1 + tanh((V(range, vss) - threshold)/width));
+        trim = 8*set3 + 4*set2 + 2*set1 + set0;
+        scale = reference_share*(trim_base + trim)/(trim_base + trim_reset);
+        ladder_scale = scale*(1 - low*(1 - low_share));
+
+        // LADDER CURRENTS
+        // The ladder model is a pure current source, so it is sensed through a small resistor.
+        // A zero-volt sense branch is collapsed by the compiler and leaves the node floating.
+        // The twins' share of the bus current comes from the gate bias, not from I_L.
+        I(bus_in) <+ V(bus_in)/sense;
+        I(dump_in) <+ V(dump_in)/sense;
+        I(vss, bus) <+ offset + ladder_scale*(V(bus_in)/sense - offset);
+        I(vss, dump) <+ ladder_scale*V(dump_in)/sense + scale*b_source;
+
+        // VIRTUAL GROUND REFERENCE
+        // The VG reference current is a trimmed copy, so VG follows the trim but not the range.
+        V(level, vss) <+ scale*vg_level;
+    end
+endmodule
