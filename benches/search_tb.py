@@ -495,6 +495,10 @@ def word_events(value, time):
 
 
 def sequence_cases():
+    # Sequences of findings R5, R12 and R13 of the design review. Icarus has no setup window and
+    # no metastability, so R13's split capture, where one flop of a synchroniser takes a CAL_START
+    # edge and the other misses it, cannot happen here; the controller's Icarus testbench forces
+    # the flops for it. Host edges on the clock edge are run instead.
     cases = []
 
     # start refused in dual mode, code and trim left alone
