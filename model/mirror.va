@@ -41,7 +41,7 @@ module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, d
 
         // LADDER CURRENTS
         // The ladder model is a pure current source, so it is sensed through a small resistor.
-        // A zero-volt sense branch is collapsed by the compiler and leaves the node floating.
+        // With zero-volt sense branches every operating point stopped on a singular matrix.
         // The twins' share of the bus current comes from the gate bias, not from I_L.
         I(bus_in) <+ V(bus_in)/sense;
         I(dump_in) <+ V(dump_in)/sense;
