@@ -78,8 +78,11 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - Mode, range and host updates held while busy, a held update applied last, a start
        taken only in 8-bit mode, CAL_ERR on a refusal or a result of 0 or 255, a 20 us
        bias wait after reset, and RST_N aborts.
-     - One case each in the controller's Icarus testbench (``tb/controller_tb.sv``). The
-       self-checking bench around the Verilog-A model is not built yet.
+     - One case each in the controller's Icarus testbench (``tb/controller_tb.sv``), and
+       cases ``dual_mode_start_refused``, ``update_during_search``,
+       ``mode_and_range_during_search``, ``reset_during_search``, ``start_in_bias_wait``
+       and the targets outside each range of the search bench around the Verilog-A model
+       (row ``search_bench``, note on the search bench).
    * - R6
      - The comparator's input pair kicks 20 to 25 fC into VTGT at each strobe, which has
        under 1 pF, so through 1 kOhm VTGT moves 12 to 20 mV.
@@ -149,7 +152,9 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - Refuse the start on the MODE pin as well as its register.
      - Cases ``mode_and_start_at_reset_release``, ``mode_and_start_same_clock`` and
        ``mode_synchroniser_late`` of the controller's self-checking testbench (note on the
-       controller synchronisers).
+       controller synchronisers), and cases ``mode_with_start``,
+       ``mode_after_start_across_clock_edge`` and ``dual_mode_start_at_reset_release`` of
+       the search bench.
    * - R13
      - A CAL_START edge inside the setup window can set BUSY while the state stays idle,
        and the controller then refuses everything until reset.
@@ -158,7 +163,9 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - Cases ``start_at_clock_edge`` and ``start_synchroniser_split`` of the controller's
        testbench, a check of BUSY against the state after every clock of every case, and
        the reset test (row ``reset_test``). Icarus has no setup window, so the split is
-       forced on the synchroniser's flops rather than produced by a late edge.
+       forced on the synchroniser's flops rather than produced by a late edge. Case
+       ``edges_on_clock_edge`` of the search bench puts host edges on clock edges, where
+       the split cannot be produced either.
    * - R14
      - At tt the gate current left code 0 about 18 mV low, the trim scaled the range up,
        and calibrated code 255 needed 1.03 to 1.05 V under a 1.08 V supply.
