@@ -239,9 +239,9 @@ foreach index 1 2
     set middle = "$&middle"
     alter vtarget = $&base
     tran 0.5n 1.15u
-    let decided = -1
+    let decided = 1e30
     meas tran decided find v(dec) at=1.1u
-    if decided lt 0
+    if decided gt 1e29
       let total = $search_failures + 1
       set search_failures = "$&total"
     end
