@@ -82,8 +82,10 @@ noise: layout
 	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml noise --corner $$corner --samples 0 -j 1; done
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, one run at a time;
-# the calibration at typical_low_supply gives the trim of the headroom runs there
+# each calibration at 1.08 V gives the trims of the step and headroom runs at its crossing
 CROSSINGS := fast_low_supply fast_low_supply_wcs typical_low_supply slow_high_supply
+CALIBRATED := fast_low_supply fast_low_supply_wcs typical_low_supply
+EXTREMES := fast_low_supply_wcs slow_high_supply
 CROSSINGS_OUT := build/crossings
 
 crossings: rtl layout
@@ -95,13 +97,19 @@ crossings: rtl layout
 	for corner in $(CROSSINGS); do \
 		for bench in loop step comparator; do run $$bench.$$corner $$bench --corner $$corner; done; \
 	done; \
+	for corner in $(EXTREMES); do \
+		run dnl.$$corner dnl --corner $$corner --samples 0; \
+		run xtalk.$$corner xtalk --corner $$corner; \
+	done; \
 	run headroom.fast_low_supply_wcs headroom --corner fast_low_supply_wcs --at trim=4; \
-	run cal.typical_low_supply cal --corner typical_low_supply --samples 0; \
-	log="$(CROSSINGS_OUT)/cal.typical_low_supply/spec/cal/*/run.log"; \
-	high=$$(sed -n 's/^trim_high = //p' $$log); low=$$(sed -n 's/^trim_low = //p' $$log); \
-	run step_calibrated.typical_low_supply step_calibrated --corner typical_low_supply \
-		--at trim_high=$$high --at trim_low=$$low; \
-	run headroom.typical_low_supply headroom --corner typical_low_supply --at trim=$$high; \
+	for corner in $(CALIBRATED); do \
+		run cal.$$corner cal --corner $$corner --samples 0; \
+		log="$(CROSSINGS_OUT)/cal.$$corner/spec/cal/*/run.log"; \
+		high=$$(sed -n 's/^trim_high = //p' $$log); low=$$(sed -n 's/^trim_low = //p' $$log); \
+		run step_calibrated.$$corner step_calibrated --corner $$corner \
+			--at trim_high=$$high --at trim_low=$$low; \
+		run headroom.$${corner}_cal headroom --corner $$corner --at trim=$$high; \
+	done; \
 	exit $$status
 
 clean:
