@@ -109,16 +109,40 @@ Further runs outside CI:
 | leg excess at fast, before and after the twins | | | 17.6 to 30.0 nA, -1.7 to 1.0 nA | `ladder` bench, commit 78f2b71, schematic |
 | noise at 3 sigma, buffer and comparator, estimate from .noise | 2.80 mV | 2.47 mV | 3.22 mV | `make noise`, commit 44b33ed, schematic |
 
-The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
-They were made on commit b76c1e7, before the buffer's gain mend and the drawn ladder, and
-have not been made again. At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed
-full-scale step missed its limit and the calibrated top code had less than 0.1 V of
-headroom. The noise estimate does not fit the calibration budget, the buffer's share of the
-DNL is over its budget after three attempts (the last a chopped first stage, tried in a
-scratch copy and not adopted), and the ladder's DNL with wire resistance is not measured on
-its final routing. These stand in `signoff/pending` with the other open items: the
-Verilog-A model and the search bench around it, the controller's repairs and its OpenROAD
-flow, the second circuit fault and the datasheet.
+The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`,
+made on the final cells. At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed
+full-scale step misses its limit (2.20 mV, 0.31 mV after calibration) and the calibrated top
+code has 94 mV of headroom, 6 mV short of 0.1 V. The buffer's output pMOS went back to
+0.5 um after the first run of the crossings on these cells showed that the 1 um device of the
+gain mend slowed the calibrated steps at both fast crossings past the settling row (note on
+the output pMOS length), so the figures of the first table, from the CI run on 880690d, are
+those of the 1 um device.
+
+The noise estimate does not fit the calibration budget, the buffer's share of the DNL is over
+its budget after three attempts (the last a chopped first stage, tried in a scratch copy and
+not adopted), and the ladder's DNL with wire resistance is not measured on its final routing.
+These stand in `signoff/pending` with the model's INL over mismatch draws, a stretch row that
+is not built.
+
+## Model, search and controller
+
+The Verilog-A model of channel A (`model/`, compiled with OpenVAF) is fitted at each corner
+from block runs in the same run of the `model` bench, which compares it with the transistors
+over all 256 codes (note on the model). The search's self-checking bench (`search_tb`) runs
+the controller through d_cosim around that model, at the parameters of each corner, which
+`make model-params` copies from runs of the model bench into `model/params/` (note on the
+search bench). The controller refuses a start on its MODE pin, synchronises its host pins
+and releases reset on the clock (note on the controller synchronisers). It goes through the
+kit's stock OpenROAD flow (`flow/`, `make flow`), and the `flow` bench reads its violations
+and its slack at the slow and fast corners with a 5 % derate (note on the controller's stock
+flow).
+
+| figure | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| model against transistors, worst of 256 codes | 1 LSB | 0.151 | 0.213 | 0.129 | `model` bench, `signoff sim`; tt on commit a373d94, slow and fast on the model's branch before the output pMOS change |
+| search bench, failed cases of 42 (model) | 0 | 0 | | | `search_tb`, `signoff sim`, commit be15bc1 |
+| flow: violations, setup and hold slack | 0, 0 ns, 0 ns | | 0, 23.9 ns, 0.30 ns | 0, 24.6 ns, 0.10 ns | `flow`, `signoff sim`, commit 57f1d43 |
+| controller power, estimate from the flow's report (default activity) | | 19.4 uW | | | same run |
 
 ![Transfer, DNL and INL at tt](doc/linearity_tt.png)
 
@@ -137,12 +161,16 @@ make test    # the Python tests (pytest) and the controller's Icarus testbenches
 ```
 
 The project needs the machine's tools: ngspice 45 with its d_cosim and ivlng libraries,
-Icarus Verilog, Python 3 with pytest and gdstk (the layout target installs gdstk where it is missing), Magic, netgen and KLayout for the ladder's checks, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is
+Icarus Verilog, OpenVAF, Python 3 with pytest and gdstk (the layout target installs gdstk
+where it is missing), Magic, netgen and KLayout for the ladder's checks, Yosys, OpenROAD and
+the stock OpenROAD flow scripts under `FLOW_HOME` for the controller, the IHP SG13G2 kit under
+`PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 `make signoff` runs every configuration in `signoff/` whole, as CI does (`.ci/run`).
-`make gmid` writes the gm/ID tables to `build/gmid/`. The benches kept outside CI run with
+`make gmid` writes the gm/ID tables to `build/gmid/`, `make model` compiles the Verilog-A
+model, `make model-params` generates the search bench's parameter files from runs of the
+model bench, and `make flow` takes the controller through the stock flow into `build/flow/`. The benches kept outside CI run with
 `make crossings` (the crossings of the supply and temperature ranges), `make noise`,
 `make comparator` and `make dnl-low` (the low range's DNL with no mismatch).
 
@@ -153,7 +181,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 | `cells/` | one block a file, hand-written SPICE (`mistrim.spice` is the top level) |
 | `benches/` | ngspice decks, one for each row of the specification |
 | `rtl/`, `tb/`, `mk/` | the controller in SystemVerilog, its Icarus testbenches, its make rules |
-| `mistrim/`, `tests/` | linearity and gm/ID code, with its tests and test cases |
+| `model/` | the Verilog-A model and its generated parameter files of each corner |
+| `flow/` | the controller's stock OpenROAD flow, its constraints and the flow bench |
+| `mistrim/`, `tests/` | linearity, gm/ID and model-fit code, with its tests, test cases and planted faults |
 | `layout/` | the gdstk script of the ladder core and the script of its picture |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review, design notes and plots |
