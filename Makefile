@@ -28,9 +28,9 @@ model-params: rtl model layout
 		out=build/model_params/$$corner; rm -rf $$out; \
 		echo "$(SIGNOFF) sim signoff/mistrim.toml model --corner $$corner -j 1 --out $$out"; \
 		$(SIGNOFF) sim signoff/mistrim.toml model --corner $$corner -j 1 --out $$out \
-			> build/model_params/$$corner.txt 2>&1 & \
+			> build/model_params/$$corner.txt 2>&1 & pids="$$pids $$!"; \
 	done; \
-	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(PARAM_CORNERS); do cat build/model_params/$$corner.txt; done; \
 	test $$status -eq 0; \
 	mkdir -p model/params; \
