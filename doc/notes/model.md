@@ -71,6 +71,21 @@ The model deck also runs the comparator with its strobe held high against 0.30 V
 | comparator hysteresis (mV) | under one step | under one step | under one step |
 | run time | 5 min 22 s | 5 min 49 s | 5 min 37 s |
 
+After the buffer's output pMOS went back to 0.5 um (note on the output pMOS length), `make model-params` ran the bench at the three corners at once on commit 6c89207:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model against transistors, worst code (LSB) | 0.151 | 0.208 | 0.294 |
+| code of the worst difference | 212 | 212 | 4 |
+| buffer gain (dB) | 103.1 | 108.0 | 73.5 |
+| buffer offset (mV) | 0.013 | 0.009 | 0.192 |
+| buffer fit residual (mV) | 0.007 | 0.001 | 0.474 |
+| buffer bandwidth (MHz) | 1.15 | 0.96 | 1.40 |
+| output range (V) | 0.032 to 1.183 | 0.030 to 1.064 | 0.034 to 1.302 |
+| comparator offset (mV) | 1.06 | 0.76 | 1.36 |
+
+At fast the shorter output device lowers the buffer's gain at the low codes, the straight-line fit of the bus error leaves 0.47 mV at the ends of the sweep, and the worst difference moves to code 4. The fast figure is above the 0.25 LSB we aim at and well inside the 1 LSB row.
+
 The tt and slow runs were made at the same time, and the fast run beside a run of the planted fault, on a machine shared with other work. The tt and slow runs were repeated on commits e12291f and 32c73d2, which change only the fit's printing and the bench's start, and gave the same figures in 4 min 20 s and 4 min 27 s.
 
 The comparator's offset comes from runs with no mismatch, with VIN on a bench source and VTGT behind 1 kOhm onto the comparator's 10 pF. It therefore includes whatever kickback imbalance that arrangement gives, and we have not separated the two. Against OUTA behind its buffer the offset can differ.
