@@ -65,49 +65,50 @@ No figure below is signed off. Every transistor row is simulated with the drawn 
 extracted with capacitance only, and with every other block as a schematic with estimated
 wire loads. `signoff` words such rows "met on the schematic", while its notes list the
 blocks simulated from their SPICE netlists, and the ladder is not among them. The ladder's
-wire resistance is not extracted.
+wire resistance is not extracted. The datasheet (`doc/datasheet.md`) gives the
+characteristics of both ranges and both modes, with the run and source of every figure.
 
-The figures in the first table come from one `.ci/run` in a clean clone on commit 880690d,
+The figures in the first table come from one `.ci/run` in a clean clone of commit cb27927,
 recorded under Run times. Rows with 20 mismatch seeds give the worst seed at each corner, and
-the other rows are single runs with no mismatch.
+the other rows are single runs with no mismatch. The model rows compare the Verilog-A model
+with the transistors (model and extracted), and the logic rows come from Icarus, d_cosim and
+the stock flow.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.157 | 0.219 | 0.401 | top | met |
-| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.400 | 0.481 | 0.475 | dnl | met |
+| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.147 | 0.260 | 0.157 | top | met |
+| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.393 | 0.483 | 0.527 | dnl | met |
 | largest INL, same runs | | 0.82 | 1.01 | 1.22 | dnl | printed |
-| buffer's share of the DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.42 | 0.55 | 0.63 | dnl | over budget, pending |
-| full-scale high-range step, error at 1 us | 1.5 mV | 0.46 | 0.83 | 0.84 | step | met |
-| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 3.33 | 3.79 | 3.76 | cal | met |
-| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 1.56 | 2.55 | 2.29 | cal | met |
-| dual-mode crosstalk, victim at codes 0 and 15 | 3 mV | 0.80 | 0.79 | 1.44 | xtalk | met |
-| buffer phase margin, high range | 50 deg | 78.2 | 87.4 | 70.8 | loop | met |
-| buffer phase margin, low range | 50 deg | 74.0 | 86.2 | 60.3 | loop | met |
-| VG regulator phase margin | 50 deg | 65.2 | 67.6 | 62.5 | loop | met |
+| buffer's share of the DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.42 | 0.55 | 0.75 | dnl | over budget, pending |
+| full-scale high-range step, error at 1 us | 1.5 mV | 0.46 | 0.75 | 0.42 | step | met |
+| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 3.15 | 3.24 | 4.08 | cal | met |
+| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 1.48 | 2.49 | 2.01 | cal | met |
+| dual-mode crosstalk, victim at codes 0 and 15 | 3 mV | 0.80 | 0.79 | 1.43 | xtalk | met |
+| buffer phase margin, high range | 50 deg | 82.4 | 92.0 | 73.3 | loop | met |
+| buffer phase margin, low range | 50 deg | 79.7 | 91.6 | 65.1 | loop | met |
+| VG regulator phase margin | 50 deg | 65.7 | 68.1 | 62.9 | loop | met |
 | supply current, dual mode, both channels 14 to 15 at 1 MHz | 400 uA | 341.4 | | | idd | met |
-| low-range step, error at 2 us (stretch) | 0.4 mV | 0.056 | 0.080 | 0.036 | step | met |
+| model against transistors, worst of 256 codes | 1 LSB | 0.151 | 0.208 | 0.294 | model | met |
+| low-range step, error at 2 us (stretch) | 0.4 mV | 0.055 | 0.078 | 0.035 | step | met |
+| model INL over 200 mismatch draws (stretch) | 1 LSB | | | | | not built, pending |
+| search bench around the model, failed cases of 42 | 0 | 0 | | | search_tb | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | reset_tb | met |
+| flow: routing and antenna violations | 0 | 0 | | | flow | met |
+| flow: setup and hold slack with a 5 % derate | 0 ns | | 23.92, 0.30 | 24.58, 0.10 | flow | met |
 | bias start-up after the supply ramp, also 20 seeds at slow | 5 us | 0 | 0 | 0 | startup | met |
 | ILA after start-up | 22 uA min | 27.7 | 26.4 | 29.4 | startup | met |
 | current left in the start-up diode | 2 nA | 0.012 | 0.0002 | 0.46 | startup | met |
 | switch rail phase margin (loop open at tt and slow) | 55 deg | | | 66.3 | swrail_loop | met |
-| switch rail recovery after a full-scale code edge | 200 ns | 41 | 36 | 121 | swrail_loop | met |
+| switch rail recovery after a full-scale code edge | 200 ns | 42 | 36 | 121 | swrail_loop | met |
 | switch rail droop after a full-scale code edge (stretch) | 100 mV | 115 | 86 | 150 | swrail_loop | missed, stretch |
 | drawn ladder alone, largest DNL, no mismatch | 0.10 LSB | 0.012 | 0.011 | 0.029 | ladder_drawn | met |
 
-The calibration errors in mV are |OUTA - VTGT|. The last row is the ladder's own
-configuration, with the drawn ladder between bench sources. The start-up, switch-rail and
-drawn-ladder rows are the project's own.
-
-Further runs outside CI:
-
-| figure | tt | slow | fast | run |
-|---|---|---|---|---|
-| largest DNL, no mismatch | | 0.094 LSB | 0.067 LSB | `dnl` bench, `signoff sim`, drawn ladder, commit 5de422e |
-| buffer's share of that DNL, estimate | | 0.008 LSB | 0.060 LSB | same runs (`buffer_share_lsb`) |
-| largest DNL and INL, low range, no mismatch | | | 0.38 LSB, 0.86 LSB | `dnl` bench with `--at low_range=1`, commit 78f2b71, schematic |
-| leg excess at fast, before and after the twins | | | 17.6 to 30.0 nA, -1.7 to 1.0 nA | `ladder` bench, commit 78f2b71, schematic |
-| noise at 3 sigma, buffer and comparator, estimate from .noise | 2.80 mV | 2.47 mV | 3.22 mV | `make noise`, commit 44b33ed, schematic |
+The calibration errors in mV are |OUTA - VTGT|. The flow runs once and reads its slack at
+the slow and fast corners itself, so those two columns hold setup and hold slack in ns. The
+last row is the ladder's own configuration, with the drawn ladder between bench sources. The
+start-up, switch-rail and drawn-ladder rows are the project's own. The flow's power report
+gives the controller 19.4 uW at 4 MHz with default switching activity, an estimate that the
+supply-current bench, which runs the controller through d_cosim, does not hold.
 
 The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`,
 made on the final cells. At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed
@@ -115,8 +116,7 @@ full-scale step misses its limit (2.20 mV, 0.31 mV after calibration) and the ca
 code has 94 mV of headroom, 6 mV short of 0.1 V. The buffer's output pMOS went back to
 0.5 um after the first run of the crossings on these cells showed that the 1 um device of the
 gain mend slowed the calibrated steps at both fast crossings past the settling row (note on
-the output pMOS length), so the figures of the first table, from the CI run on 880690d, are
-those of the 1 um device.
+the output pMOS length).
 
 The noise estimate does not fit the calibration budget, the buffer's share of the DNL is over
 its budget after three attempts (the last a chopped first stage, tried in a scratch copy and
@@ -135,20 +135,19 @@ search bench). The controller refuses a start on its MODE pin, synchronises its 
 and releases reset on the clock (note on the controller synchronisers). It goes through the
 kit's stock OpenROAD flow (`flow/`, `make flow`), and the `flow` bench reads its violations
 and its slack at the slow and fast corners with a 5 % derate (note on the controller's stock
-flow).
-
-| figure | limit | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| model against transistors, worst of 256 codes | 1 LSB | 0.151 | 0.213 | 0.129 | `model` bench, `signoff sim`; tt on commit a373d94, slow and fast on the model's branch before the output pMOS change |
-| search bench, failed cases of 42 (model) | 0 | 0 | | | `search_tb`, `signoff sim`, commit be15bc1 |
-| flow: violations, setup and hold slack | 0, 0 ns, 0 ns | | 0, 23.9 ns, 0.30 ns | 0, 24.6 ns, 0.10 ns | `flow`, `signoff sim`, commit 57f1d43 |
-| controller power, estimate from the flow's report (default activity) | | 19.4 uW | | | same run |
+flow). Four planted faults, each a patch applied to a copy, are [[fault]] entries: a quarter
+of the Miller capacitor (caught by pm_low), a cal_code that reset does not clear (caught by
+the reset test), bit 1's drivers with their outputs exchanged (caught by the model's
+agreement, because the drivers are in none of the model's block runs) and the twin switches of bits 7
+to 4 drawn on exchanged gate lines in the layout, which steers each twin's current to its
+leg's bus (caught by LVS in the ladder's configuration).
 
 ![Transfer, DNL and INL at tt](doc/linearity_tt.png)
 
-The plot shows one run of the `dnl` bench at tt on the schematic ladder, with no mismatch
-and the range trim at its reset value (commit 78f2b71). `doc/plot_linearity.py` generates
-it from the bench's `dnl_codes.txt` (it needs matplotlib).
+The plot shows one run of the `dnl` bench at tt on the extracted ladder, with no mismatch
+and the range trim at its reset value (commit cb27927). `doc/plot_linearity.py` generates
+it from the bench's `dnl_codes.txt` (it needs matplotlib). The datasheet has the step, loop
+gain and calibration curves.
 
 ## Set-up and use
 

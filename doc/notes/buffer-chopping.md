@@ -23,7 +23,7 @@ At code 0 the output sits at 0.11 V at fast, and the output pMOS XM6 carries onl
 The sink cannot be kept saturated at 0.11 V, because it runs in weak inversion and needs about four thermal voltages. The fix therefore went to the pMOS side:
 
 - XMPC3 and XMPC4 are 40 um by 1 um in four fingers instead of 10 um by 1 um, which lowers their saturation voltage to about 0.15 V at fast.
-- XM6 is 1 um long instead of 0.5 um, so it needs more gate drive and X sits 0.37 V under VDD at fast code 0.
+- XM6 is 1 um long instead of 0.5 um, so it needs more gate drive and X sits 0.37 V under VDD at fast code 0. (It later went back to 0.5 um; note on the output pMOS length.)
 - The cascode bias diode XMB9 is 3 um long instead of 5 um. PC rises to 0.62 V at fast and 0.34 V at slow, which keeps the mirror 50 to 80 mV out of triode at every corner with the wider cascodes.
 
 XMPC4 is still short of saturation at fast code 0 (44 mV against 147 mV), but its conductance is far lower. The loop gain there is 42.3 dB (loop bench case 1, fast, schematic), so the 80 dB of the budget is not met at the bottom of the range at fast. At slow code 255 the lower X leaves the nMOS cascode XMC2 with 88 mV against 104 mV, which costs no measurable error (3 uV).

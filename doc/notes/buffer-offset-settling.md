@@ -19,4 +19,4 @@ Reaching 0.1 mV needs either more pair current, so that every load device counts
 
 ## Gain at code 0 at the fast corner
 
-At fast code 0 the X-side pMOS cascode was in triode, because the output pMOS carries only 21 uA there and X rose to 0.33 V under VDD. The nominal input error was 353 uV, a quarter of an LSB of DNL on its own. The pMOS cascodes are now 40 um wide, the output pMOS is 1 um long and the cascode bias diode 3 um long, which brings the error to 96 uV (buffer_error bench, fast, schematic). The note "Buffer gain at code 0 and a chopped first stage" has the cause, the figures at every corner and the rows rerun after the change. The offset shares above were measured on the buffer before this change.
+At fast code 0 the X-side pMOS cascode was in triode, because the output pMOS carries only 21 uA there and X rose to 0.33 V under VDD. The nominal input error was 353 uV, a quarter of an LSB of DNL on its own. The pMOS cascodes are now 40 um wide, the output pMOS is 1 um long and the cascode bias diode 3 um long, which brings the error to 96 uV (buffer_error bench, fast, schematic). The note "Buffer gain at code 0 and a chopped first stage" has the cause, the figures at every corner and the rows rerun after the change. The offset shares above were measured on the buffer before this change. The output pMOS later went back to 0.5 um, because the 1 um device slowed the calibrated steps at the fast low-supply crossings past the settling row (note on the output pMOS length).
