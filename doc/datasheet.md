@@ -14,7 +14,7 @@ The ladder's wire resistance is not extracted. Noise figures are estimates from 
 
 | MODE | outputs | code |
 |---|---|---|
-| 0 | one 8-bit DAC on OUTA; OUTB rests at its code-0 level | DIN[7:0] |
+| 0 | one 8-bit DAC on OUTA; buffer B rests in its low range with no bus current | DIN[7:0] |
 | 1 | two 4-bit DACs | DIN[7:4] on OUTA, DIN[3:0] on OUTB |
 
 | RANGE_A, RANGE_B | range | nominal span |
@@ -63,7 +63,7 @@ The corners are those of the specification's sign-off:
 | slow | ss | 1.08 V | -20 C | wcs |
 | fast | ff | 1.32 V | 85 C | bcs |
 
-Unless a line says otherwise, the figures come from one `.ci/run` in a clean clone of commit cb27927 (run CI below), with 10 pF on each output, IREF 10 uA and VTGT through 1 kOhm. Lines marked "20 seeds" give the worst of 20 mismatch seeds, and the others are single runs with no mismatch.
+Unless a line says otherwise, the figures come from one `.ci/run` in a clean clone of commit cb27927 (the README records it under Run times), with 10 pF on each output, IREF 10 uA and VTGT through 1 kOhm. Lines marked "20 seeds" give the worst of 20 mismatch seeds, and the others are single runs with no mismatch.
 
 | parameter | conditions | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|---|
@@ -76,9 +76,9 @@ Unless a line says otherwise, the figures come from one `.ci/run` in a clean clo
 | full-scale step, error at 2 us, rising and falling | low range, reset trim | 0.043, 0.055 mV | 0.066, 0.078 mV | 0.025, 0.035 mV | 0.4 mV (stretch) | extracted, step |
 | error 1 us after a code step, whole circuit after calibration | supply ramp, search, then a code step | 0.147 LSB | 0.260 LSB | 0.157 LSB | 0.5 LSB | extracted, top |
 | calibration error toward 0.30 V | high range, 20 seeds | 3.15 mV | 3.24 mV | 4.08 mV | 8 mV | extracted, with the logic, cal |
-| error before calibration, at code 48 | same runs | 57.3 mV | 36.8 mV | 82.7 mV | | extracted, with the logic, cal |
+| error before calibration, at code 48 | same runs, largest | 57.3 mV | 36.8 mV | 82.7 mV | | extracted, with the logic, cal |
 | calibration error toward 0.45 V | low range, 20 seeds | 1.48 mV | 2.49 mV | 2.01 mV | 8 mV | extracted, with the logic, cal |
-| error before calibration, at code 64 | same runs | 61.1 mV | 40.2 mV | 84.9 mV | | extracted, with the logic, cal |
+| error before calibration, at code 64 | same runs, largest | 61.1 mV | 40.2 mV | 84.9 mV | | extracted, with the logic, cal |
 | trims reached by the search | high range, 20 seeds | 7 to 15 | 1 to 15 | 14 to 15 | | extracted, with the logic, cal |
 | crosstalk, settled shift of the other channel | dual mode, full-scale step, victim at codes 0 and 15 | 0.80 mV | 0.79 mV | 1.43 mV | 3 mV | extracted, xtalk |
 | buffer phase margin, high range | both channels, codes 0, 128, 255 | 82.4 deg | 92.0 deg | 73.3 deg | 50 deg | extracted, loop |
