@@ -137,11 +137,14 @@ kit's stock OpenROAD flow (`flow/`, `make flow`), and the `flow` bench reads its
 and its slack at the slow and fast corners with a 5 % derate (note on the controller's stock
 flow). Five planted faults, each a patch applied to a copy, are [[fault]] entries: a quarter of
 the Miller capacitor (caught by pm_low), a cal_code that reset does not clear (caught by the
-reset test), bit 5's drivers with their inputs exchanged (for the model's agreement, because
-the drivers are in none of the model's block runs), bit 1's drivers with their outputs
-exchanged (not caught at slow, a listed miss, see Run times) and the twin switches of bits 7
-to 4 drawn on exchanged gate lines in the layout, which steers each twin's current to its
-leg's bus (caught by LVS in the ladder's configuration).
+reset test), the twin switches of bits 7 to 4 drawn on exchanged gate lines in the layout,
+which steers each twin's current to its leg's bus (caught by LVS in the ladder's configuration),
+and two driver faults aimed at the model's agreement, bit 1's outputs and bit 5's inputs
+exchanged. The drivers are in none of the model's block runs, so the model does not follow
+them, but under both the transistor staircase is still moving when it is read at one corner
+or more, the model bench withholds its figure there, and signoff counts no catch. Both stand
+in `signoff/pending` as listed misses, so no circuit fault is yet caught through a figure of
+the model.
 
 ![Transfer, DNL and INL at tt](doc/linearity_tt.png)
 
@@ -204,8 +207,10 @@ fault check failed on one of three faults: under `driver_bit1_exchanged` the mod
 moving when read, so the bench gave no figure and signoff counted no catch (SIGNOFF FAIL). The
 51 Python tests and both Icarus testbenches passed. That fault now stands in
 `signoff/pending` as a listed miss, and the fault `driver_bit5_inputs_exchanged` was added to
-move the model's figure (commit c5d79f2). On that commit only the fault check was run again,
-in a clean clone (below); the whole of CI was not.
+move the model's figure (commit c5d79f2). On that commit only the fault check was run again
+(`signoff run signoff/mistrim.toml --only faults` in a clean clone): the Miller and reset
+faults were caught, and both driver faults gave no figure at one corner or more and were not
+caught, so the second stands in the pending list too. The whole of CI was not run again.
 
 Every run is far above the 40 minutes we aim at. The 60 runs of the dnl bench and the 60 of
 the cal bench take most of it, and the model bench adds about 15 CPU minutes and its fault
