@@ -54,7 +54,7 @@ DIN is not synchronised. It is taken on every clock in which the synchronised UP
 | tb/reset_tb.sv | Icarus, 20 resets under random inputs, 27 output bits sampled | unknown_outputs = 0 |
 | benches/cosim_smoke.sp | ngspice with d_cosim and Icarus, a resistor sum of the code compared with 0.30 V | cal_code = 63 at 1.2 V (70 at 1.08 V, 57 at 1.32 V), equal to floor(255 x 0.30 V / VDD) |
 
-The testbench model of OUTA is the range table scaled by the trim factor (56 + trim)/64, a process scale and an offset. It is not the circuit. The expected trim and code come from plain scans over that model. Mutants of the first RTL (a shorter bias wait, a 5-clock step, an update taken while busy, mode not held, dual mode accepted, no cal_err at 0, a wrong trim reset, an inverted decision) were each caught by the bench. Mutants of the synchronised RTL (the MODE pin left out of the refusal, the start judged in the clock of its edge with and without the MODE pin, no cal_err on a refusal, the host synchronisers held in reset with the rest) were each caught too. The note on the controller synchronisers gives the cases that cover the dual-mode start and the synchronisers. The search against the Verilog-A model has not been run yet.
+The testbench model of OUTA is the range table scaled by the trim factor (56 + trim)/64, a process scale and an offset. It is not the circuit. The expected trim and code come from plain scans over that model. Mutants of the first RTL (a shorter bias wait, a 5-clock step, an update taken while busy, mode not held, dual mode accepted, no cal_err at 0, a wrong trim reset, an inverted decision) were each caught by the bench. Mutants of the synchronised RTL (the MODE pin left out of the refusal, the start judged in the clock of its edge with and without the MODE pin, no cal_err on a refusal, the host synchronisers held in reset with the rest) were each caught too. The note on the controller synchronisers gives the cases that cover the dual-mode start and the synchronisers. The search against the Verilog-A model runs in the search bench (note on the search bench), whose 42 cases passed in the CI run on commit cb27927.
 
 Metastability itself is not simulated. The synchroniser case of the testbench forces a flop to the wrong value for one clock as a stand-in, and no MTBF has been worked out for the kit's flops.
 
