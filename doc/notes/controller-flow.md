@@ -52,8 +52,10 @@ The layout has 55 flip-flops and 414 cells on a die of 22,000 um2, with 46 % uti
 - The kit's extraction rules hold one corner. The bench scales resistance and capacitance by 1.11 at slow and 0.89 at fast to stand in for maximum and minimum RC, and uses them unscaled at typical.
 - `power_uw` is an estimate at the typical corner (1.2 V, 25 C) from OpenSTA's default switching activity, not from a workload. Of the 21.6 uW, 14.6 uW is in the flip-flops (13.8 uW of it internal power), and the controller draws about 18 uA.
 
+On the RTL with the synchronisers the same bench, in the CI run on commit cb27927, printed 0 violations, setup and hold slack of 23.919 and 0.303 ns at slow and 24.576 and 0.099 ns at fast, and 19.42 uW.
+
 ## Not covered
 
 - The router's markers are taken before the fill cells and the metal fill are added, and no KLayout DRC was run on the GDS.
 - The stock flow's LVS target fails as installed and was not used.
-- The figures above are for the RTL without the synchronisers, and the flow has not been run on that version yet.
+- The figures above are for the RTL without the synchronisers.
