@@ -102,7 +102,8 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - serious
      - A slow-corner calibration run is timed before the CI configuration is settled, and
        planted faults go on short benches.
-     - The timed run and the wall time of CI are recorded in the README.
+     - The timed run and the wall time of CI are recorded in the README. The last CI run
+       took 6116 s on 8 cores, with the model bench and its faults added, far above the aim.
    * - S1
      - A CAL_START given during the 20 us bias wait was either remembered or dropped,
        depending on the reading of the plan, and BUSY was undefined during the wait. If
