@@ -102,7 +102,7 @@ The model also leaves out the ladder's conductance seen from the bus, which mult
 
 `tests/faults/driver_bit1_exchanged.patch` exchanges the OUTA and VG outputs of bit 1's drivers, so bit 1 and its twin steer the wrong way. In a patched copy of the project, `signoff sim signoff/mistrim.toml model --corner tt -j 1` gave `error_lsb` 2.17 LSB at code 214, against 0.155 LSB without the patch. The drivers are in none of the block runs, because the model takes the code bits directly, so the fit does not follow the fault and only the transistor staircase sees it. A fault in a block that the block runs cover (the feedback network, the ladder's twins) would be fitted into the model and pass. In the CI run on commit cb27927 this fault gave 2.16 LSB at tt and 2.33 LSB at fast, but at slow the faulty circuit's staircase was still moving when read (0.198 mV between the two reads, against the bench's 0.1 mV), so the bench gave no figure and signoff counted the fault as not caught. Why the faulty circuit settles more slowly at slow was not looked into. The fault stays in as a listed miss in `signoff/pending`.
 
-`tests/faults/driver_bit5_inputs_exchanged.patch` exchanges the inputs of bit 5's two drivers, so that bit is inverted while each switch keeps its own driver, and every code lands 32 LSB from its place. It was added after that run for the model's agreement. `signoff run signoff/mistrim.toml --only faults` on a clean clone of commit c5d79f2 gave 43.0 LSB at fast, but at tt and slow the staircase, which now steps by up to 63 LSB where bit 5 changes, was still moving when read (0.43 and 1.63 mV), so the bench gave no figure there and the fault was not caught either. A fault that moves this bench's figure must leave the staircase's steps small enough to settle in its 1 us hold at every corner. Both driver faults stand in `signoff/pending` as listed misses. A scratch run with bit 1 inverted through its drivers' inputs instead of their outputs (a copy of commit 2cfa36c, not committed as a fault) gave the same 2.16 LSB at tt and 2.33 LSB at fast, and at slow again no figure, with 0.194 mV between the two reads against 0.043 mV on the clean circuit in the CI run. So the slow tail comes with the larger steps of an inverted bit, not with the order in which the switches open. At slow the staircase's 0.1 mV check refuses steps of a few LSB, so a fault meant for this figure must move the transfer smoothly, by more than 1 LSB, in a part that no block run covers. A second scratch run on a copy of commit 8ceec67, with buffer A's feedback network wired to channel B's range enable in the top cell (so it sits in the low range while the mirror stays in the high range), gave 154.5 LSB at fast, but at tt and slow the output rests on its lower clamp for the first codes, and the staircase was still moving when read after it left the clamp, so again no figure there.
+`tests/faults/driver_bit5_inputs_exchanged.patch` exchanges the inputs of bit 5's two drivers, so that bit is inverted while each switch keeps its own driver, and every code lands 32 LSB from its place. It was added after that run for the model's agreement. `signoff run signoff/mistrim.toml --only faults` on a clean clone of commit c5d79f2 gave 43.0 LSB at fast, but at tt and slow the staircase, which now steps by up to 63 LSB where bit 5 changes, was still moving when read (0.43 and 1.63 mV), so the bench gave no figure there and the fault was not caught either. A fault that moves this bench's figure must leave the staircase's steps small enough to settle in its 1 us hold at every corner. Both driver faults stand in `signoff/pending` as listed misses. A scratch run with bit 1 inverted through its drivers' inputs instead of their outputs (a copy of commit 2cfa36c, not committed as a fault) gave the same 2.16 LSB at tt and 2.33 LSB at fast, and at slow again no figure, with 0.194 mV between the two reads against 0.043 mV on the clean circuit in the CI run. So the slow tail comes with the larger steps of an inverted bit, not with the order in which the switches open. At slow the staircase's 0.1 mV check refuses steps of a few LSB, so a fault meant for this figure must move the transfer smoothly, by more than 1 LSB, in a part that no block run covers. A second scratch run on a copy of commit 8ceec67, with buffer A's feedback network wired to channel B's range enable in the top cell (so it sits in the low range while the mirror stays in the high range), gave 154.5 LSB at fast, but at tt and slow, where OUTA starts on its lower clamp (12 mV at code 0 at tt), the staircase was still moving at some code when read, so again no figure there. Which code moved was not looked into.
 
 ## Failures met
 
