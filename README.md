@@ -208,7 +208,8 @@ moving when read, so the bench gave no figure and signoff counted no catch (SIGN
 51 Python tests and both Icarus testbenches passed. That fault now stands in
 `signoff/pending` as a listed miss, and the fault `driver_bit5_inputs_exchanged` was added to
 move the model's figure (commit c5d79f2). On that commit only the fault check was run again
-(`signoff run signoff/mistrim.toml --only faults` in a clean clone): the Miller and reset
+(`signoff run signoff/mistrim.toml --only faults` in a clean clone, read from each fault's
+own run, because the check's clean rerun of every row had not finished): the Miller and reset
 faults were caught, and both driver faults gave no figure at one corner or more and were not
 caught, so the second stands in the pending list too. The whole of CI was not run again.
 
