@@ -501,43 +501,31 @@ def sequence_cases():
     # the flops for it. Host edges on the clock edge are run instead.
     cases = []
 
-    # start refused in dual mode, code and trim left alone
-    case = Case("dual_mode_start_refused", "tt", "high", 0.30, searches=False)
-    case.pins.update(word_events(0xA5, host_edge(6)))
-    case.pins["rst_n"] = [(RELEASE, 1)]
-    case.pins["mode"] = [(host_edge(5), 1)]
-    case.pins["update"] = pulse(host_edge(8))
-    case.pins["cal_start"] = pulse(host_edge(16))
-    case.windows = {"never_busy": ("busy", host_edge(16), 9e-6), "never_strobe": ("strobe", host_edge(16), 9e-6)}
-    sample_outputs(case, 8.9e-6)
-    case.checks += [expect(cal_err=1, cal_done=0, code=0xA5, trim=4, mode_q=1), never("busy", "strobe")]
-    cases.append(case)
+    def refused_start(name, code, start, mode):
+        """A start refused in dual mode after the host code is set: code and trim left alone."""
+        case = Case(name, "tt", "high", 0.30, searches=False)
+        case.pins.update(word_events(code, host_edge(6)))
+        case.pins["rst_n"] = [(RELEASE, 1)]
+        case.pins["update"] = pulse(host_edge(8))
+        case.pins["mode"] = [(mode, 1)]
+        case.pins["cal_start"] = pulse(start)
+        case.windows = {"never_busy": ("busy", start, 9e-6), "never_strobe": ("strobe", start, 9e-6)}
+        sample_outputs(case, 8.9e-6)
+        case.checks += [expect(cal_err=1, cal_done=0, code=code, trim=4, mode_q=1),
+                        never("busy", "strobe")]
+        return case
+
+    # start refused in dual mode
+    cases.append(refused_start("dual_mode_start_refused", 0xA5, host_edge(16), host_edge(5)))
 
     # MODE and CAL_START raised on one edge from idle
-    case = Case("mode_with_start", "tt", "high", 0.30, searches=False)
-    case.pins.update(word_events(0x3C, host_edge(6)))
-    case.pins["rst_n"] = [(RELEASE, 1)]
-    case.pins["update"] = pulse(host_edge(8))
-    case.pins["mode"] = [(host_edge(16), 1)]
-    case.pins["cal_start"] = pulse(host_edge(16))
-    case.windows = {"never_busy": ("busy", host_edge(16), 9e-6), "never_strobe": ("strobe", host_edge(16), 9e-6)}
-    sample_outputs(case, 8.9e-6)
-    case.checks += [expect(cal_err=1, cal_done=0, code=0x3C, trim=4, mode_q=1), never("busy", "strobe")]
-    cases.append(case)
+    cases.append(refused_start("mode_with_start", 0x3C, host_edge(16), host_edge(16)))
 
     # MODE 10 ns after a rising clock edge and CAL_START 10 ns before it, so that the MODE
     # synchroniser resolves one clock after the CAL_START one and mode_q is still 0 when the
     # start is judged. Only the MODE pin can refuse this start.
-    case = Case("mode_after_start_across_clock_edge", "tt", "high", 0.30, searches=False)
-    case.pins.update(word_events(0x3C, host_edge(6)))
-    case.pins["rst_n"] = [(RELEASE, 1)]
-    case.pins["update"] = pulse(host_edge(8))
-    case.pins["cal_start"] = pulse(16 * CLOCK - 10e-9)
-    case.pins["mode"] = [(16 * CLOCK + 10e-9, 1)]
-    case.windows = {"never_busy": ("busy", 16 * CLOCK, 9e-6), "never_strobe": ("strobe", 16 * CLOCK, 9e-6)}
-    sample_outputs(case, 8.9e-6)
-    case.checks += [expect(cal_err=1, cal_done=0, code=0x3C, trim=4, mode_q=1), never("busy", "strobe")]
-    cases.append(case)
+    cases.append(refused_start("mode_after_start_across_clock_edge", 0x3C, 16 * CLOCK - 10e-9,
+                               16 * CLOCK + 10e-9))
 
     # CAL_START already high with MODE = 1 when reset is released, with the full bias wait
     case = Case("dual_mode_start_at_reset_release", "tt", "high", 0.30, wait="full", searches=False)
