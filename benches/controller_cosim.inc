@@ -13,9 +13,9 @@ acontrol [clk_d rst_n_d mode_d range_a_d range_b_d update_d cal_start_d comp_d
 * BRIDGES
 * One threshold, so that a slow edge never passes through x, which Verilog would count as a
 * second clock edge.
-ain [clk rst_n mode range_a range_b update cal_start dec
+ain [rst_n mode range_a range_b update cal_start dec
 + din7 din6 din5 din4 din3 din2 din1 din0]
-+ [clk_d rst_n_d mode_d range_a_d range_b_d update_d cal_start_d comp_d
++ [rst_n_d mode_d range_a_d range_b_d update_d cal_start_d comp_d
 + din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 aout [strobe_d busy_d cal_done_d cal_err_d mode_q_d range_a_q_d range_b_q_d trim3_d trim2_d trim1_d trim0_d
@@ -27,7 +27,10 @@ aout [strobe_d busy_d cal_done_d cal_err_d mode_q_d range_a_q_d range_b_q_d trim
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 
 * CLOCK
-* 4 MHz, rising at multiples of 250 ns
-vclock clock_source 0 pulse(0 {vdd} 0 5n 5n 120n 250n)
-rclock clock_source clk 100
-cclock clk 0 50f
+* 4 MHz, rising 5 ns after each multiple of 250 ns and high for 125 ns. It starts high and
+* first falls at 130 ns, during reset. The clock reaches only the controller, so it is a logic
+* clock. An analog pulse put four breakpoints in every period, and the small time steps after
+* them took half the time of a calibration run.
+vclock_control clock_control 0 0
+aclock clock_control clk_d clock_4mhz
+.model clock_4mhz d_osc(cntl_array=[0 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=172.8)

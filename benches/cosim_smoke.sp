@@ -72,7 +72,7 @@ ctrim_sum trim_sum 0 100f
 
 .control
 set num_threads=1
-save v(vdd) v(cal_sum) v(trim_sum) v(busy) v(cal_done) v(cal_err) v(strobe) v(outa) v(clk)
+save v(vdd) v(cal_sum) v(trim_sum) v(busy) v(cal_done) v(cal_err) v(strobe) v(outa)
 tran 5n 50u
 meas tran supply find v(vdd) at=49u
 meas tran cal_level find v(cal_sum) at=49u

@@ -1,6 +1,9 @@
 MISTRIM settled output of all 256 codes, 8-bit mode, high range, untrimmed
 
-.option reltol=1e-4 trtol=50
+* Newton alone does not reach the operating point, so it starts with gmin stepping. Source
+* stepping is faster but failed at slow for most mismatch seeds.
+* xmu below 0.5 damps the trapezoidal rule, which rang point to point on long time steps.
+.option reltol=1e-4 trtol=100 xmu=0.45 noopiter
 .param hold = 1u
 .param begin = 3u
 * 1 for the low range, which no row covers (signoff sim ... --at low_range=1)
@@ -124,12 +127,12 @@ set gate_na = "$&gate_na"
 * STAIRCASE
 * Code k is read 20 ns before the next code and again 100 ns earlier. With a tail time
 * constant near 150 ns, two reads within 0.1 mV leave it within about 0.03 LSB of its final
-* value. A looser time-step tolerance (trtol) shortens the run. The time step is capped at
-* 50 ns, because with 100 ns the integration left steps of up to 0.14 mV late in a hold.
+* value. Most time points fall in the first 50 ns after each code edge, and a loose time-step
+* tolerance (trtol) shortens those. Late in a hold the time step is capped at 200 ns.
 * KLU is not used: with it the operating point failed for some mismatch seeds.
 save v(outa)
 let stop = begin + 256*hold
-tran 5n $&stop 0 50n
+tran 5n $&stop 0 200n
 let worst_drift = 0
 let code = 0
 let failures = 0

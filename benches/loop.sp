@@ -1,6 +1,9 @@
 MISTRIM buffer and VG regulator loop gain with the real ladder, mirror and drivers
 
-.option itl1=400
+* Newton alone does not reach the operating points, so each one starts with gmin stepping.
+* Source stepping is faster but failed at slow (singular matrix at a Miller zero node).
+* keepopinfo keeps the operating point of each AC run as a plot, which the checks read.
+.option noopiter keepopinfo
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -156,38 +159,46 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     set group = vg
   end
 
-  * OPERATING POINT
-  * The bus must sit within 2 mV of VG, or the case counts as failed. The check reads an op
-  * plot of its own, because v(node)[0] after ac is the first AC point.
+  * AC RUN
+  * A run that worked adds two plots, its operating point and then its response.
   set closed = 1
   set plot_count = $#plots
-  op
-  if $#plots eq $plot_count
-    echo "case $n: no operating point"
-    set closed = 0
-  else
-    let vg_mv = v(xvoltage.vg)*1e3
-    let bus_error_mv = 0
-    if $channel eq 1
-      let bus_error_mv = abs(v(xvoltage.busa) - v(xvoltage.vg))*1e3
-    end
-    if $channel eq 2
-      let bus_error_mv = abs(v(xvoltage.busb) - v(xvoltage.vg))*1e3
-    end
-    echo "case $n: VG $&vg_mv mV, bus off VG by $&bus_error_mv mV"
-    if bus_error_mv gt 2
-      echo "case $n: bus is off VG"
-      set closed = 0
-    end
-  end
-
-  set plot_count = $#plots
   ac dec 20 10 1g
-  if $#plots eq $plot_count
+  let added = $#plots - $plot_count
+  if added lt 2
     echo "case $n: the AC run failed"
     set failed_$group = 1
     continue
   end
+  set ac_plot = $curplot
+  set op_plot = none
+  set previous = none
+  foreach name $plots
+    strcmp differs $name $ac_plot
+    if $differs eq 0
+      set op_plot = $previous
+    end
+    set previous = $name
+  end
+
+  * OPERATING POINT
+  * The bus must sit within 2 mV of VG, or the case counts as failed. The check reads the
+  * operating point's plot, because v(node)[0] after ac is the first AC point.
+  setplot $op_plot
+  let vg_mv = v(xvoltage.vg)*1e3
+  let bus_error_mv = 0
+  if $channel eq 1
+    let bus_error_mv = abs(v(xvoltage.busa) - v(xvoltage.vg))*1e3
+  end
+  if $channel eq 2
+    let bus_error_mv = abs(v(xvoltage.busb) - v(xvoltage.vg))*1e3
+  end
+  echo "case $n: operating point in $op_plot, VG $&vg_mv mV, bus off VG by $&bus_error_mv mV"
+  if bus_error_mv gt 2
+    echo "case $n: bus is off VG"
+    set closed = 0
+  end
+  setplot $ac_plot
 
   * LOOP GAIN
   let tv = -v(xvoltage.na)/v(xvoltage.outa)

@@ -69,7 +69,9 @@ foreach ramp 100u 1m
   let ramp_end = $ramp
   let stop = ramp_end + 50u
   set plot_count = $#plots
-  tran 0.1u $&stop 0 0.2u
+  * The time step is capped at 1 us on the ramps. The start itself is a fast edge, which the
+  * tight truncation control resolves.
+  tran 0.1u $&stop 0 1u
   if $#plots eq $plot_count
     echo "ramp $ramp: the transient failed"
     set failures = 1

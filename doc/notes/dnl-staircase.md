@@ -24,3 +24,7 @@ With the time step capped at 100 ns, 5 of 20 seeds at fast failed that check by 
 Most of the run time is the model evaluation at the time points of each code change. The time-step tolerance `trtol` is 50 instead of 7. The KLU solver was tried and dropped, because with it the operating point failed for some mismatch seeds (note on the operating points with mismatch). At tt with no mismatch this staircase and one with the default tolerances and solver (the first cut's settings, on the same circuit) differ by at most 0.019 mV (code 128, rms 0.0035 mV), and the largest DNL was 0.0687 LSB against 0.0707 LSB, both at code 254. The default settings took 3 min 27 s and ours about 2 min 20 s while the machine was shared (dnl bench at tt with KLU and a 1 us hold, schematic, and a copy of its deck with the option line changed).
 
 V_L, V(N0) - VG, VGL, VSW and the ladder's gate current come from the operating point at code 0, before the transient. I_L is the sum of the drain currents of the bus-end units of every leg (the two terminations included), and g is the drain conductance of the bit-0 bus-end unit, whose drop is under a millivolt, so its drain conductance equals its channel conductance. The gate current is what VGL and VSW draw beyond the replica and the clamp. The device names are those of the schematic ladder. An extracted ladder will need another way to reach that unit.
+
+## Later settings
+
+To bring CI under an hour the staircase now runs with trtol = 100, a 200 ns cap and xmu = 0.45, which damps the trapezoidal rule enough that the longer steps no longer leave the jumps described above. Over seeds 1 to 8 at fast and slow the largest DNL moved by at most 0.005 LSB and the drift stayed at 0.05 mV or less (note on CI time).

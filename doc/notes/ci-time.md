@@ -1,0 +1,44 @@
+# CI time
+
+CI runs every bench of the main configuration at three corners, the dnl and cal benches over 20 mismatch seeds at each, and then reruns a row at every corner for each planted fault. On 8 cores its wall time is about the CPU time of all runs over 8, plus the longest run of the fault phase. The last recorded CI run (commit cb27927) took 6116 s, far over the 60 minutes we allow. Most of it went to the 60 runs of the dnl staircase and the 60 calibration runs, then to the loop bench, whose operating points all fell back to gmin stepping.
+
+We made the benches cheaper without changing a row, corner, seed, code, limit or check. Each change was compared with the bench as it was, on the same seeds, before it was adopted.
+
+## Where a run spends its time
+
+Single runs on this machine with nothing else running, commit 23b3d3b, drawn ladder extracted with capacitance only (`signoff sim`, one job):
+
+| bench | corner | run time | what sets it |
+|---|---|---|---|
+| dnl | tt, slow, fast | 131, 122, 146 s | 49 time points a code, 25 of them in the first 100 ns after the code edge and 18 from the 50 ns cap; 12.5 s of gmin stepping at the start |
+| cal | tt | 132 s | 41 time points in a quiet clock period, all of them after the clock's four breakpoints |
+| loop | tt | 381 s | 32 operating points (one `op` and one inside `ac` for each case), each with dynamic gmin stepping of about 2200 Newton iterations |
+| top | tt | 200 s | the same clock breakpoints over 70 us |
+| startup | slow | 63 s | a 0.2 us cap on the time step over the 1 ms ramp |
+
+Running eight dnl runs at once took each 10 to 20 % longer than one alone.
+
+## Changes
+
+**Clock of the controller** (`benches/controller_cosim.inc`, used by cal, top, search_tb and the co-simulation smoke deck). The 4 MHz clock was an analog pulse through 100 Ohm onto 50 fF, read by the adc_bridge. The clock drives only the controller, which is simulated as logic, but each of its four corners a period was a breakpoint, after which ngspice restarts from a step of 0.05 to 0.1 ns and doubles it up to the cap. It is now a d_osc logic clock that rises 5 ns after each multiple of 250 ns, where the bridged analog edge fell (3.5 to 5.5 ns, depending on the time step). A quiet period now takes 5 time points. The cal run at tt went from 132 to 78 s with the same trims and codes in both ranges, and calibration errors of 1.909 and 0.240 mV against 1.906 and 0.234 mV. The top run at tt went from 200 to 113 s, with settle_lsb 0.147221 LSB unchanged (the falling step's error moved from 0.09636 to 0.09630 LSB).
+
+**DNL staircase** (`benches/dnl.sp`, also the transistor staircase of the model bench). The edge region sets the cost, so shorter holds would save little: every 1 LSB step settles with a time constant near 150 ns and needs about 600 ns to come within 0.1 mV at tt, whatever bits change (a hold of 0.6 us on the low bits would have saved 2 of about 30 time points a code). We loosened the time-step tolerance to trtol = 100, raised the cap from 50 to 200 ns, and set xmu = 0.45. The damping is what makes the longer steps usable. With plain trapezoidal integration and a 200 ns cap the output jumped by up to 0.13 mV between time points late in a hold at fast (seed 1), so the two-read check failed, and gear integration cost more time points than the reference at the same accuracy. The operating point skips the first Newton attempt, which never converges here (a first iterate from zero sends IREF to nan).
+
+| corner, seeds 1 to 8 | largest DNL before (LSB) | after | largest change | drift after (mV) |
+|---|---|---|---|---|
+| fast | 0.150959 to 0.31428 | 0.148122 to 0.312819 | 0.0047 | 0.019 to 0.026 |
+| slow | 0.116793 to 0.345963 | 0.115791 to 0.345954 | 0.0032 | 0.043 to 0.051 |
+
+The limit's margin is 0.27 LSB at its worst corner, so a tenth of it is 0.027 LSB. At fast, seed 1, the settled codes moved by at most 0.019 mV. With eight runs at once, a run at fast took 77 to 89 s, against 122 to 187 s for the old deck on the same seeds.
+
+**Loop bench** (`benches/loop.sp`). Each case took its own `op` for the bus check and then `ac`, which computes the operating point again. With `keepopinfo` the AC run keeps its operating point as a plot, and the check now reads that plot, so each case takes one operating point, the one the AC run is linearised about. Skipping the first Newton attempt (`noopiter`) saves 400 iterations an operating point. The run at tt went from 381 to 191 s, slow took 205 s and fast 191 s, and every margin is the same to 0.001 degree (82.36, 79.69, 65.70 degrees at tt).
+
+**Start-up bench** (`benches/startup.sp`). The time step is capped at 1 us on the ramps, in place of 0.2 us. The start itself is a fast edge, which its tight truncation control (trtol = 1) already resolves. At slow the run went from 63 to 33 s, with every figure unchanged (start-up time 0, ILA 26.4408 uA, NC 0.684082 V, start-up device 0.000183 nA).
+
+## Tried and not adopted
+
+- Source stepping in place of gmin stepping reached the operating point of the dnl bench at tt in a third of the iterations, and the loop bench at tt in 230 s. At slow it failed: the loop bench's first case stopped on a singular matrix at the buffer's Miller zero node CZ, and 6 of 8 dnl seeds had no operating point. Fixed-step gmin and source stepping (`gminsteps=10`, `srcsteps=20`) failed there too. Both benches stay on dynamic gmin stepping.
+- A full set of `.nodeset` values from a converged solution let Newton converge in 7 iterations, and the mirror alone converges from its five bias nodes. Leaving out the nodes of the ladder, either buffer or the comparator made Newton fail again, so a usable set would be most of the circuit's nodes for every corner and seed.
+- trtol = 200 took a fast dnl run to 61 s with a drift of 0.040 mV and settled codes within 0.027 mV of the reference. We kept 100, for margin on the drift check.
+- Trapezoidal integration with xmu = 0.45 in the cal bench took a run from 70 to 62 s at tt, with errors of 1.885 and 0.229 mV. The bench stays on gear, which it took after a trapezoidal run stopped on a fast seed (note on the calibration time step).
+- A dnl deck without the comparator and without channel B would have about 11 % fewer transistors (58 of 508, with the extracted ladder's 228). In 8-bit mode bus B connects only to off switches, so without buffer B it would float, and the VG regulator would sense at one tap. We did not build it.
