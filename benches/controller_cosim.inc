@@ -31,6 +31,10 @@ aout [strobe_d busy_d cal_done_d cal_err_d mode_q_d range_a_q_d range_b_q_d trim
 * first falls at 130 ns, during reset. The clock reaches only the controller, so it is a logic
 * clock. An analog pulse put four breakpoints in every period, and the small time steps after
 * them took half the time of a calibration run.
+* The controller's outputs follow a clock edge by 60 ns, d_cosim's delay in the model files,
+* which is longer than any bench's largest time step. With the default 1 ns, d_cosim cut back
+* each time step that had passed a clock edge with an output change, and Icarus reported every
+* such cut as a time reversal error.
 vclock_control clock_control 0 0
 aclock clock_control clk_d clock_4mhz
 .model clock_4mhz d_osc(cntl_array=[0 1] freq_array=[4e6 4e6] duty_cycle=0.5 init_phase=172.8)

@@ -3,7 +3,7 @@ MISTRIM settled output of all 256 codes, 8-bit mode, high range, untrimmed
 * Newton alone does not reach the operating point, so it starts with gmin stepping. Source
 * stepping is faster but failed at slow for most mismatch seeds.
 * xmu below 0.5 damps the trapezoidal rule, which rang point to point on long time steps.
-.option reltol=1e-4 trtol=100 xmu=0.45 noopiter
+.option reltol=1e-4 trtol=200 xmu=0.45 noopiter
 .param hold = 1u
 .param begin = 3u
 * 1 for the low range, which no row covers (signoff sim ... --at low_range=1)

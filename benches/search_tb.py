@@ -3,26 +3,35 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PARAMS = ROOT / "model" / "params"
+sys.path.insert(0, str(ROOT))
+
+from mistrim.model_fit import FitError  # noqa: E402
+from mistrim.model_runs import BlockRuns, RunError  # noqa: E402
+
 OSDI = ROOT / "build" / "model"
 MODULES = ("ladder", "buffer", "comparator", "mirror", "range_leg")
-CORNERS = ("tt", "slow", "fast")
-NEEDED = ("ladder_il", "ladder_total", "ladder_offset", *(f"ladder_weight{bit}" for bit in range(8)),
-          "vg_level", "vg_resistance", "mirror_dump", "buffer_rf", "buffer_rg", "buffer_gain",
+NEEDED = ("ladder_il", "ladder_total", "ladder_offset", "ladder_conductance",
+          *(f"ladder_weight{bit}" for bit in range(8)),
+          "vg_level", "vg_resistance", "mirror_dump", "mirror_trim_base",
+          *(f"mirror_trim_weight{bit}" for bit in range(4)), "buffer_rf", "buffer_rg", "buffer_gain",
           "buffer_offset", "buffer_bandwidth", "buffer_out_min", "buffer_out_max",
           "comparator_offset", "comparator_hysteresis")
 
 # TIMING
 CLOCK = 250e-9
+OUTPUT_DELAY = 60e-9       # d_cosim's delay from a clock edge or reset to the controller's outputs
 EDGE = 5e-9                # host and source edges
 SETTLE = 1.5e-6            # from a trim or code change to the strobe
 RESOLUTION = 20e-6         # the comparator model's decision span, as in the model deck
 NOMINAL = {"high": 48, "low": 64}
+
+# The specification's calibration targets and the error allowed after the search
+PRODUCT_TARGETS = {"high": 0.30, "low": 0.45}
+CALIBRATION_LIMIT = 8e-3
 
 # Schematic ratios of the ground leg (feedback network): 6.70 kOhm alone in the low range, in
 # parallel with 9.16 kOhm (leg and switch) in the high range. The fit gives the high range's R_g.
@@ -48,19 +57,14 @@ def run_folder():
     return folder
 
 
-def corner_supplies():
-    limits = tomllib.loads((ROOT / "signoff" / "mistrim.limits.toml").read_text())
-    supplies = {corner["name"]: float(corner["vdd"]) for corner in limits.get("corner", [])}
-    missing = [name for name in CORNERS if name not in supplies]
-    if missing:
-        raise BenchError(f"the specification has no corner {', '.join(missing)}")
-    return supplies
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
 
 
-def read_params(corner):
-    path = PARAMS / f"{corner}.inc"
-    if not path.is_file():
-        raise BenchError(f"{path.relative_to(ROOT)} is missing; make model-params writes it")
+def read_params(path):
     values = {}
     for number, line in enumerate(path.read_text().split("\n"), start=1):
         if not line.strip() or line.startswith("*"):
@@ -78,16 +82,22 @@ def read_params(corner):
     missing = [name for name in NEEDED if name not in values]
     if missing:
         raise BenchError(f"{path.name} lacks {', '.join(missing)}")
-    return path, values
+    return values
 
 
 def spice_init(folder):
+    """signoff's ngspice set-up, with the model's own modules added."""
     missing = [name for name in MODULES if not (OSDI / f"{name}.osdi").is_file()]
     if missing:
         raise BenchError(f"build/model lacks {', '.join(missing)}.osdi; run make model")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi '{OSDI / name}.osdi'" for name in MODULES]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    given = Path(environment("SPICE_USERINIT_DIR")) / ".spiceinit"
+    if not given.is_file():
+        raise BenchError(f"{given} is missing")
+    lines = given.read_text().split("\n")
+    loaded = " ".join(line for line in lines if line.startswith("osdi"))
+    lines += [f"osdi '{OSDI / name}.osdi'" for name in MODULES if f"{name}.osdi" not in loaded]
+    (folder / ".spiceinit").write_text("\n".join(line for line in lines if line.strip()) + "\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
 
 def controller(wait):
@@ -107,10 +117,10 @@ def simulate(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    settings = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with log.open("w") as stream:
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT, env=environment).returncode
+                              stderr=subprocess.STDOUT, env=settings).returncode
     found = [line.strip() for line in log.read_text(errors="replace").split("\n") if FAILED.search(line)]
     if code != 0 or found:
         shown = "; ".join(found[:3]) or "no message"
@@ -153,7 +163,9 @@ vsupply vdd 0 {{vdd}}
 * MIRROR AND VIRTUAL GROUND
 nmirror iref trim3 trim2 trim1 trim0 range_a_q bus_sense busa dump_sense vg vg_level vdd 0 mirror_model
 .model mirror_model mistrim_mirror offset={{ladder_offset}} vg_level={{vg_level}}
-+ b_source={{mirror_dump}} threshold={{vdd/2}}
++ b_source={{mirror_dump}} threshold={{vdd/2}} trim_base={{mirror_trim_base}}
++ trim_weight3={{mirror_trim_weight3}} trim_weight2={{mirror_trim_weight2}}
++ trim_weight1={{mirror_trim_weight1}} trim_weight0={{mirror_trim_weight0}}
 rvg vg_level vg {{vg_resistance}}
 
 * CHANNEL A
@@ -161,7 +173,8 @@ nladder bus_sense dump_sense code7 code6 code5 code4 code3 code2 code1 code0 0 l
 .model ladder_model mistrim_ladder il={{ladder_il}} total={{ladder_total}} offset={{ladder_offset}}
 + weight7={{ladder_weight7}} weight6={{ladder_weight6}} weight5={{ladder_weight5}}
 + weight4={{ladder_weight4}} weight3={{ladder_weight3}} weight2={{ladder_weight2}}
-+ weight1={{ladder_weight1}} weight0={{ladder_weight0}} threshold={{vdd/2}} width=0.02
++ weight1={{ladder_weight1}} weight0={{ladder_weight0}} conductance={{ladder_conductance}}
++ threshold={{vdd/2}} width=0.02
 nbuffer vg busa outa 0 buffer_model
 .model buffer_model mistrim_buffer rf={{buffer_rf}} rg={{ground_low}} gain={{buffer_gain}}
 + offset={{buffer_offset}} bandwidth={{buffer_bandwidth}} out_min={{buffer_out_min}}
@@ -459,6 +472,9 @@ def searched(prefix="end", code_override=None, settled=True):
             allowance = step + abs(model.values["comparator_offset"]) + band
             if error > allowance:
                 misses.append(f"|OUTA - VTGT| {error * 1e3:.3f} mV over {allowance * 1e3:.3f} mV")
+            if math.isclose(case.target, PRODUCT_TARGETS[case.range_name]) and error > CALIBRATION_LIMIT:
+                misses.append(f"|OUTA - VTGT| {error * 1e3:.3f} mV over {CALIBRATION_LIMIT * 1e3:g} mV "
+                              "at a calibration target")
         return misses
     return check
 
@@ -494,7 +510,7 @@ def word_events(value, time):
     return {f"din{bit}": [(time, 1)] for bit in range(8) if value >> bit & 1}
 
 
-def sequence_cases():
+def sequence_cases(corner):
     # Sequences of findings R5, R12 and R13 of the design review. Icarus has no setup window and
     # no metastability, so R13's split capture, where one flop of a synchroniser takes a CAL_START
     # edge and the other misses it, cannot happen here; the controller's Icarus testbench forces
@@ -503,7 +519,7 @@ def sequence_cases():
 
     def refused_start(name, code, start, mode):
         """A start refused in dual mode after the host code is set: code and trim left alone."""
-        case = Case(name, "tt", "high", 0.30, searches=False)
+        case = Case(name, corner, "high", 0.30, searches=False)
         case.pins.update(word_events(code, host_edge(6)))
         case.pins["rst_n"] = [(RELEASE, 1)]
         case.pins["update"] = pulse(host_edge(8))
@@ -528,7 +544,7 @@ def sequence_cases():
                                16 * CLOCK + 10e-9))
 
     # CAL_START already high with MODE = 1 when reset is released, with the full bias wait
-    case = Case("dual_mode_start_at_reset_release", "tt", "high", 0.30, wait="full", searches=False)
+    case = Case("dual_mode_start_at_reset_release", corner, "high", 0.30, wait="full", searches=False)
     case.pins["rst_n"] = [(RELEASE, 1)]
     case.pins["mode"] = [(0, 1)]
     case.pins["cal_start"] = [(0, 1)]
@@ -540,14 +556,14 @@ def sequence_cases():
 
     # UPDATE during step 3 of the code search (bit 5 under test) is held and applied after
     update = BEGIN + 4 * 7 * CLOCK + 2 * 7 * CLOCK + 2 * CLOCK + 60e-9
-    case = search_case("update_during_search", "tt", "high", 0.30)
+    case = search_case("update_during_search", corner, "high", 0.30)
     case.pins.update(word_events(0x96, update - 2 * CLOCK))
     case.pins["update"] = pulse(update)
     case.checks = [searched(code_override=0x96)]
     cases.append(case)
 
     # MODE and RANGE_A raised during the code search are held until busy falls
-    case = search_case("mode_and_range_during_search", "tt", "high", 0.30)
+    case = search_case("mode_and_range_during_search", corner, "high", 0.30)
     case.pins["mode"] = [(update, 1)]
     case.pins["range_a"] = [(update, 1)]
     case.windows = {"never_mode_q": ("mode_q", update, BEGIN + SEARCH - 2 * CLOCK),
@@ -558,11 +574,11 @@ def sequence_cases():
     # reset during the code search aborts it, and the next start runs a whole search
     abort = host_edge(48)
     restart = host_edge(64)
-    case = Case("reset_during_search", "tt", "high", 0.30)
+    case = Case("reset_during_search", corner, "high", 0.30)
     case.pins["rst_n"] = [(RELEASE, 1), (abort, 0), (abort + 2 * CLOCK, 1)]
     case.pins["cal_start"] = pulse(START) + pulse(restart)
-    case.windows = {"never_busy": ("busy", abort + 50e-9, restart),
-                    "never_strobe": ("strobe", abort + 50e-9, restart)}
+    case.windows = {"never_busy": ("busy", abort + OUTPUT_DELAY + 50e-9, restart),
+                    "never_strobe": ("strobe", abort + OUTPUT_DELAY + 50e-9, restart)}
     sample_outputs(case, restart - 0.1e-6, "aborted")
     sample_outputs(case, restart + 4 * CLOCK + SEARCH + 1.8e-6)
     case.checks += [expect(prefix="aborted", busy=0, cal_done=0, cal_err=0, code=0, trim=4, cal_code=0),
@@ -570,7 +586,7 @@ def sequence_cases():
     cases.append(case)
 
     # a start during the bias wait is remembered, while IREF arrives late
-    case = Case("start_in_bias_wait", "tt", "high", 0.30, wait="full")
+    case = Case("start_in_bias_wait", corner, "high", 0.30, wait="full")
     case.iref = "pwl(0 0 8u 0 9u 10u)"
     case.pins["rst_n"] = [(RELEASE, 1)]
     case.pins["cal_start"] = pulse(host_edge(12))
@@ -581,7 +597,7 @@ def sequence_cases():
     cases.append(case)
 
     # host edges on the rising clock edge: reset release and a CAL_START held high to the end
-    case = Case("edges_on_clock_edge", "tt", "high", 0.30)
+    case = Case("edges_on_clock_edge", corner, "high", 0.30)
     case.pins["rst_n"] = [(2 * CLOCK, 1)]
     case.pins["cal_start"] = [(8 * CLOCK, 1)]
     case.windows = {"never_strobe": ("strobe", BEGIN + SEARCH + 2 * CLOCK, BEGIN + SEARCH + 6e-6)}
@@ -592,20 +608,20 @@ def sequence_cases():
     return cases
 
 
-def search_cases(models):
+def search_cases(model):
     cases = []
+    corner = model.corner
     targets = {"high": (0.20, 0.30, 0.50, 0.80), "low": (0.42, 0.45, 0.55)}
-    for corner, model in models.items():
-        for range_name, levels in targets.items():
-            for target in levels:
-                cases.append(search_case(f"{corner}_{range_name}_{target * 1e3:.0f}mv", corner, range_name, target))
+    for range_name, levels in targets.items():
+        for target in levels:
+            cases.append(search_case(f"{corner}_{range_name}_{target * 1e3:.0f}mv", corner, range_name, target))
 
-            # 10 mV outside what the two searches can reach
-            table = model.tables[range_name]
-            below = min(table[0]) - 10e-3
-            above = max(table[15]) + 10e-3
-            cases.append(search_case(f"{corner}_{range_name}_below_range", corner, range_name, round(below, 4)))
-            cases.append(search_case(f"{corner}_{range_name}_above_range", corner, range_name, round(above, 4)))
+        # 10 mV outside what the two searches can reach
+        table = model.tables[range_name]
+        below = min(table[0]) - 10e-3
+        above = max(table[15]) + 10e-3
+        cases.append(search_case(f"{corner}_{range_name}_below_range", corner, range_name, round(below, 4)))
+        cases.append(search_case(f"{corner}_{range_name}_above_range", corner, range_name, round(above, 4)))
     return cases
 
 
@@ -613,25 +629,27 @@ def search_cases(models):
 
 def run():
     folder = run_folder()
-    spice_init(folder)
-    supplies = corner_supplies()
+    corner = environment("SIGNOFF_CORNER")
+    vdd = float(environment("SIGNOFF_VDD"))
+    settings = spice_init(folder)
 
-    models = {}
-    for corner in CORNERS:
-        path, values = read_params(corner)
-        model = Model(corner, supplies[corner], path, values)
-        for range_name in ("high", "low"):
-            result = folder / f"table_{corner}_{range_name}.txt"
-            result.unlink(missing_ok=True)
-            simulate(folder, f"table_{corner}_{range_name}", table_deck(path, model.vdd, range_name, result.name))
-            model.tables[range_name] = read_table(result)
-        models[corner] = model
+    # MODEL FITTED AT THIS CORNER
+    runs = BlockRuns(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), settings)
+    params, figures = runs.fit(PRODUCT_TARGETS["high"], vdd)
+    for name in ("trim_weight0", "trim_weight1", "trim_weight2", "trim_weight3",
+                 "comp_offset_mv", "comp_hysteresis_mv"):
+        print(f"{name} = {figures[name]:.6g}")
+    model = Model(corner, vdd, params, read_params(params))
+    for range_name in ("high", "low"):
+        result = folder / f"table_{range_name}.txt"
+        result.unlink(missing_ok=True)
+        simulate(folder, f"table_{range_name}", table_deck(params, vdd, range_name, result.name))
+        model.tables[range_name] = read_table(result)
 
-    cases = search_cases(models) + sequence_cases()
+    cases = search_cases(model) + sequence_cases(corner)
     misses = {}
     summary = []
     for case in cases:
-        model = models[case.corner]
         result = folder / f"{case.name}.txt"
         result.unlink(missing_ok=True)
         simulate(folder, case.name, case_deck(case, model, result.name))
@@ -659,6 +677,6 @@ def run():
 if __name__ == "__main__":
     try:
         run()
-    except BenchError as error:
+    except (BenchError, RunError, FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

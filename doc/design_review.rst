@@ -196,8 +196,70 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
        own kickback, the top bench printed its figure without a clean calibration, and
        the bench reference flowed before the supply rose.
      - serious
-     - An operating point before each AC run, fixed 10 pF loads, VIN of the comparator
-       through the real buffer and feedback network, the figure only after a clean
-       CAL_DONE, a reference that ramps with the supply.
+     - The bus checked on an operating point, now the one each AC run keeps, fixed 10 pF
+       loads, VIN of the comparator through the real buffer and feedback network, the
+       figure only after a clean CAL_DONE, a reference that ramps with the supply.
      - Each bench as mended, in CI (``loop``, ``step``, ``cal``, ``top``), and bench
        ``comparator`` outside CI.
+   * - R18
+     - The search bench read model parameters that an earlier commit's model runs had
+       written, so no change of a block, and no planted circuit fault, reached it.
+     - serious
+     - The block runs and the fit are product code (``mistrim/model_runs.py``) that the
+       model, search and model INL benches call. The search bench runs at tt, slow and
+       fast and fits its model in the same run.
+     - Row ``search_bench`` at three corners, and the planted fault
+       ``comparator_input_finger_short``, which the search bench catches at all three.
+   * - R19
+     - The trim runs out. Over 20 seeds the search ends at trim 14 to 15 at fast, and the
+       calibrated ranges top out short of 0.95 and 0.60 V at slow.
+     - serious
+     - A fifth trim bit and nominal ends wider than the span. Not built yet. The model
+       now takes the trim law from the mirror's runs, which shows the shortfall: the bits
+       deliver 0.80, 1.41, 2.74 and 5.81 steps at tt and 0.46, 1.01, 2.25 and 5.20 at slow
+       against 1, 2, 4 and 8.
+     - None yet. It stands in the pending list.
+   * - R20
+     - The model's comparator offset was fitted with VIN from an ideal source, +1.06 mV at
+       tt, where the comparator bench behind buffer A gives -0.59 mV, and an unmeasured
+       decision was marked with -1.
+     - serious
+     - The comparator's block run drives VIN through buffer A and its network and ramps
+       VTGT, and its marker is 1e30. The fitted offset is -0.35, -0.35 and -0.55 mV at tt,
+       slow and fast.
+     - Benches ``model`` and ``search_tb``. The datasheet quotes the comparator bench's
+       offset only.
+   * - R21
+     - The model's trim law was the drawn ratio, and at tt its searches ended at trim 12
+       where the transistors end at 14.
+     - serious
+     - The mirror's block run covers every trim code and the fit takes the law from it.
+       With the fitted law the model's search at tt ends at trim 14, code 48, as the
+       calibration bench on transistors does, so the trim step made the difference. The
+       calibration run with a longer settle before the strobe was not made.
+     - Benches ``model`` (trim law figures) and ``search_tb`` at three corners.
+   * - R22
+     - The supply current is taken at the reset trim and holds no controller current.
+     - moderate
+     - Not built yet. The README and the datasheet no longer say that the bench runs the
+       controller.
+     - None yet. It stands in the pending list.
+   * - R23
+     - The low range divides I_L by four, so the buffer's share of its DNL grows four times,
+       and with mismatch at fast it went non-monotonic (largest DNL up to 1.065 LSB).
+     - blocking for the low range
+     - The low range at the high range's ladder current, with the range pin switching the
+       feedback network. Not built yet.
+     - None yet. It stands in the pending list.
+   * - R24
+     - The calibration rows see no noise, while ``.noise`` puts 2.4 to 3.2 mV at 3 sigma at
+       OUTA and the comparator.
+     - serious
+     - A seeded noise source in series with the cal bench's VTGT source. Not built yet.
+     - None yet. Row ``calibration_noise`` of the pending list.
+   * - R25
+     - A one-point calibration multiplies the ratio error between (1 + R_f/R_g) VG and
+       I_L R_f, about 30 mV sigma at code 255.
+     - serious
+     - The ratio error budgeted at 0.2 % sigma. Not built yet.
+     - None yet. It stands in the pending list.

@@ -106,8 +106,59 @@ def _plane(xs, zs, ys):
 # LADDER
 
 MIRROR = ("il", "vgl_current", "vg_current", "dump_current", "bias_a", "bias_vg")
-LADDER = (("il_drive", "bus_code0", "dump_code0", "node_ina", "node_vgl", "node_vsw")
+LADDER = (("il_drive", "bus_code0", "dump_code0", "node_ina", "node_vg", "node_vgl", "node_vsw")
           + tuple(f"contribution{bit}" for bit in range(BITS)) + ("bus_code255", "dump_code255"))
+
+
+@dataclass
+class TrimLaw:
+    base: float            # fixed share of I_T, in the units where the fixed share is 56
+    weights: list          # weights[k]: trim bit k's share in the same units
+    residual: float        # largest misfit over the trim codes, relative to I_L
+
+
+TRIM_BITS = 4
+TRIM_BASE = 56.0
+
+
+def fit_trim(table):
+    """Rows: trim code, I_L. I_L = a0 + sum a_k t_k over the trim bits t_k, by least squares."""
+    codes = [row[0] for row in table]
+    if sorted(codes) != list(range(1 << TRIM_BITS)):
+        raise FitError(f"trim codes {codes}, expected each of 0 to {(1 << TRIM_BITS) - 1} once")
+    currents = [row[1] for row in table]
+    if min(currents) <= 0:
+        raise FitError("a trim code with no current into the ladder")
+    unknowns = TRIM_BITS + 1
+    rows = [[1.0] + [float(int(code) >> bit & 1) for bit in range(TRIM_BITS)] for code in codes]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(unknowns)] for i in range(unknowns)]
+    right = [sum(row[i] * current for row, current in zip(rows, currents)) for i in range(unknowns)]
+    solution = _solve(normal, right)
+    residual = max(abs(sum(a * x for a, x in zip(solution, row)) - current) / current
+                   for row, current in zip(rows, currents))
+    unit = solution[0] / TRIM_BASE
+    if unit <= 0:
+        raise FitError("the trim law has no positive fixed share")
+    return TrimLaw(TRIM_BASE, [value / unit for value in solution[1:]], residual)
+
+
+def _solve(matrix, right):
+    """Gaussian elimination with partial pivoting."""
+    size = len(right)
+    rows = [list(row) + [value] for row, value in zip(matrix, right)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
+        if abs(rows[pivot][column]) < 1e-30:
+            raise FitError("the trim codes do not separate the trim bits")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(column + 1, size):
+            factor = rows[index][column] / rows[column][column]
+            rows[index] = [a - factor * b for a, b in zip(rows[index], rows[column])]
+    solution = [0.0] * size
+    for index in range(size - 1, -1, -1):
+        known = sum(rows[index][k] * solution[k] for k in range(index + 1, size))
+        solution[index] = (rows[index][size] - known) / rows[index][index]
+    return solution
 
 
 @dataclass
@@ -118,6 +169,7 @@ class Ladder:
     total: float           # bus and dump current together (A)
     weight_error_max: float    # LSB of the bus current's own end points
     superposition_error: float  # A, predicted less measured bus current at code 255
+    conductance: float     # S, unit conductance of a linear ladder with the same input voltage
 
 
 def fit_ladder(ladder, il):
@@ -127,6 +179,9 @@ def fit_ladder(ladder, il):
         raise FitError("I_L is not a current into the ladder")
     if any(value <= 0 for value in contributions):
         raise FitError("a bit that moves no current off the bus")
+    drop = ladder["node_ina"] - ladder["node_vg"]
+    if drop <= 0:
+        raise FitError("N0 does not sit above VG")
     lsb = sum(contributions) / (2 ** BITS - 1)
     weight_error_max = max(abs(value / lsb - 2 ** bit) for bit, value in enumerate(contributions))
     offset = ladder["bus_code0"] - sum(contributions)
@@ -137,6 +192,7 @@ def fit_ladder(ladder, il):
         total=ladder["bus_code0"] + ladder["dump_code0"],
         weight_error_max=weight_error_max,
         superposition_error=offset - ladder["bus_code255"],
+        conductance=ladder["il_drive"] / drop,
     )
 
 
@@ -253,13 +309,16 @@ def fit_comparator(table):
 
 # PARAMETERS
 
-def parameters(ladder, ground, buffer, comparator, mirror):
-    values = {"ladder_il": ladder.il, "ladder_total": ladder.total, "ladder_offset": ladder.offset}
+def parameters(ladder, ground, buffer, comparator, mirror, trim):
+    values = {"ladder_il": ladder.il, "ladder_total": ladder.total, "ladder_offset": ladder.offset,
+              "ladder_conductance": ladder.conductance}
     values.update({f"ladder_weight{bit}": weight for bit, weight in enumerate(ladder.weights)})
     values.update({
         "vg_level": ground.level,
         "vg_resistance": ground.resistance,
         "mirror_dump": mirror["dump_current"],
+        "mirror_trim_base": trim.base,
+        **{f"mirror_trim_weight{bit}": weight for bit, weight in enumerate(trim.weights)},
         "buffer_rf": buffer.rf,
         "buffer_rg": buffer.rg,
         "buffer_gain": buffer.gain,
@@ -287,12 +346,16 @@ def fit(runs):
     limits = read_values(runs / "buffer_range.txt", ("vg", "out_max", "out_min", "bandwidth"))
     buffer = fit_buffer(read_table(runs / "buffer.txt", 3), limits, limits["vg"])
     comparator = fit_comparator(read_table(runs / "comparator.txt", 2))
-    return mirror, ladder, ground, buffer, comparator
+    trim = fit_trim(read_table(runs / "mirror_trims.txt", 2, 1 << TRIM_BITS))
+    return mirror, ladder, ground, buffer, comparator, trim
 
 
-def figures(ladder, ground, buffer, comparator):
+def figures(ladder, ground, buffer, comparator, trim):
     return {
         "il_ua": ladder.il * 1e6,
+        "unit_conductance_us": ladder.conductance * 1e6,
+        **{f"trim_weight{bit}": weight for bit, weight in enumerate(trim.weights)},
+        "trim_fit_error_ppm": trim.residual * 1e6,
         "vg_v": ground.level,
         "vg_resistance_ohm": ground.resistance,
         "ladder_offset_na": ladder.offset * 1e9,
@@ -368,9 +431,9 @@ def main(argv=None):
 
     try:
         if options.command == "fit":
-            mirror, ladder, ground, buffer, comparator = fit(options.runs)
-            write_parameters(options.params, parameters(ladder, ground, buffer, comparator, mirror))
-            _print(figures(ladder, ground, buffer, comparator))
+            mirror, ladder, ground, buffer, comparator, trim = fit(options.runs)
+            write_parameters(options.params, parameters(ladder, ground, buffer, comparator, mirror, trim))
+            _print(figures(ladder, ground, buffer, comparator, trim))
         else:
             model = read_codes(options.model, BITS)
             transistor = read_codes(options.transistor, BITS)

@@ -12,7 +12,11 @@ module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, d
 
     parameter real iref_nominal = 10e-6 from (0:inf);   // bench reference of the fit (A)
     parameter real trim_base = 56.0 from (0:inf);       // fixed share of I_T, in 1/64 of IREF
-    parameter real trim_reset = 4.0 from [0:15];        // trim of the fit
+    parameter real trim_weight3 = 8.0 from [0:inf);     // trim bit shares in the same unit, fitted
+    parameter real trim_weight2 = 4.0 from [0:inf);     // from the mirror's runs at every trim code
+    parameter real trim_weight1 = 2.0 from [0:inf);
+    parameter real trim_weight0 = 1.0 from [0:inf);
+    parameter integer trim_reset = 4 from [0:15];       // trim code of the fit
     parameter real low_share = 0.25 from (0:1];         // I_L of the low range over the high range's
     parameter real offset = 0.0;                        // bus current that the mirror does not scale (A)
     parameter real vg_level = 0.11;                     // VG at no dump current, trim at reset (V)
@@ -22,7 +26,7 @@ module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, d
     parameter real threshold = 0.6;                     // level of a half-set bit (V)
     parameter real width = 0.02 from (0:inf);           // level span of a bit (V)
 
-    real set3, set2, set1, set0, low, trim, reference_share, scale, ladder_scale;
+    real set3, set2, set1, set0, low, trim, trim_fit, reference_share, scale, ladder_scale;
 
     analog begin
         // REFERENCE
@@ -35,8 +39,10 @@ module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, d
         set1 = 0.5*(1 + tanh((V(t1, vss) - threshold)/width));
         set0 = 0.5*(1 + tanh((V(t0, vss) - threshold)/width));
         low = 0.5*(1 + tanh((V(range, vss) - threshold)/width));
-        trim = 8*set3 + 4*set2 + 2*set1 + set0;
-        scale = reference_share*(trim_base + trim)/(trim_base + trim_reset);
+        trim = trim_weight3*set3 + trim_weight2*set2 + trim_weight1*set1 + trim_weight0*set0;
+        trim_fit = trim_weight3*((trim_reset/8)%2) + trim_weight2*((trim_reset/4)%2)
+            + trim_weight1*((trim_reset/2)%2) + trim_weight0*(trim_reset%2);
+        scale = reference_share*(trim_base + trim)/(trim_base + trim_fit);
         ladder_scale = scale*(1 - low*(1 - low_share));
 
         // LADDER CURRENTS

@@ -12,6 +12,7 @@ LIGHT_BIT, LIGHT_LSB = 2, -0.3
 VG_LEVEL, VG_RESISTANCE = 0.110, 4.0
 RF, RG, GAIN, BUFFER_OFFSET, VG = 26.8e3, 3.87e3, 1e5, 20e-6, 0.1093
 UP, DOWN = 1.25e-3, 0.75e-3     # comparator thresholds, VIN - VTGT, between ramp steps
+TRIM_WEIGHTS = (0.9, 2.0, 4.0, 8.2)   # trim bit shares in units of the fixed share over 56
 
 
 def header(about):
@@ -28,6 +29,16 @@ def mirror():
                   "mirror outputs")
 
 
+def trim_rows(weights=TRIM_WEIGHTS, codes=range(16)):
+    unit = IL / (56 + weights[2])
+    return [(code, unit * (56 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)))
+            for code in codes]
+
+
+def trims(rows, about):
+    return header(about) + "".join(f"{code} {current:.10g}\n" for code, current in rows)
+
+
 def contributions(errors):
     """Bit currents with errors in LSB of I_L/256."""
     return [IL / 256 * (2 ** bit + errors.get(bit, 0.0)) for bit in range(8)]
@@ -37,7 +48,7 @@ def ladder(errors, about):
     bits = contributions(errors)
     bus0 = sum(bits) + OFFSET_CURRENT
     pairs = [("il_drive", IL), ("bus_code0", bus0), ("dump_code0", VGL_CURRENT),
-             ("node_ina", 0.21), ("node_vgl", 0.82), ("node_vsw", 1.2)]
+             ("node_ina", 0.21), ("node_vg", 0.11), ("node_vgl", 0.82), ("node_vsw", 1.2)]
     pairs += [(f"contribution{bit}", value) for bit, value in enumerate(bits)]
     pairs += [("bus_code255", OFFSET_CURRENT), ("dump_code255", IL + VGL_CURRENT - OFFSET_CURRENT)]
     return values(pairs, about)
@@ -90,6 +101,7 @@ def cases():
         "buffer.txt": buffer(),
         "buffer_range.txt": buffer_range(),
         "comparator.txt": comparator(ramp(UP, DOWN), "thresholds +1.25 mV rising, +0.75 mV falling"),
+        "mirror_trims.txt": trims(trim_rows(), "trim bits 0.9, 2, 4 and 8.2 units over a fixed 56"),
     }
     cases = {f"good/{name}": text for name, text in good.items()}
 
@@ -111,6 +123,11 @@ def cases():
         "comparator_never.txt": comparator(ramp(5e-3, DOWN), "rising threshold beyond the ramp"),
         "comparator_swapped.txt": comparator(ramp(DOWN, UP),
                                              "thresholds +0.75 mV rising, +1.25 mV falling"),
+        "trims_missing.txt": trims(trim_rows(codes=[code for code in range(16) if code != 9]),
+                                   "trim code 9 left out"),
+        "trims_repeated.txt": trims(trim_rows(codes=[*range(15), 14]), "trim code 14 twice, 15 left out"),
+        "trims_dead.txt": trims([(code, 0.0 if code == 0 else current) for code, current in trim_rows()],
+                                "no current at trim code 0"),
     }
     cases.update({f"variants/{name}": text for name, text in variants.items()})
     return cases

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from mistrim.model_fit import (LADDER, MIRROR, Comparator, FitError, agreement, decision_errors,
-                               fit, fit_comparator, fit_ladder, read_table, read_values)
+                               fit, fit_comparator, fit_ladder, fit_trim, read_table, read_values)
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 GOOD = CASES / "good"
@@ -29,6 +29,7 @@ def test_ladder_weights_and_offset():
     assert ladder.weights[7] == pytest.approx(128 / 256, rel=1e-9)
     assert ladder.offset == pytest.approx(40e-9, rel=1e-6)
     assert ladder.superposition_error == pytest.approx(0, abs=1e-15)
+    assert ladder.conductance == pytest.approx(IL / 0.10, rel=1e-9)
     scale = 255 / 255.2
     assert ladder.weight_error_max == pytest.approx(64.5 * scale - 64, rel=1e-9)
 
@@ -39,8 +40,16 @@ def test_ladder_weights_follow_the_mirror_current():
     assert ladder.weights[7] == pytest.approx(0.5, rel=1e-9)
 
 
+def test_trim_law():
+    trim = fit_trim(read_table(GOOD / "mirror_trims.txt", 2, 16))
+    assert trim.base == 56
+    assert trim.weights == pytest.approx([0.9, 2.0, 4.0, 8.2], rel=1e-9)
+    assert trim.residual < 1e-8
+
+
 def test_whole_fit():
-    mirror, ladder, ground, buffer, comparator = fit(GOOD)
+    mirror, ladder, ground, buffer, comparator, trim = fit(GOOD)
+    assert trim.weights[3] == pytest.approx(8.2, rel=1e-9)
     assert mirror["il"] == IL
     assert ground.level == pytest.approx(0.110, abs=1e-9)
     assert ground.resistance == pytest.approx(4.0, rel=1e-6)
@@ -108,6 +117,9 @@ def test_decisions_checked_outside_the_loop():
     (lambda path: read_table(path, 3), "buffer_garbled.txt", "expected 3 numbers"),
     (lambda path: fit_comparator(read_table(path, 2)), "comparator_chatter.txt", "turns 3 times"),
     (lambda path: fit_comparator(read_table(path, 2)), "comparator_never.txt", "never turns"),
+    (lambda path: fit_trim(read_table(path, 2)), "trims_missing.txt", "expected each of 0 to 15 once"),
+    (lambda path: fit_trim(read_table(path, 2)), "trims_repeated.txt", "expected each of 0 to 15 once"),
+    (lambda path: fit_trim(read_table(path, 2)), "trims_dead.txt", "no current"),
 ])
 def test_broken_input_is_refused(reader, name, message):
     with pytest.raises(FitError, match=message):
@@ -151,6 +163,7 @@ def test_command_writes_parameters(tmp_path):
     written = dict(line.split()[1::2] for line in lines[1:])
     assert float(written["ladder_offset"]) == pytest.approx(40e-9, rel=1e-6)
     assert float(written["buffer_offset"]) == pytest.approx(20e-6, rel=1e-4)
+    assert float(written["mirror_trim_weight0"]) == pytest.approx(0.9, rel=1e-6)
 
 
 def test_command_fails_on_a_cut_file(tmp_path):

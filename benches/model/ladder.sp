@@ -88,6 +88,7 @@ echo "il_drive = $&il" > @RESULT@
 echo "bus_code0 = $&bus0" >> @RESULT@
 echo "dump_code0 = $&dump0" >> @RESULT@
 echo "node_ina = $&v(ina)" >> @RESULT@
+echo "node_vg = $&v(vg)" >> @RESULT@
 echo "node_vgl = $&v(vgl)" >> @RESULT@
 echo "node_vsw = $&v(vsw)" >> @RESULT@
 

@@ -1,9 +1,10 @@
-MISTRIM model fit: mirror outputs, 8-bit mode, high range, trim at reset
+MISTRIM model fit: mirror outputs, 8-bit mode, high range, trim at reset and at every trim code
 
 .option reltol=1e-6
 .include @HEADER@
 .include @NETLIST@
 .include @INPUTS@
+.csparam vddc = {vdd}
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -48,5 +49,28 @@ echo "vg_current = $&i(vivg)" >> @RESULT@
 echo "dump_current = $&i(vvg)" >> @RESULT@
 echo "bias_a = $&i(viba)" >> @RESULT@
 echo "bias_vg = $&i(vibv)" >> @RESULT@
+
+* TRIM LAW
+* I_L at every trim code, with the outputs where they are
+set sources = ( vtrim0 vtrim1 vtrim2 vtrim3 )
+foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit = 0
+  foreach source $sources
+    let level = vddc*(floor($trim/2^bit) % 2)
+    alter $source dc = $&level
+    let bit = bit + 1
+  end
+  set plot_count = $#plots
+  op
+  if $#plots eq $plot_count
+    echo "error: no operating point at trim $trim"
+    quit 1
+  end
+  if $trim eq 0
+    echo "$trim $&i(vila)" > @TRIMS@
+  else
+    echo "$trim $&i(vila)" >> @TRIMS@
+  end
+end
 .endc
 .end

@@ -108,7 +108,7 @@ the slow and fast corners itself, so those two columns hold setup and hold slack
 last row is the ladder's own configuration, with the drawn ladder between bench sources. The
 start-up, switch-rail and drawn-ladder rows are the project's own. The flow's power report
 gives the controller 19.4 uW at 4 MHz with default switching activity, an estimate that the
-supply-current bench, which runs the controller through d_cosim, does not hold.
+supply-current bench, which has no controller, does not hold.
 
 The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`,
 made on the final cells. At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed

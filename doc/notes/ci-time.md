@@ -20,16 +20,23 @@ Running eight dnl runs at once took each 10 to 20 % longer than one alone.
 
 ## Changes
 
-**Clock of the controller** (`benches/controller_cosim.inc`, used by cal, top, search_tb and the co-simulation smoke deck). The 4 MHz clock was an analog pulse through 100 Ohm onto 50 fF, read by the adc_bridge. The clock drives only the controller, which is simulated as logic, but each of its four corners a period was a breakpoint, after which ngspice restarts from a step of 0.05 to 0.1 ns and doubles it up to the cap. It is now a d_osc logic clock that rises 5 ns after each multiple of 250 ns, where the bridged analog edge fell (3.5 to 5.5 ns, depending on the time step). A quiet period now takes 5 time points. The cal run at tt went from 132 to 78 s with the same trims and codes in both ranges, and calibration errors of 1.909 and 0.240 mV against 1.906 and 0.234 mV. The top run at tt went from 200 to 113 s, with settle_lsb 0.147221 LSB unchanged (the falling step's error moved from 0.09636 to 0.09630 LSB).
+**Clock of the controller** (`benches/controller_cosim.inc`, used by cal, top, search_tb and the co-simulation smoke deck). The 4 MHz clock was an analog pulse through 100 Ohm onto 50 fF, read by the adc_bridge. The clock drives only the controller, which is simulated as logic, but each of its four corners a period was a breakpoint, after which ngspice restarts from a step of 0.01 to 0.1 ns and doubles it up to the cap. Slower edges (25 ns) and no source resistance left the count of time points within 5 % of what it was. The clock is now a d_osc logic clock that rises 5 ns after each multiple of 250 ns, where the bridged analog edge fell (3.5 to 5.5 ns, depending on the time step), and a quiet period takes 5 time points.
 
-**DNL staircase** (`benches/dnl.sp`, also the transistor staircase of the model bench). The edge region sets the cost, so shorter holds would save little: every 1 LSB step settles with a time constant near 150 ns and needs about 600 ns to come within 0.1 mV at tt, whatever bits change (a hold of 0.6 us on the low bits would have saved 2 of about 30 time points a code). We loosened the time-step tolerance to trtol = 100, raised the cap from 50 to 200 ns, and set xmu = 0.45. The damping is what makes the longer steps usable. With plain trapezoidal integration and a 200 ns cap the output jumped by up to 0.13 mV between time points late in a hold at fast (seed 1), so the two-read check failed, and gear integration cost more time points than the reference at the same accuracy. The operating point skips the first Newton attempt, which never converges here (a first iterate from zero sends IREF to nan).
+With the logic clock, ngspice's time steps no longer stop at the clock edges, and d_cosim cut back every step in which the controller's outputs changed, to place them 1 ns after the edge. Icarus reports each cut as "Error: time reversal", and signoff voids such a run, so the first CI run with this clock gave no calibration or whole-circuit figure. d_cosim's output delay is now 60 ns, longer than the largest time step of any bench (50 ns in the cal bench), so every output is placed in the step where its clock edge falls and no step is cut. The controller's outputs therefore follow the clock edge by 60 ns in these benches. The strobe's decision is still sampled at the next clock edge, about 190 ns after the strobe rises, against a slowest decision of 65 ns (comparator bench). The search bench's reset case allows for the delay in the window where BUSY must stay low.
 
-| corner, seeds 1 to 8 | largest DNL before (LSB) | after | largest change | drift after (mV) |
-|---|---|---|---|---|
-| fast | 0.150959 to 0.31428 | 0.148122 to 0.312819 | 0.0047 | 0.019 to 0.026 |
-| slow | 0.116793 to 0.345963 | 0.115791 to 0.345954 | 0.0032 | 0.043 to 0.051 |
+The cal run at tt went from 132 to 84 s with the same trims and codes in both ranges (14 and 48, 12 and 67), and calibration errors of 1.82 and 0.21 mV against 1.91 and 0.23 mV. At slow and fast the trims and codes are those of the datasheet's runs, with errors within 0.2 mV of them (cal bench with no mismatch). The top run at tt went from 200 to 122 s, with settle_lsb 0.1466 LSB against 0.1472 LSB, and 0.2608 and 0.1584 LSB at slow and fast.
 
-The limit's margin is 0.27 LSB at its worst corner, so a tenth of it is 0.027 LSB. At fast, seed 1, the settled codes moved by at most 0.019 mV. With eight runs at once, a run at fast took 77 to 89 s, against 122 to 187 s for the old deck on the same seeds.
+**DNL staircase** (`benches/dnl.sp`, also the transistor staircase of the model bench). The edge region sets the cost, so shorter holds would save little: every 1 LSB step settles with a time constant near 150 ns and needs about 600 ns to come within 0.1 mV at tt, whatever bits change (a hold of 0.6 us on the low bits would have saved 2 of about 30 time points a code). We loosened the time-step tolerance to trtol = 200, raised the cap from 50 to 200 ns, and set xmu = 0.45. The damping is what makes the longer steps usable. With plain trapezoidal integration and a 200 ns cap the output jumped by up to 0.13 mV between time points late in a hold at fast (seed 1), so the two-read check failed, and gear integration cost more time points than the reference at the same accuracy. The operating point skips the first Newton attempt, which did not converge in any of our runs, and goes straight to gmin stepping.
+
+| corner, seeds 1 to 8 | trtol | largest DNL before (LSB) | after | largest change | drift after (mV) |
+|---|---|---|---|---|---|
+| fast | 200 | 0.150959 to 0.31428 | 0.152379 to 0.31464 | 0.0098 | 0.029 to 0.040 |
+| slow | 200 | 0.116793 to 0.345963 | 0.116122 to 0.346416 | 0.0055 | 0.041 to 0.051 |
+| fast | 100 | 0.150959 to 0.31428 | 0.148124 to 0.313186 | 0.0047 | 0.019 to 0.026 |
+| slow | 100 | 0.116793 to 0.345963 | 0.115791 to 0.345954 | 0.0032 | 0.043 to 0.051 |
+| tt | 100 | 0.119819 to 0.316116 | 0.114287 to 0.319224 | 0.0082 | 0.019 to 0.023 |
+
+The limit's margin is 0.27 LSB at its worst corner, so a tenth of it is 0.027 LSB. We first took trtol = 100 and then 200, after the runs above with 200 at fast and slow. At fast, seed 1, the settled codes moved by at most 0.027 mV with 200 and 0.019 mV with 100. With eight runs at once, a run at fast took 68 to 74 s with 200 (one 102 s) and 77 to 89 s with 100, against 122 to 187 s for the old deck on the same seeds. The tt seeds were not run again with 200.
 
 **Loop bench** (`benches/loop.sp`). Each case took its own `op` for the bus check and then `ac`, which computes the operating point again. With `keepopinfo` the AC run keeps its operating point as a plot, and the check now reads that plot, so each case takes one operating point, the one the AC run is linearised about. Skipping the first Newton attempt (`noopiter`) saves 400 iterations an operating point. The run at tt went from 381 to 191 s, slow took 205 s and fast 191 s, and every margin is the same to 0.001 degree (82.36, 79.69, 65.70 degrees at tt).
 
@@ -39,6 +46,5 @@ The limit's margin is 0.27 LSB at its worst corner, so a tenth of it is 0.027 LS
 
 - Source stepping in place of gmin stepping reached the operating point of the dnl bench at tt in a third of the iterations, and the loop bench at tt in 230 s. At slow it failed: the loop bench's first case stopped on a singular matrix at the buffer's Miller zero node CZ, and 6 of 8 dnl seeds had no operating point. Fixed-step gmin and source stepping (`gminsteps=10`, `srcsteps=20`) failed there too. Both benches stay on dynamic gmin stepping.
 - A full set of `.nodeset` values from a converged solution let Newton converge in 7 iterations, and the mirror alone converges from its five bias nodes. Leaving out the nodes of the ladder, either buffer or the comparator made Newton fail again, so a usable set would be most of the circuit's nodes for every corner and seed.
-- trtol = 200 took a fast dnl run to 61 s with a drift of 0.040 mV and settled codes within 0.027 mV of the reference. We kept 100, for margin on the drift check.
 - Trapezoidal integration with xmu = 0.45 in the cal bench took a run from 70 to 62 s at tt, with errors of 1.885 and 0.229 mV. The bench stays on gear, which it took after a trapezoidal run stopped on a fast seed (note on the calibration time step).
 - A dnl deck without the comparator and without channel B would have about 11 % fewer transistors (58 of 508, with the extracted ladder's 228). In 8-bit mode bus B connects only to off switches, so without buffer B it would float, and the VG regulator would sense at one tap. We did not build it.

@@ -27,4 +27,4 @@ V_L, V(N0) - VG, VGL, VSW and the ladder's gate current come from the operating 
 
 ## Later settings
 
-To bring CI under an hour the staircase now runs with trtol = 100, a 200 ns cap and xmu = 0.45, which damps the trapezoidal rule enough that the longer steps no longer leave the jumps described above. Over seeds 1 to 8 at fast and slow the largest DNL moved by at most 0.005 LSB and the drift stayed at 0.05 mV or less (note on CI time).
+To bring CI under an hour the staircase now runs with trtol = 200, a 200 ns cap and xmu = 0.45, which damps the trapezoidal rule enough that the longer steps no longer leave the jumps described above. Over seeds 1 to 8 at fast and slow the largest DNL moved by at most 0.01 LSB and the drift stayed at 0.051 mV or less (note on CI time).
