@@ -2,11 +2,20 @@ MISTRIM calibration in both ranges on transistors with the controller
 
 .option method=gear reltol=1e-3
 
-* SUPPLY AND REFERENCE
+* SUPPLY
 * The bench starts from the operating point with the supply up, so the controller is built
 * with a 4-clock bias wait. The top bench covers the ramp and the full wait.
 vsupply vdd 0 {vdd}
+
+* BENCH REFERENCE
+* 10 uA out of IREF through 100 MOhm of output resistance, with a compliance of about -0.5 V
+* (the diode) and the pad's capacitance, as in the start-up bench. With an ideal source IREF
+* stopped the run at slow, seed 20, when reset changed the trim in the low-range sequence.
 iref iref 0 10u
+rref_source iref 0 100meg
+dref_clamp 0 iref compliance
+.model compliance d(is=1e-15)
+xpin_iref iref 0 cparasitic c=200f                     ; pad and bench wiring
 
 * CONTROLLER, BRIDGES AND CLOCK
 .include $ROOT/benches/controller_cosim.inc

@@ -126,25 +126,35 @@ is not built.
 
 ## Model, search and controller
 
-The Verilog-A model of channel A (`model/`, compiled with OpenVAF) is fitted at each corner
-from block runs in the same run of the `model` bench, which compares it with the transistors
-over all 256 codes (note on the model). The search's self-checking bench (`search_tb`) runs
-the controller through d_cosim around that model, at the parameters of each corner, which
-`make model-params` copies from runs of the model bench into `model/params/` (note on the
-search bench). The controller refuses a start on its MODE pin, synchronises its host pins
-and releases reset on the clock (note on the controller synchronisers). It goes through the
-kit's stock OpenROAD flow (`flow/`, `make flow`), and the `flow` bench reads its violations
-and its slack at the slow and fast corners with a 5 % derate (note on the controller's stock
-flow). Five planted faults, each a patch applied to a copy, are [[fault]] entries: a quarter of
-the Miller capacitor (caught by pm_low), a cal_code that reset does not clear (caught by the
-reset test), the twin switches of bits 7 to 4 drawn on exchanged gate lines in the layout,
-which steers each twin's current to its leg's bus (caught by LVS in the ladder's configuration),
-and two driver faults aimed at the model's agreement, bit 1's outputs and bit 5's inputs
-exchanged. The drivers are in none of the model's block runs, so the model does not follow
-them, but under both the transistor staircase is still moving when it is read at one corner
-or more, the model bench withholds its figure there, and signoff counts no catch. Both stand
-in `signoff/pending` as listed misses, so no circuit fault is yet caught through a figure of
-the model.
+The Verilog-A model of channel A (`model/`, compiled with OpenVAF) holds the ladder as a network
+of unit conductances, buffer A with its feedback network, the comparator, and the mirror's
+trim and range. Its block runs and fit are product code (`mistrim/model_runs.py`), so every
+bench that uses the model fits it at its own corner in the same run, on the cells that signoff
+gives that run. The `model` bench compares it with the transistors over all 256 codes (note on
+the model). The search's self-checking bench (`search_tb`) runs at tt, slow and fast and runs
+the controller through d_cosim around the model fitted in its run (note on the search bench).
+The `model_inl` bench takes the unit, buffer-offset and comparator-offset spreads from block
+runs on the kit's mismatch sections and draws the model 200 times (note on the model INL). The
+controller refuses a start on its MODE pin, synchronises its host pins and releases reset on
+the clock (note on the controller synchronisers). It goes through the kit's stock OpenROAD flow
+(`flow/`, `make flow`), and the `flow` bench reads its violations and its slack at the slow and
+fast corners with a 5 % derate (note on the controller's stock flow).
+
+Six planted faults, each a patch applied to a copy, are [[fault]] entries:
+
+| fault | row | result |
+|---|---|---|
+| a quarter of the Miller capacitor | pm_low | caught |
+| a cal_code that reset does not clear | reset_test | caught |
+| the twin switches of bits 7 to 4 drawn on exchanged gate lines | LVS of the ladder's configuration | caught |
+| one side of the comparator's input pair a finger short | search_bench, through the model's fitted offset | caught at every corner |
+| bit 1's driver outputs exchanged | model_agreement | listed miss |
+| bit 5's driver inputs exchanged | model_agreement | listed miss |
+
+The drivers are in none of the model's block runs, so the model does not follow the two driver
+faults, but under both the transistor staircase is still moving when it is read at one corner
+or more, the model bench withholds its figure there, and signoff counts no catch. Both stand in
+`signoff/pending` as listed misses.
 
 ![Transfer, DNL and INL at tt](doc/linearity_tt.png)
 
@@ -172,8 +182,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 
 `make signoff` runs every configuration in `signoff/` whole, as CI does (`.ci/run`).
 `make gmid` writes the gm/ID tables to `build/gmid/`, `make model` compiles the Verilog-A
-model, `make model-params` generates the search bench's parameter files from runs of the
-model bench, and `make flow` takes the controller through the stock flow into `build/flow/`. The benches kept outside CI run with
+model, and `make flow` takes the controller through the stock flow into `build/flow/`. The benches kept outside CI run with
 `make crossings` (the crossings of the supply and temperature ranges), `make noise`,
 `make comparator` and `make dnl-low` (the low range's DNL with no mismatch).
 
@@ -184,9 +193,9 @@ model bench, and `make flow` takes the controller through the stock flow into `b
 | `cells/` | one block a file, hand-written SPICE (`mistrim.spice` is the top level) |
 | `benches/` | ngspice decks, one for each row of the specification |
 | `rtl/`, `tb/`, `mk/` | the controller in SystemVerilog, its Icarus testbenches, its make rules |
-| `model/` | the Verilog-A model and its generated parameter files of each corner |
+| `model/` | the Verilog-A model |
 | `flow/` | the controller's stock OpenROAD flow, its constraints and the flow bench |
-| `mistrim/`, `tests/` | linearity, gm/ID and model-fit code, with its tests, test cases and planted faults |
+| `mistrim/`, `tests/` | linearity, gm/ID, the model's block runs, fit and mismatch draws, with their tests, test cases and planted faults |
 | `layout/` | the gdstk script of the ladder core and the script of its picture |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review, design notes and plots |

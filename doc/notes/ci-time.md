@@ -48,3 +48,9 @@ The limit's margin is 0.27 LSB at its worst corner, so a tenth of it is 0.027 LS
 - A full set of `.nodeset` values from a converged solution let Newton converge in 7 iterations, and the mirror alone converges from its five bias nodes. Leaving out the nodes of the ladder, either buffer or the comparator made Newton fail again, so a usable set would be most of the circuit's nodes for every corner and seed.
 - Trapezoidal integration with xmu = 0.45 in the cal bench took a run from 70 to 62 s at tt, with errors of 1.885 and 0.229 mV. The bench stays on gear, which it took after a trapezoidal run stopped on a fast seed (note on the calibration time step).
 - A dnl deck without the comparator and without channel B would have about 11 % fewer transistors (58 of 508, with the extracted ladder's 228). In 8-bit mode bus B connects only to off switches, so without buffer B it would float, and the VG regulator would sense at one tap. We did not build it.
+
+## Failures met
+
+- The first CI run with the logic clock (commit 1175f6e) gave no calibration or whole-circuit figure, because signoff voids a run whose log holds Icarus's "time reversal" errors. The cause and the 60 ns output delay are described above.
+- The next CI run (commit 9bff781) lost one of the 60 calibration runs: at slow, seed 20, the transient stopped with "Timestep too small" on node IREF at 27.62 us, when reset set the trim back for the low-range sequence. The bench drew its 10 uA from an ideal current source with no capacitance on the node. The cal bench now draws it as the start-up bench does, through 100 MOhm with a compliance diode and 200 fF of pad and wiring, and the seed ran through in a copy of its deck with either change alone and with both.
+- A search bench run with the comparator fault stopped, because the fit's comparator ramp began with a decision of 1 below the threshold: the latch starts in either state, so the first strobe of each ramp is now a warm-up that is not read.

@@ -8,7 +8,7 @@ The model stands in for channel A of the IP in 8-bit mode: the ladder, buffer A 
 
     I_BUS = I_off + I_L * sum_k (1 - s_k) w_k
 
-and the dump bus takes I_tot - I_BUS. Here w_k is bit k's leg current less its twin's, over I_L, so it carries the leg's excess gate current, and I_off is the twins' current, which stays on the bus at every code.
+and the dump bus takes I_tot - I_BUS. Here w_k is bit k's leg current less its twin's, over I_L, so it carries the leg's excess gate current, and I_off is the twins' current, which stays on the bus at every code. This holds with both buses at one potential. I_L flows into an M-2M network of unit conductances g: g(1 + e) between nodes, g(1 + e)/2 for each leg, which conducts to the bus with weight 1 - s_k and to the dump bus with weight s_k, and g(1 + e)/2 for the termination to the dump bus, where e is a unit's relative error (zero in the fit). The network gives each leg its binary share of I_L, and a current I_L (w_k - 2^k/256) (1 - s_k) is added to the bus for each leg, with the rest of I_tot on the dump bus. A bus off the other's potential therefore moves the leg currents as it does on the transistors.
 
 **Buffer** (`mistrim_buffer`), with its feedback network. The bus is held at VG + V_os - V_OUT/A, and its current returns through the output, as it does through R_f. The settled output is
 
@@ -32,14 +32,25 @@ Every parameter comes from a block run at the same corner, made in the same run 
 |---|---|---|
 | I_L, B source, bias currents | mirror, outputs on sources at their blocks' potentials, trim 4, 8-bit high range | current into each source; run again at the ladder's N0 and VGL |
 | VG_0, R_VG | VG regulator fed with the mirror's currents, sense on VG, dump at 10, 30 and 50 uA | straight line through VG against dump current |
-| w_k, I_off, I_tot | drawn ladder (extracted, capacitance only) and switch rail, fed with I_L and the VGL feed, buses on sources at VG, gates on 1 kOhm to VSW or ground | code 0, each bit alone and code 255; w_k from the drop of the bus current, I_off from code 0 less every bit |
+| w_k, I_off, I_tot, g | drawn ladder (extracted, capacitance only) and switch rail, fed with I_L and the VGL feed, buses on sources at VG, gates on 1 kOhm to VSW or ground | code 0, each bit alone and code 255; w_k from the drop of the bus current, I_off from code 0 less every bit, g from I_L over V(N0) - VG |
 | R_f, R_g | buffer A with its feedback network, bus driven by a current over the ladder's span, 17 points | V_BUS = (R_f parallel R_g) I + R_g/(R_f + R_g) V_OUT, least squares |
 | A, V_os | same sweep | V_BUS - VG = V_os - V_OUT/A, straight line |
 | V_min, V_max | same block | output at 90 uA and -60 uA into the bus |
 | f_3dB | same block, 10 pF load, mid-span | half-power frequency of the transimpedance |
-| V_os, H of the comparator | comparator strobed every 500 ns, VTGT at 0.30 V through 1 kOhm, VIN ramped over +-3 mV and back in 60 strobes each way | midpoint and width between the steps where DEC turns on the rising and the falling ramp |
+| trim law | mirror at every trim code, outputs where the second run put them | I_L = a_0 + sum a_k t_k over the trim bits, least squares, scaled so that the fixed share is 56 |
+| V_os, H of the comparator | comparator strobed every 500 ns with VIN on buffer A's output at 0.30 V (the bus current from the buffer's sweep, the ladder's admittance at code 48 on the bus) and VTGT through 1 kOhm; three ramps of VTGT, each centred on the last one's thresholds, in 20 mV, 2 mV and 0.1 mV steps | midpoint and width between the steps where DEC turns on the last ramp, rising and falling, against VIN's operating point and the VTGT source |
 
 The ladder's bus currents at codes 0 and 255 set the span of the buffer sweep, and the mirror's second run takes the ladder's N0 and VGL. The comparator's resolution is the ramp step, 0.1 mV, so a hysteresis below a step reads as zero or a fraction of a microvolt of either sign. The model takes a negative value as zero.
+
+## Fitted in every run
+
+The block runs and the fit are product code (`mistrim/model_runs.py`), so the `model` bench, the search bench and the `model_inl` bench all fit the model at their own corner from the header and cells that signoff gives each run. No parameter file is committed.
+
+- The mirror's block run covers every trim code, and `model/mirror.va` takes the fitted share of each trim bit. The bits deliver much less than drawn, 0.80, 1.41, 2.74 and 5.81 steps of 1/64 at tt, 0.46, 1.01, 2.25 and 5.20 at slow and 1.16, 1.78, 3.18 and 6.36 at fast, against 1, 2, 4 and 8, with the law's residual under 50 ppm of I_L (search bench at each corner, this commit's tree). With the drawn law the model's search at tt ended at trim 12 where the transistors end at 14. With the fitted law it ends at trim 14, code 48 in the high range and trim 12, code 66 in the low range, where the calibration bench on transistors gives 14 and 48 and 12 and 67, so the trim step made the difference.
+- The comparator's offset is fitted with VIN on buffer A's output, as the calibration meets it, and a first strobe that only sets the latch is left out of each ramp. The fitted offset is -0.35, -0.35 and -0.55 mV at tt, slow and fast, against +1.06, +0.76 and +1.36 mV with VIN on an ideal source. The comparator bench, which also has VIN behind the buffer but strobes once a microsecond and reads each decision at a few fixed levels, gave -0.59, -0.53 and -0.72 mV.
+- The ladder is a network of unit conductances (`model/ladder.va`): one unit between nodes, two in series in each leg and in the termination, with each leg's conductance steered between the two buses by its bit. The fitted weights ride on it as the difference between each leg's current and its binary share, so at equal bus voltages the model gives the same currents as before. A bus that sits off VG now moves every leg's current as it does on the transistors, which gives the buffer's input error its part of the INL and the DNL (about 85 LSB times the error over V_L at the major carry). The unit conductance is I_L over V(N0) - VG from the ladder's run, 271 uS at tt. Each unit's relative error is a parameter, zero in the fit, which the `model_inl` bench draws.
+
+With these changes the model bench gave 0.166, 0.223 and 0.144 LSB at tt, slow and fast (`signoff sim signoff/mistrim.toml model`, this commit's tree, no mismatch).
 
 ## Bench
 
@@ -94,9 +105,9 @@ At fast the buffer's gain changes along the output range, so the straight-line f
 
 ## What the model leaves out
 
-At tt the model sits above the transistors by an amount that follows the number of bits set, on average 0.03 mV with none set, 0.26 mV with five and -0.05 mV with all eight. The dump bus reaches VG through the 2.06 Ohm wire estimate, so it rises by up to 80 uV with the dump current while the output bus stays at VG_A. With legs on both buses that difference drives a current from the dump bus into the output bus through the ladder, and the current-only ladder model has no path for it. An operating point of the run's transistor deck at code 212 (tt) with that wire set to 1 mOhm moved OUTA by +0.55 mV, from 0.45 mV below the model to 0.11 mV above it. Modelling it needs the ladder's conductance between its two buses at every code. The worst codes at slow are the same, and their cause there was not checked.
+At tt the model sits above the transistors by an amount that follows the number of bits set, on average 0.03 mV with none set, 0.26 mV with five and -0.05 mV with all eight. The dump bus reaches VG through the 2.06 Ohm wire estimate, so it rises by up to 80 uV with the dump current while the output bus stays at VG_A. With legs on both buses that difference drives a current from the dump bus into the output bus through the ladder, and the current-only ladder model of that run had no path for it. An operating point of the run's transistor deck at code 212 (tt) with that wire set to 1 mOhm moved OUTA by +0.55 mV, from 0.45 mV below the model to 0.11 mV above it. The network ladder now has that path, but the model deck ties the dump bus to VG directly, so it still leaves the wire out. The worst codes at slow are the same, and their cause there was not checked.
 
-The model also leaves out the ladder's conductance seen from the bus, which multiplies the buffer's input error differently at each code, the change of the buffer's gain along the range, and the ladder's bus capacitance in the bandwidth, which was measured on buffer and feedback network alone into 10 pF.
+The model also leaves out the change of the buffer's gain along the range, and the ladder's bus capacitance in the bandwidth, which was measured on buffer and feedback network alone into 10 pF.
 
 ## Planted fault
 
