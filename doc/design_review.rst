@@ -102,8 +102,10 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - serious
      - A slow-corner calibration run is timed before the CI configuration is settled, and
        planted faults go on short benches.
-     - The timed run and the wall time of CI are recorded in the README. The last CI run
-       took 6116 s on 8 cores, with the model bench and its faults added, far above the aim.
+     - The timed run and the wall time of CI are recorded in the README. The benches were
+       made faster without changing a row, corner, seed or code (note on CI time), and the
+       last CI run took 3175 s on 8 cores (commit 3a08974), under the 60 minutes allowed and
+       above the 45 we aim at.
    * - S1
      - A CAL_START given during the 20 us bias wait was either remembered or dropped,
        depending on the reading of the plan, and BUSY was undefined during the wait. If

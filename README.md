@@ -202,26 +202,43 @@ model, and `make flow` takes the controller through the stock flow into `build/f
 
 ## Run times
 
-One run of the 256-code `dnl` bench takes about 4.5 minutes with the drawn ladder under a full
-CI load, so its 60 runs take about 270 CPU minutes. The 60 runs of the `cal` bench take about
-150, and the `loop` bench, whose 16 operating points each fall back to gmin stepping, about
-10 minutes a corner.
+The last CI run (`.ci/run` in a clean clone of commit 3a08974 beside the shared documents, with
+an empty HOME, on this machine's 8 cores) took 3175 s and exited with 0. The ladder's
+configuration gave SIGNOFF PASS. The main configuration gave SIGNOFF OPEN: the lock check
+passed, the spec check passed all 25 items in 2274 s, and the fault check caught three of its
+five faults in 870 s, the two listed driver faults being the ones it did not catch. The 72
+Python tests and both Icarus testbenches passed. The whole run is under our 60 minutes but
+above the 45 we aim at. The same benches took 30 % less time in an earlier run on the same
+machine (spec check 1845 s on commit 9bff781), so run times here vary by that much.
 
-The last CI run (`.ci/run` in a clean clone of commit cb27927 beside the shared documents,
-with an empty HOME, on this machine's 8 cores) took 6116 s and exited with 1. The ladder's
-configuration gave SIGNOFF PASS. In the main configuration the lock check passed and the spec
-check passed all 25 items in 4731 s, with the model's INL, a stretch row, not measured. Its
-fault check failed on one of three faults: under `driver_bit1_exchanged` the model bench gave
-2.16 LSB at tt and 2.33 LSB at fast, but at slow the faulty circuit's staircase was still
-moving when read, so the bench gave no figure and signoff counted no catch (SIGNOFF FAIL). The
-51 Python tests and both Icarus testbenches passed. That fault now stands in
-`signoff/pending` as a listed miss, and the fault `driver_bit5_inputs_exchanged` was added to
-move the model's figure (commit c5d79f2). On that commit only the fault check was run again
-(`signoff run signoff/mistrim.toml --only faults` in a clean clone, read from each fault's
-own run, because the check's clean rerun of every row had not finished): the Miller and reset
-faults were caught, and both driver faults gave no figure at one corner or more and were not
-caught, so the second stands in the pending list too. The whole of CI was not run again.
+CPU minutes of each bench in that run, each run taken as the newest file in its run folder less
+the oldest. The note on CI time gives the run times before the benches were made faster, what
+changed and what each change did to the figures.
 
-Every run is far above the 40 minutes we aim at. The 60 runs of the dnl bench and the 60 of
-the cal bench take most of it, and the model bench adds about 15 CPU minutes and its fault
-about 15 more.
+| bench | runs | CPU minutes | minutes a run |
+|---|---|---|---|
+| dnl | 60 | 94.7 | 1.58 |
+| cal | 60 | 117.1 | 1.95 |
+| startup | 23 | 19.3 | 0.84 |
+| loop | 3 | 13.2 | 4.41 |
+| top | 3 | 8.3 | 2.75 |
+| model | 3 | 7.5 | 2.51 |
+| model_inl | 3 | 7.2 | 2.40 |
+| swrail_loop | 3 | 6.7 | 2.25 |
+| xtalk | 3 | 5.6 | 1.87 |
+| idd | 1 | 3.7 | 3.66 |
+| step | 3 | 3.5 | 1.18 |
+| search_tb | 3 | 3.1 | 1.03 |
+| flow | 1 | 1.7 | 1.70 |
+| reset_tb | 1 | 0.0 | 0.02 |
+| all | 170 | 291.6 | |
+
+The fault check runs each fault's row at the three corners, two at a time for each fault, and
+took about 54 CPU minutes: the Miller fault's loop bench 9.6, 4.9 and about 9 minutes at tt,
+slow and fast, the two driver faults' model bench 2.5 to 5.2 minutes a run, the comparator
+fault's search bench 1.1 to 2.2, and the reset fault's test under a second. The Miller fault's
+loop runs at tt and fast are the longest pole of the whole CI run, because the loop bench's 16
+operating points each take about 2200 Newton iterations of gmin stepping.
+
+The figures of the earlier CI runs, made before the benches were made faster, are in the git
+history of this file.

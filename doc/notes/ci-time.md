@@ -42,11 +42,18 @@ The limit's margin is 0.27 LSB at its worst corner, so a tenth of it is 0.027 LS
 
 **Start-up bench** (`benches/startup.sp`). The time step is capped at 1 us on the ramps, in place of 0.2 us. The start itself is a fast edge, which its tight truncation control (trtol = 1) already resolves. At slow the run went from 63 to 33 s, with every figure unchanged (start-up time 0, ILA 26.4408 uA, NC 0.684082 V, start-up device 0.000183 nA).
 
+## CI after the changes
+
+The CI run on commit 3a08974 (clean clone beside the shared documents, empty HOME, 8 cores) took 3175 s and exited with 0: the spec check 2274 s, the fault check 870 s, the ladder's configuration, the build and the tests the rest. An earlier run on commit 9bff781, with the same benches but for the cal bench's reference, took 1845 s for the spec check, so the same work varies by about 30 % on this machine. The README lists each bench's CPU minutes.
+
+The fault check is now the slowest part for the work it does. signoff runs two corners of each fault at a time, and the Miller fault's loop bench took 9.6 and about 9 minutes at tt and fast (4.9 at slow), against 4.4 minutes a run in the spec check, because ten fault runs start at once on eight cores. Each of the loop bench's 16 operating points takes about 2200 Newton iterations of dynamic gmin stepping, whether the bench holds one copy of the circuit or two (a copy of its slow deck, case 1 alone), and neither gminfactor, abstol, vntol, the final gmin nor taking the code pins' 1 kOhm out changed that count.
+
 ## Tried and not adopted
 
 - Source stepping in place of gmin stepping reached the operating point of the dnl bench at tt in a third of the iterations, and the loop bench at tt in 230 s. At slow it failed: the loop bench's first case stopped on a singular matrix at the buffer's Miller zero node CZ, and 6 of 8 dnl seeds had no operating point. Fixed-step gmin and source stepping (`gminsteps=10`, `srcsteps=20`) failed there too. Both benches stay on dynamic gmin stepping.
 - A full set of `.nodeset` values from a converged solution let Newton converge in 7 iterations, and the mirror alone converges from its five bias nodes. Leaving out the nodes of the ladder, either buffer or the comparator made Newton fail again, so a usable set would be most of the circuit's nodes for every corner and seed.
 - Trapezoidal integration with xmu = 0.45 in the cal bench took a run from 70 to 62 s at tt, with errors of 1.885 and 0.229 mV. The bench stays on gear, which it took after a trapezoidal run stopped on a fast seed (note on the calibration time step).
+- ngspice's transient operating point (`optran`) on the loop bench's slow deck did not converge in 35000 iterations.
 - A dnl deck without the comparator and without channel B would have about 11 % fewer transistors (58 of 508, with the extracted ladder's 228). In 8-bit mode bus B connects only to off switches, so without buffer B it would float, and the VG regulator would sense at one tap. We did not build it.
 
 ## Failures met
