@@ -68,30 +68,31 @@ blocks simulated from their SPICE netlists, and the ladder is not among them. Th
 wire resistance is not extracted. The datasheet (`doc/datasheet.md`) gives the
 characteristics of both ranges and both modes, with the run and source of every figure.
 
-The figures in the first table come from one `.ci/run` in a clean clone of commit cb27927,
-recorded under Run times. Rows with 20 mismatch seeds give the worst seed at each corner, and
-the other rows are single runs with no mismatch. The model rows compare the Verilog-A model
+The figures in the first table come from the release run `signoff run signoff/mistrim.toml
+--release` in a clean clone of commit 73a6948 (below), whose cells and benches are those of the
+CI run recorded under Run times. Rows with 20 mismatch seeds give the worst seed at each corner,
+and the other rows are single runs with no mismatch. The model rows compare the Verilog-A model
 with the transistors (model and extracted), and the logic rows come from Icarus, d_cosim and
 the stock flow.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.147 | 0.260 | 0.157 | top | met |
-| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.393 | 0.483 | 0.527 | dnl | met |
-| largest INL, same runs | | 0.82 | 1.01 | 1.22 | dnl | printed |
+| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.147 | 0.261 | 0.158 | top | met |
+| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.397 | 0.480 | 0.527 | dnl | met |
+| largest INL, same runs | | 0.83 | 1.01 | 1.22 | dnl | printed |
 | buffer's share of the DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.42 | 0.55 | 0.75 | dnl | over budget, pending |
 | full-scale high-range step, error at 1 us | 1.5 mV | 0.46 | 0.75 | 0.42 | step | met |
-| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 3.15 | 3.24 | 4.08 | cal | met |
-| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 1.48 | 2.49 | 2.01 | cal | met |
+| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 2.87 | 2.91 | 3.71 | cal | met |
+| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 1.84 | 2.23 | 1.60 | cal | met |
 | dual-mode crosstalk, victim at codes 0 and 15 | 3 mV | 0.80 | 0.79 | 1.43 | xtalk | met |
 | buffer phase margin, high range | 50 deg | 82.4 | 92.0 | 73.3 | loop | met |
 | buffer phase margin, low range | 50 deg | 79.7 | 91.6 | 65.1 | loop | met |
 | VG regulator phase margin | 50 deg | 65.7 | 68.1 | 62.9 | loop | met |
-| supply current, dual mode, both channels 14 to 15 at 1 MHz | 400 uA | 341.4 | | | idd | met |
-| model against transistors, worst of 256 codes | 1 LSB | 0.151 | 0.208 | 0.294 | model | met |
+| supply current, dual mode, both channels 14 to 15 at 1 MHz, reset trim, no controller | 400 uA | 341.4 | | | idd | met |
+| model against transistors, worst of 256 codes | 1 LSB | 0.166 | 0.223 | 0.144 | model | met |
 | low-range step, error at 2 us (stretch) | 0.4 mV | 0.055 | 0.078 | 0.035 | step | met |
-| model INL over 200 mismatch draws (stretch) | 1 LSB | | | | | not built, pending |
-| search bench around the model, failed cases of 42 | 0 | 0 | | | search_tb | met |
+| model INL over 200 mismatch draws (stretch) | 1 LSB | 1.13 | 1.42 | 1.12 | model_inl | missed, stretch |
+| search bench around the model fitted in the same run, failed cases | 0 | 0 | 0 | 0 | search_tb | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | reset_tb | met |
 | flow: routing and antenna violations | 0 | 0 | | | flow | met |
 | flow: setup and hold slack with a 5 % derate | 0 ns | | 23.92, 0.30 | 24.58, 0.10 | flow | met |
@@ -122,7 +123,24 @@ The noise estimate does not fit the calibration budget, the buffer's share of th
 its budget after three attempts (the last a chopped first stage, tried in a scratch copy and
 not adopted), and the ladder's DNL with wire resistance is not measured on its final routing.
 These stand in `signoff/pending` with the model's INL over mismatch draws, a stretch row that
-is not built.
+misses 1 LSB with the buffer's offset as its largest contributor (note on the model INL).
+
+### Release run
+
+`signoff run signoff/mistrim.toml --release` ran once in a clean clone of commit 73a6948 beside
+the shared files, in 4329 s (other work shared the machine for most of it). Its spec check
+passed 25 of 25 items in 3198 s, with the two stretch misses above noted, and its fault check
+caught 3 of 5 faults in 1130 s. A release admits no open item, so the two driver faults that
+stand in the pending list failed it, and its last line was:
+
+    SIGNOFF FAIL mistrim (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+It listed as failed `driver_bit5_inputs_exchanged` and `driver_bit1_exchanged` (no item of
+spec:model_agreement went from pass to fail, because the model bench withholds its figure when
+the faulty staircase is still moving), as passed the lock and spec checks, and as not applicable
+the Liberty checks (logic, liberty, arcs, reference), the rebuilt view and the goals. MISTRIM is
+not released: besides the two faults, `signoff/pending` still holds rows that are unmet or not
+built.
 
 ## Model, search and controller
 
