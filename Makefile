@@ -54,9 +54,9 @@ calibration-slow: rtl model layout
 	time $(SIGNOFF) sim signoff/mistrim.toml cal --corner slow
 
 # runs outside CI; each prints its figures and leaves them under build/
-# the low range's DNL with no mismatch, which no row covers
+# the low range's DNL over the dnl row's 20 seeds at tt and slow (CI runs it at fast)
 dnl-low: rtl model layout
-	for corner in tt slow fast; do $(SIGNOFF) sim signoff/mistrim.toml dnl --corner $$corner --samples 0 -j 1 \
+	for corner in tt slow; do $(SIGNOFF) sim signoff/mistrim.toml dnl --corner $$corner \
 		--at low_range=1 --out build/dnl_low_$$corner; done
 
 comparator: layout

@@ -1,6 +1,8 @@
-MISTRIM buffer A input error at codes 0 and 255, 8-bit mode, high range, untrimmed
+MISTRIM buffer A input error at codes 0 and 255, 8-bit mode, untrimmed
 
 .option reltol=1e-4
+* 1 for the low range (signoff sim ... --at low_range=1)
+.param low_range = 0
 .csparam vddc = {vdd}
 
 * SUPPLY AND REFERENCE
@@ -41,7 +43,8 @@ xpin_trim0 trim0 0 cparasitic c=50f
 
 * MODE, RANGE AND STROBE
 rmode mode 0 1k
-rrange_a range_a 0 1k
+vrange_a range_a_source 0 {low_range*vdd}
+rrange_a range_a_source range_a 1k
 rrange_b range_b 0 1k
 rstrobe strobe 0 1k
 xpin_mode mode 0 cparasitic c=50f

@@ -26,7 +26,7 @@ ibias vdd ibias 5u                                    ; the mirror's 5 uA bias l
 ibus vdd bus 24.3u
 vrange range_source 0 0
 rrange range_source range 1k
-xbuffer vg bus vin ibias vdd 0 buffer
+xbuffer vg bus vin ibias range vdd 0 buffer
 xfbnet vin bus range vdd 0 fbnet
 xwire_bus bus 0 cparasitic c=30f
 

@@ -103,7 +103,7 @@ set codes_file = dnl_codes.txt
 op
 let op_outa = v(outa)
 let il = abs(@n.xip.xmir.xma1c.nsg13_lv_pmos[ids]) + abs(@n.xip.xmir.xma2c.nsg13_lv_pmos[ids])
-let il = il + abs(@n.xip.xmir.xma3c.nsg13_lv_pmos[ids]) + abs(@n.xip.xmir.xma4c.nsg13_lv_pmos[ids])
+let il = il + abs(@n.xip.xmir.xma3c.nsg13_lv_pmos[ids])
 let vl = 256*(v(xip.xlad.g0m) - v(xip.xlad.n0l))
 let unit_g = il/vl
 let n0_vg = v(xip.ila) - v(xip.vg)

@@ -45,7 +45,7 @@ rrange_b range_b 0 1k
 * IP CORE
 * The blocks are wired as in the top level, with the bus of channel A brought out so that an
 * AC current can be injected there. The comparator is left out, because it only loads OUTA.
-xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode range_a range_b trim3 trim2 trim1 trim0 vdd 0 mirror
+xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode trim3 trim2 trim1 trim0 vdd 0 mirror
 xvgr vg_sink vg_sense ivg ibv vdd 0 vgref
 xdrv code7 code6 code5 code4 code3 code2 code1 code0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v
@@ -56,9 +56,9 @@ xlad ila ilb busa busb vg_dump
 + g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
 + gsplit gterm vgl vsw 0 ladder
 xswr vgl vsw vdd 0 swrail
-xbfa vg_a busa outa iba vdd 0 buffer
+xbfa vg_a busa outa iba range_a vdd 0 buffer
 xfba outa busa range_a vdd 0 fbnet
-xbfb vg_b busb outb ibb vdd 0 buffer
+xbfb vg_b busb outb ibb range_be vdd 0 buffer
 xfbb outb busb range_be vdd 0 fbnet
 
 * VIRTUAL GROUND WIRES

@@ -1,4 +1,4 @@
-MISTRIM supply current with 1 MHz code updates and the comparator clocked
+MISTRIM supply current with 1 MHz code updates and the comparator clocked, both ranges, highest trim
 
 .option method=gear reltol=1e-4
 .csparam vddc = {vdd}
@@ -31,12 +31,14 @@ xpin_code2 code2 0 cparasitic c=50f
 xpin_code1 code1 0 cparasitic c=50f
 xpin_code0 code0 0 cparasitic c=50f
 
-* TRIM AT RESET (4)
+* TRIM
+* 15, the highest trim that the calibration reaches at tt, where the ladders, the VG reference and
+* the trim diode carry the most
 vhigh high_source 0 {vdd}
-rtrim3 trim3 0 1k
+rtrim3 high_source trim3 1k
 rtrim2 high_source trim2 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
+rtrim1 high_source trim1 1k
+rtrim0 high_source trim0 1k
 xpin_trim3 trim3 0 cparasitic c=50f
 xpin_trim2 trim2 0 cparasitic c=50f
 xpin_trim1 trim1 0 cparasitic c=50f
@@ -45,8 +47,9 @@ xpin_trim0 trim0 0 cparasitic c=50f
 * MODE AND RANGE
 vmode mode_source 0 {vdd}
 rmode mode_source mode 1k
-rrange_a range_a 0 1k
-rrange_b range_b 0 1k
+vrange range_source 0 0
+rrange_a range_source range_a 1k
+rrange_b range_source range_b 1k
 xpin_mode mode 0 cparasitic c=50f
 xpin_range_a range_a 0 cparasitic c=50f
 xpin_range_b range_b 0 cparasitic c=50f
@@ -56,6 +59,12 @@ xpin_range_b range_b 0 cparasitic c=50f
 vstrobe strobe_source 0 pulse(0 {vdd} 1u 5n 5n 245n 1u)
 rstrobe strobe_source strobe 1k
 xpin_strobe strobe 0 cparasitic c=50f
+
+* CONTROLLER
+* The calibration controller is not simulated here. Its current is the flow's power estimate at
+* the typical corner (19.4 uW under OpenSTA's default activity, flow bench) over 1.2 V, drawn
+* from the same supply.
+icontroller vdd 0 16.2u
 
 * TARGET
 vtarget target_source 0 0.30
@@ -86,11 +95,19 @@ save i(vsupply) v(outa) v(outb)
 
 * The average is taken over ten update periods from 6 us. OUTA and OUTB must not move
 * before the first update at 0.5 us, so the transient starts from a converged operating point.
-set modes = ( dual 8bit )
-set names = ( idd_ua idd_8bit_ua )
+* Dual mode runs in the high and the low range; the row takes the larger.
+set cases = ( high low 8bit )
+set drifts = ( start_drift_high_mv start_drift_low_mv start_drift_8bit_mv )
+set names = ( idd_high_ua idd_low_ua idd_8bit_ua )
+set current_high = 0
+set current_low = 0
 set failures = 0
-foreach index 1 2
+foreach index 1 2 3
   if $index eq 2
+    alter vrange = $&vddc
+  end
+  if $index eq 3
+    alter vrange = 0
     alter vmode = 0
     alter @vcode_upper[pulse] = [ 0 $&vddc 0.5u 5n 5n 995n 2u ]
   end
@@ -108,23 +125,36 @@ foreach index 1 2
   let measured = average lt 1e29 and a_start lt 1e29 and a_before lt 1e29
   let measured = measured and b_start lt 1e29 and b_before lt 1e29
   if measured eq 0
-    echo "error: a measurement in $modes[$index] mode did not run"
+    echo "error: a measurement of case $cases[$index] did not run"
     set failures = 1
   else
     let start_drift_mv = max(abs(a_before - a_start), abs(b_before - b_start))*1e3
     let current_ua = abs(average)*1e6
-    echo "start_drift_$modes[$index]_mv = $&start_drift_mv"
+    echo "$drifts[$index] = $&start_drift_mv"
     if start_drift_mv gt 0.1
-      echo "error: an output moves by more than 0.1 mV before the first update in $modes[$index] mode"
+      echo "error: an output moves by more than 0.1 mV before the first update in case $cases[$index]"
       set failures = 1
     else
       echo "$names[$index] = $&current_ua"
+      if $index eq 1
+        set current_high = "$&current_ua"
+      end
+      if $index eq 2
+        set current_low = "$&current_ua"
+      end
     end
   end
 end
 
 if $failures gt 0
   quit 1
+end
+let high_ua = $current_high
+let low_ua = $current_low
+if high_ua gt low_ua
+  echo "idd_ua = $&high_ua"
+else
+  echo "idd_ua = $&low_ua"
 end
 .endc
 

@@ -36,7 +36,7 @@ rt0 t0 0 1k
 * MIRROR, DRIVERS AND LADDER
 * The buses sit on sources at VG, which stand for the buffers' virtual grounds. The ladder's
 * input current passes an ammeter so that each leg can be compared with its binary share.
-xmir iref ila_mirror ilb ivg iba ibb ibv vgl vg mode range_a range_b t3 t2 t1 t0 vdd 0 mirror
+xmir iref ila_mirror ilb ivg iba ibb ibv vgl vg mode t3 t2 t1 t0 vdd 0 mirror
 vila ila_mirror ila 0
 xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v

@@ -45,7 +45,7 @@ rt0 t0 0 1k
 * for the current injection (Tian), so that one AC run gives both.
 .subckt loop_core c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t3 t2 t1 t0 vdd
 iref iref 0 10u
-xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode range_a range_b t3 t2 t1 t0 vdd 0 mirror
+xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode t3 t2 t1 t0 vdd 0 mirror
 xvgr vg_sink vg_sense ivg ibv vdd 0 vgref_core
 xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v
@@ -56,9 +56,9 @@ xlad ila ilb busa busb vg_dump
 + g3a g3b g3v g2a g2b g2v g1a g1b g1v g0a g0b g0v
 + gsplit gterm vgl vsw 0 ladder
 xswr vgl vsw vdd 0 swrail
-xbfa vg_a busa amp_a iba vdd 0 buffer
+xbfa vg_a busa amp_a iba range_a vdd 0 buffer
 xfba outa busa range_a vdd 0 fbnet
-xbfb vg_b busb amp_b ibb vdd 0 buffer
+xbfb vg_b busb amp_b ibb range_be vdd 0 buffer
 xfbb outb busb range_be vdd 0 fbnet
 xwba busa 0 cparasitic c=30f
 xwbb busb 0 cparasitic c=30f

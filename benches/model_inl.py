@@ -98,7 +98,7 @@ def buffers_deck(header, netlist, ladder, mirror, result):
     for index in range(BUFFERS):
         lines += [f"ibias{index} 0 ibias{index} {mirror['bias_a']:.6g}",
                   f"ibus{index} 0 bus{index} {middle:.6g}",
-                  f"xbuffer{index} vg bus{index} out{index} ibias{index} vdd 0 buffer",
+                  f"xbuffer{index} vg bus{index} out{index} ibias{index} range vdd 0 buffer",
                   f"xfbnet{index} out{index} bus{index} range vdd 0 fbnet"]
     lets = [f"let error{index} = v(bus{index}) - v(vg)" for index in range(BUFFERS)]
     lines += [".control", "set num_threads=1", "set plot_count = $#plots", "op",
@@ -156,7 +156,7 @@ def draws_deck(header, params, vdd, draws, result):
             f" offset={{ladder_offset}} conductance={{ladder_conductance}} {errors}"
             " " + " ".join(f"weight{bit}={{ladder_weight{bit}}}" for bit in range(8))
             + " threshold={vdd/2} width=0.02",
-            f"nbuffer{index} vg{index} bus{index} out{index} 0 buffer{index}",
+            f"nbuffer{index} vg{index} bus{index} out{index} 0 0 buffer{index}",
             f".model buffer{index} mistrim_buffer rf={{buffer_rf}} rg={{buffer_rg}} gain={{buffer_gain}}"
             f" offset={{buffer_offset + {draw.buffer_offset:.6g}}} bandwidth={{buffer_bandwidth}}"
             " out_min={buffer_out_min} out_max={buffer_out_max}"]

@@ -13,11 +13,11 @@ from mistrim.model_fit import FitError  # noqa: E402
 from mistrim.model_runs import BlockRuns, RunError  # noqa: E402
 
 OSDI = ROOT / "build" / "model"
-MODULES = ("ladder", "buffer", "comparator", "mirror", "range_leg")
+MODULES = ("ladder", "buffer", "comparator", "mirror")
 NEEDED = ("ladder_il", "ladder_total", "ladder_offset", "ladder_conductance",
           *(f"ladder_weight{bit}" for bit in range(8)),
           "vg_level", "vg_resistance", "mirror_dump", "mirror_trim_base",
-          *(f"mirror_trim_weight{bit}" for bit in range(4)), "buffer_rf", "buffer_rg", "buffer_gain",
+          *(f"mirror_trim_weight{bit}" for bit in range(4)), "buffer_rf", "buffer_rg", "buffer_rf_low", "buffer_rg_low", "buffer_gain",
           "buffer_offset", "buffer_bandwidth", "buffer_out_min", "buffer_out_max",
           "comparator_offset", "comparator_hysteresis")
 
@@ -32,10 +32,6 @@ NOMINAL = {"high": 48, "low": 64}
 # The specification's calibration targets and the error allowed after the search
 PRODUCT_TARGETS = {"high": 0.30, "low": 0.45}
 CALIBRATION_LIMIT = 8e-3
-
-# Schematic ratios of the ground leg (feedback network): 6.70 kOhm alone in the low range, in
-# parallel with 9.16 kOhm (leg and switch) in the high range. The fit gives the high range's R_g.
-GROUND_LOW_OVER_LEG = 6.70 / 9.16
 
 FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"no such (vector|file)|could not find|unknown (model|subckt)|"
@@ -156,12 +152,10 @@ def model_netlist(params_path, vdd):
     return f"""
 .param vdd = {vdd}
 .include {params_path}
-.param ground_low = {{buffer_rg*(1 + {GROUND_LOW_OVER_LEG:.6f})}}
-.param ground_leg = {{buffer_rg*(1 + 1/{GROUND_LOW_OVER_LEG:.6f})}}
 vsupply vdd 0 {{vdd}}
 
 * MIRROR AND VIRTUAL GROUND
-nmirror iref trim3 trim2 trim1 trim0 range_a_q bus_sense busa dump_sense vg vg_level vdd 0 mirror_model
+nmirror iref trim3 trim2 trim1 trim0 bus_sense busa dump_sense vg vg_level vdd 0 mirror_model
 .model mirror_model mistrim_mirror offset={{ladder_offset}} vg_level={{vg_level}}
 + b_source={{mirror_dump}} threshold={{vdd/2}} trim_base={{mirror_trim_base}}
 + trim_weight3={{mirror_trim_weight3}} trim_weight2={{mirror_trim_weight2}}
@@ -175,12 +169,10 @@ nladder bus_sense dump_sense code7 code6 code5 code4 code3 code2 code1 code0 0 l
 + weight4={{ladder_weight4}} weight3={{ladder_weight3}} weight2={{ladder_weight2}}
 + weight1={{ladder_weight1}} weight0={{ladder_weight0}} conductance={{ladder_conductance}}
 + threshold={{vdd/2}} width=0.02
-nbuffer vg busa outa 0 buffer_model
-.model buffer_model mistrim_buffer rf={{buffer_rf}} rg={{ground_low}} gain={{buffer_gain}}
-+ offset={{buffer_offset}} bandwidth={{buffer_bandwidth}} out_min={{buffer_out_min}}
-+ out_max={{buffer_out_max}}
-nleg busa range_a_q 0 leg_model
-.model leg_model mistrim_range_leg resistance={{ground_leg}} threshold={{vdd/2}}
+nbuffer vg busa outa range_a_q 0 buffer_model
+.model buffer_model mistrim_buffer rf={{buffer_rf}} rg={{buffer_rg}} rf_low={{buffer_rf_low}}
++ rg_low={{buffer_rg_low}} gain={{buffer_gain}} offset={{buffer_offset}} bandwidth={{buffer_bandwidth}}
++ out_min={{buffer_out_min}} out_max={{buffer_out_max}} threshold={{vdd/2}}
 cload_a outa 0 10p
 """
 

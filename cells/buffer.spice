@@ -1,4 +1,4 @@
-.subckt buffer INP INN OUT IBIAS VDD VSS
+.subckt buffer INP INN OUT IBIAS RANGE VDD VSS
 
 * BIAS
 XMB1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=6u l=2u ng=1        ; 5 uA diode, gm/ID 16, IBIAS 0.23 to 0.36 V
@@ -36,7 +36,15 @@ XMRL2 G2 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1
 
 * OUTPUT STAGE
 XM6 OUT X VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6            ; short for headroom at the top codes at ff and 1.08 V, where l=1u settled 3 to 5 times slower
-XM5 OUT IBIAS VSS VSS sg13_lv_nmos w=30u l=2u ng=6          ; about 31 uA sink, sets the supply row and the falling slew
+XM5 OUT SH VSS VSS sg13_lv_nmos w=30u l=2u ng=6             ; about 31 uA sink in the high range, sets the falling slew and the supply row
+
+* SINK SWITCH
+* In the low range the feedback network pulls at least 32 uA out of OUT at every code, so the
+* sink is turned off there to hold the supply current.
+XSP IBIAS RANGEN SH VSS sg13_lv_nmos w=1u l=0.13u           ; passes the sink bias in the high range
+XSN SH RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u              ; grounds the sink gate in the low range
+XIP RANGEN RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u
+XIN RANGEN RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * COMPENSATION
 XRZ X CZ VSS rppd w=1u l=79.6u b=0                          ; 21 kOhm, zero near the lower output pole
@@ -49,4 +57,5 @@ XCW3 X VSS cparasitic c=5f
 XCW4 Y VSS cparasitic c=5f
 XCW5 OUT VSS cparasitic c=10f
 XCW6 INN VSS cparasitic c=10f
+XCW7 SH VSS cparasitic c=2f
 .ends buffer

@@ -1,4 +1,4 @@
-.subckt mirror IREF ILA ILB IVG IBA IBB IBV VGL VG MODE RANGE_A RANGE_B T3 T2 T1 T0 VDD VSS
+.subckt mirror IREF ILA ILB IVG IBA IBB IBV VGL VG MODE T3 T2 T1 T0 VDD VSS
 
 * Densities: pMOS 0.31 uA/um at L = 2 um, nMOS 0.63 uA/um at L = 4 um, both in moderate
 * inversion. The pMOS sources keep 0.19 V of drain-source voltage at slow (0.22 V at tt).
@@ -53,35 +53,25 @@ XMTP TRX PT VDD VDD sg13_lv_pmos w=32u l=2u ng=4           ; same size as the re
 XMTPC PT PC TRX VDD sg13_lv_pmos w=32u l=0.5u ng=4         ; matches the reference cascode
 
 * CONTROL
-XIA RANGE_A RAN VDD VSS mirror_inv
-XIB RANGE_B RBN VDD VSS mirror_inv
 XIM MODE MODEN VDD VSS mirror_inv
-XNA4 MODE RAN A4N VDD VSS mirror_nand
-XIA4 A4N A4 VDD VSS mirror_inv
-XNB2 MODE RBN B2N VDD VSS mirror_nand
-XIB2 B2N B2 VDD VSS mirror_inv
 
 * LADDER A SOURCE
-* units of 0.469 uA (1.5 um): 16 always, 48 in the high range, 1 and 3 more in dual mode (17/16)
+* units of 0.469 uA (1.5 um): 64 in both ranges, 4 more in dual mode (17/16)
 XMA1 A1X PT VDD VDD sg13_lv_pmos w=24u l=2u ng=4           ; 16 units, 7.5 uA
 XMA1C ILA PC A1X VDD sg13_lv_pmos w=24u l=0.5u ng=4        ; every cascode at its source's width, one density
 XMA2 A2X PT VDD VDD sg13_lv_pmos w=72u l=2u ng=12          ; 48 units, 22.5 uA
-XMA2C A2D PC A2X VDD sg13_lv_pmos w=72u l=0.5u ng=12
-XSA2 A2D RAN ILA VSS sg13_lv_nmos w=2u l=0.13u             ; nMOS: N0 sits near 0.3 V, where a pMOS switch is weak
-XMA3 A3X PT VDD VDD sg13_lv_pmos w=1.5u l=2u               ; 1 unit
-XMA3C A3D PC A3X VDD sg13_lv_pmos w=1.5u l=0.5u
-XSA3 A3D MODE ILA VSS sg13_lv_nmos w=1u l=0.13u            ; small current, small switch
-XMA4 A4X PT VDD VDD sg13_lv_pmos w=4.5u l=2u               ; 3 units
-XMA4C A4D PC A4X VDD sg13_lv_pmos w=4.5u l=0.5u
-XSA4 A4D A4 ILA VSS sg13_lv_nmos w=1u l=0.13u
+XMA2C ILA PC A2X VDD sg13_lv_pmos w=72u l=0.5u ng=12
+XMA3 A3X PT VDD VDD sg13_lv_pmos w=6u l=2u                 ; 4 units
+XMA3C A3D PC A3X VDD sg13_lv_pmos w=6u l=0.5u
+XSA3 A3D MODE ILA VSS sg13_lv_nmos w=1u l=0.13u            ; nMOS: N0 sits near 0.3 V, where a pMOS switch is weak
 
 * LADDER B SOURCE
-* 17 units always, 51 more in the high range of dual mode; into N4 in dual mode, else into VG
+* 17 units always, 51 more in dual mode; into N4 in dual mode, else into VG
 XMB1 B1X PT VDD VDD sg13_lv_pmos w=25.5u l=2u ng=4         ; 17 units
 XMB1C BSUM PC B1X VDD sg13_lv_pmos w=25.5u l=0.5u ng=4
 XMB2 B2X PT VDD VDD sg13_lv_pmos w=76.5u l=2u ng=12        ; 51 units
 XMB2C B2D PC B2X VDD sg13_lv_pmos w=76.5u l=0.5u ng=12
-XSB2 B2D B2 BSUM VSS sg13_lv_nmos w=2u l=0.13u             ; 24 uA, a few mV across
+XSB2 B2D MODE BSUM VSS sg13_lv_nmos w=2u l=0.13u           ; 24 uA, a few mV across
 XSBL BSUM MODE ILB VSS sg13_lv_nmos w=2u l=0.13u           ; steering pair, equal so the cascode sees one load
 XSBG BSUM MODEN VG VSS sg13_lv_nmos w=2u l=0.13u
 
@@ -115,11 +105,3 @@ XWRF IREF VSS cparasitic c=20f
 XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends mirror_inv
-
-.subckt mirror_nand A B Y VDD VSS
-* minimum NAND, series nMOS doubled
-XMPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMNA Y A MID VSS sg13_lv_nmos w=0.6u l=0.13u
-XMNB MID B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-.ends mirror_nand

@@ -3,7 +3,7 @@
 + TRIM3 TRIM2 TRIM1 TRIM0 MODE RANGE_A RANGE_B STROBE DEC VDD VSS
 
 * BIAS
-XMIR IREF ILA ILB IVG IBA IBB IBV VGL VG_DUMP MODE RANGE_A RANGE_B TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS mirror
+XMIR IREF ILA ILB IVG IBA IBB IBV VGL VG_DUMP MODE TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS mirror
 XVGR VG_SINK VG_SENSE IVG IBV VDD VSS vgref
 
 * LADDER
@@ -18,11 +18,11 @@ XLAD ILA ILB BUSA BUSB VG_DUMP
 XSWR VGL VSW VDD VSS swrail
 
 * CHANNEL A
-XBFA VG_A BUSA OUTA IBA VDD VSS buffer
+XBFA VG_A BUSA OUTA IBA RANGE_A VDD VSS buffer
 XFBA OUTA BUSA RANGE_A VDD VSS fbnet
 
 * CHANNEL B
-XBFB VG_B BUSB OUTB IBB VDD VSS buffer
+XBFB VG_B BUSB OUTB IBB RANGE_BE VDD VSS buffer
 XFBB OUTB BUSB RANGE_BE VDD VSS fbnet
 
 * VIRTUAL GROUND

@@ -243,16 +243,22 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
    * - R22
      - The supply current is taken at the reset trim and holds no controller current.
      - moderate
-     - Not built yet. The README and the datasheet no longer say that the bench runs the
-       controller.
-     - None yet. It stands in the pending list.
+     - The supply bench runs dual mode with both channels stepping between codes 14 and 15,
+       in the high and in the low range, at trim 15 (the highest that the calibration reaches
+       at tt), with the flow's power estimate of the controller (16.2 uA) drawn from VDD. The
+       row takes the larger range.
+     - Row ``supply_current`` (idd bench), which prints both ranges and 8-bit mode.
    * - R23
      - The low range divides I_L by four, so the buffer's share of its DNL grows four times,
        and with mismatch at fast it went non-monotonic (largest DNL up to 1.065 LSB).
      - blocking for the low range
-     - The low range at the high range's ladder current, with the range pin switching the
-       feedback network. Not built yet.
-     - None yet. It stands in the pending list.
+     - I_L is the same in both ranges. The range pin switches a second feedback leg with its
+       own 4 pF across R_f at the bus end and two more ground-leg units, and turns the buffer's
+       class-A sink off in the low range (note on the low range).
+     - Rows ``dnl_low`` and ``dnl_low_backward`` (dnl bench in the low range, 20 seeds at
+       fast) in CI; ``make dnl-low`` at tt and slow outside CI; ``pm_low``, ``settle_low``,
+       ``crosstalk`` with both channels low, and ``supply_current`` in both ranges; the
+       ``range_change`` bench, run once.
    * - R24
      - The calibration rows see no noise, while ``.noise`` puts 2.4 to 3.2 mV at 3 sigma at
        OUTA and the comparator.

@@ -18,6 +18,7 @@ class Linearity:
     dnl_code: int
     inl_max: float
     inl_code: int
+    backward: int      # steps against the direction of the whole span
 
 
 # READING
@@ -86,7 +87,8 @@ def linearity(voltages):
     inl = [(voltages[k] - voltages[0]) / lsb - k for k in range(count)]
     dnl_max, dnl_code = _worst(dnl[1:], 1)
     inl_max, inl_code = _worst(inl, 0)
-    return Linearity(lsb, dnl, inl, dnl_max, dnl_code, inl_max, inl_code)
+    backward = sum(1 for value in dnl[1:] if value < -1)
+    return Linearity(lsb, dnl, inl, dnl_max, dnl_code, inl_max, inl_code, backward)
 
 
 # COMMAND LINE
@@ -106,6 +108,7 @@ def main(argv=None):
     print(f"dnl_code = {result.dnl_code}")
     print(f"inl_max_lsb = {result.inl_max:.6g}")
     print(f"inl_code = {result.inl_code}")
+    print(f"backward_steps = {result.backward}")
     return 0
 
 

@@ -227,6 +227,8 @@ class Buffer:
     out_max: float
     bandwidth: float       # Hz
     fit_error: float       # V, worst of the model's transfer against the sweep
+    rf_low: float = math.nan   # network of the low range, from its own sweep
+    rg_low: float = math.nan
 
     def output(self, vg, current):
         noise_gain = 1 + self.rf / self.rg
@@ -321,6 +323,8 @@ def parameters(ladder, ground, buffer, comparator, mirror, trim):
         **{f"mirror_trim_weight{bit}": weight for bit, weight in enumerate(trim.weights)},
         "buffer_rf": buffer.rf,
         "buffer_rg": buffer.rg,
+        "buffer_rf_low": buffer.rf_low,
+        "buffer_rg_low": buffer.rg_low,
         "buffer_gain": buffer.gain,
         "buffer_offset": buffer.offset,
         "buffer_bandwidth": buffer.bandwidth,
@@ -345,6 +349,9 @@ def fit(runs):
     ground = fit_vgref(read_table(runs / "vgref.txt", 2))
     limits = read_values(runs / "buffer_range.txt", ("vg", "out_max", "out_min", "bandwidth"))
     buffer = fit_buffer(read_table(runs / "buffer.txt", 3), limits, limits["vg"])
+    limits = read_values(runs / "buffer_low_range.txt", ("vg", "out_max", "out_min", "bandwidth"))
+    low = fit_buffer(read_table(runs / "buffer_low.txt", 3), limits, limits["vg"])
+    buffer.rf_low, buffer.rg_low = low.rf, low.rg
     comparator = fit_comparator(read_table(runs / "comparator.txt", 2))
     trim = fit_trim(read_table(runs / "mirror_trims.txt", 2, 1 << TRIM_BITS))
     return mirror, ladder, ground, buffer, comparator, trim
@@ -363,6 +370,8 @@ def figures(ladder, ground, buffer, comparator, trim):
         "weight_error_max_lsb": ladder.weight_error_max,
         "buffer_rf_kohm": buffer.rf * 1e-3,
         "buffer_rg_kohm": buffer.rg * 1e-3,
+        "buffer_rf_low_kohm": buffer.rf_low * 1e-3,
+        "buffer_rg_low_kohm": buffer.rg_low * 1e-3,
         "buffer_gain_db": 20 * math.log10(buffer.gain),
         "buffer_offset_mv": buffer.offset * 1e3,
         "buffer_fit_error_mv": buffer.fit_error * 1e3,

@@ -48,17 +48,18 @@ class BlockRuns:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def block(self, name, inputs, **results):
+    def block(self, name, inputs, run=None, **results):
+        run = run or name
         text = (DECKS / f"{name}.sp").read_text()
-        paths = {"HEADER": self.header, "NETLIST": self.netlist, "INPUTS": self.inputs(name, inputs)}
+        paths = {"HEADER": self.header, "NETLIST": self.netlist, "INPUTS": self.inputs(run, inputs)}
         paths.update({key.upper(): self.folder / value for key, value in results.items()})
         for key, path in paths.items():
             text = text.replace(f"@{key}@", str(path))
         if "@" in text.replace("$#plots", ""):
-            raise RunError(f"{name}: a placeholder was left in the deck")
+            raise RunError(f"{run}: a placeholder was left in the deck")
         for path in results.values():
             (self.folder / path).unlink(missing_ok=True)
-        simulate(self.folder, name, text, self.environment)
+        simulate(self.folder, run, text, self.environment)
         for path in results.values():
             if not (self.folder / path).is_file():
                 raise RunError(f"{name}: {path} was not written")
@@ -86,9 +87,11 @@ class BlockRuns:
                               "node_vg": node_vg}, result="mirror.txt", trims="mirror_trims.txt")
         mirror = read_values(self.folder / "mirror.txt", MIRROR)
 
-        self.block("buffer", {"node_vg": node_vg, "bias_a": mirror["bias_a"],
-                              "bus_low": ladder["bus_code255"], "bus_high": ladder["bus_code0"]},
-                   result="buffer.txt", range="buffer_range.txt")
+        sweep = {"node_vg": node_vg, "bias_a": mirror["bias_a"],
+                 "bus_low": ladder["bus_code255"], "bus_high": ladder["bus_code0"]}
+        self.block("buffer", {**sweep, "range_level": 0.0}, result="buffer.txt", range="buffer_range.txt")
+        self.block("buffer", {**sweep, "range_level": vdd}, run="buffer_low", result="buffer_low.txt",
+                   range="buffer_low_range.txt")
 
         # The comparator sits behind buffer A, with the bus current that puts OUTA at the target.
         self.block("comparator", {"target": target, "vddc": vdd, "node_vg": node_vg,

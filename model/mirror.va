@@ -1,11 +1,11 @@
 `include "disciplines.vams"
 
-// Range trim, range and reference scaling of the mirror's outputs, around the ladder model:
-// the ladder runs at its reset current into sense branches, and its currents leave here scaled.
-module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, dump, level, vdd, vss);
+// Range trim and reference scaling of the mirror's outputs, around the ladder model: the ladder
+// runs at its reset current into sense branches, and its currents leave here scaled.
+module mistrim_mirror(iref, t3, t2, t1, t0, bus_sense, bus, dump_sense, dump, level, vdd, vss);
     inout iref, bus_sense, bus, dump_sense, dump, level, vdd, vss;
-    input t3, t2, t1, t0, range;
-    electrical iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, dump, level, vdd, vss;
+    input t3, t2, t1, t0;
+    electrical iref, t3, t2, t1, t0, bus_sense, bus, dump_sense, dump, level, vdd, vss;
     branch (vdd, iref) reference;
     branch (bus_sense, vss) bus_in;
     branch (dump_sense, vss) dump_in;
@@ -17,7 +17,6 @@ module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, d
     parameter real trim_weight1 = 2.0 from [0:inf);
     parameter real trim_weight0 = 1.0 from [0:inf);
     parameter integer trim_reset = 4 from [0:15];       // trim code of the fit
-    parameter real low_share = 0.25 from (0:1];         // I_L of the low range over the high range's
     parameter real offset = 0.0;                        // bus current that the mirror does not scale (A)
     parameter real vg_level = 0.11;                     // VG at no dump current, trim at reset (V)
     parameter real b_source = 0.0;                      // ladder B source into VG in 8-bit mode (A)
@@ -26,24 +25,22 @@ module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, d
     parameter real threshold = 0.6;                     // level of a half-set bit (V)
     parameter real width = 0.02 from (0:inf);           // level span of a bit (V)
 
-    real set3, set2, set1, set0, low, trim, trim_fit, reference_share, scale, ladder_scale;
+    real set3, set2, set1, set0, trim, trim_fit, reference_share, scale;
 
     analog begin
         // REFERENCE
         V(reference) <+ headroom;
         reference_share = max(I(reference), 0.0)/iref_nominal;
 
-        // TRIM AND RANGE
+        // TRIM
         set3 = 0.5*(1 + tanh((V(t3, vss) - threshold)/width));
         set2 = 0.5*(1 + tanh((V(t2, vss) - threshold)/width));
         set1 = 0.5*(1 + tanh((V(t1, vss) - threshold)/width));
         set0 = 0.5*(1 + tanh((V(t0, vss) - threshold)/width));
-        low = 0.5*(1 + tanh((V(range, vss) - threshold)/width));
         trim = trim_weight3*set3 + trim_weight2*set2 + trim_weight1*set1 + trim_weight0*set0;
         trim_fit = trim_weight3*((trim_reset/8)%2) + trim_weight2*((trim_reset/4)%2)
             + trim_weight1*((trim_reset/2)%2) + trim_weight0*(trim_reset%2);
         scale = reference_share*(trim_base + trim)/(trim_base + trim_fit);
-        ladder_scale = scale*(1 - low*(1 - low_share));
 
         // LADDER CURRENTS
         // The ladder model is a pure current source, so it is sensed through a small resistor.
@@ -51,11 +48,11 @@ module mistrim_mirror(iref, t3, t2, t1, t0, range, bus_sense, bus, dump_sense, d
         // The twins' share of the bus current comes from the gate bias, not from I_L.
         I(bus_in) <+ V(bus_in)/sense;
         I(dump_in) <+ V(dump_in)/sense;
-        I(vss, bus) <+ offset + ladder_scale*(V(bus_in)/sense - offset);
-        I(vss, dump) <+ ladder_scale*V(dump_in)/sense + scale*b_source;
+        I(vss, bus) <+ offset + scale*(V(bus_in)/sense - offset);
+        I(vss, dump) <+ scale*V(dump_in)/sense + scale*b_source;
 
         // VIRTUAL GROUND REFERENCE
-        // The VG reference current is a trimmed copy, so VG follows the trim but not the range.
+        // The VG reference current is a trimmed copy, so VG follows the trim.
         V(level, vss) <+ scale*vg_level;
     end
 endmodule

@@ -11,6 +11,7 @@ HEAVY_BIT, HEAVY_LSB = 6, 0.5   # bit 6 carries half an LSB more than its binary
 LIGHT_BIT, LIGHT_LSB = 2, -0.3
 VG_LEVEL, VG_RESISTANCE = 0.110, 4.0
 RF, RG, GAIN, BUFFER_OFFSET, VG = 26.8e3, 3.87e3, 1e5, 20e-6, 0.1093
+RF_LOW, RG_LOW = 8.1e3, 1.94e3
 UP, DOWN = 1.25e-3, 0.75e-3     # comparator thresholds, VIN - VTGT, between ramp steps
 TRIM_WEIGHTS = (0.9, 2.0, 4.0, 8.2)   # trim bit shares in units of the fixed share over 56
 
@@ -59,19 +60,19 @@ def vgref():
     return header("VG rising 4 Ohm from 0.110 V") + "".join(f"{i:.6g} {v:.10g}\n" for i, v in rows)
 
 
-def buffer_rows():
-    noise_gain = 1 + RF / RG
+def buffer_rows(rf=RF, rg=RG):
+    noise_gain = 1 + rf / rg
     rows = []
     for step in range(17):
         current = -0.5e-6 + 29e-6 * step / 16
-        output = (noise_gain * (VG + BUFFER_OFFSET) - RF * current) / (1 + noise_gain / GAIN)
+        output = (noise_gain * (VG + BUFFER_OFFSET) - rf * current) / (1 + noise_gain / GAIN)
         rows.append((current, output, BUFFER_OFFSET - output / GAIN))
     return rows
 
 
-def buffer():
-    about = "R_f 26.8 kOhm, R_g 3.87 kOhm, gain 1e5, offset +20 uV, VG 0.1093 V"
-    return header(about) + "".join(f"{i:.10g} {v:.10g} {e:.10g}\n" for i, v, e in buffer_rows())
+def buffer(rf=RF, rg=RG):
+    about = f"R_f {rf * 1e-3:.3g} kOhm, R_g {rg * 1e-3:.3g} kOhm, gain 1e5, offset +20 uV, VG 0.1093 V"
+    return header(about) + "".join(f"{i:.10g} {v:.10g} {e:.10g}\n" for i, v, e in buffer_rows(rf, rg))
 
 
 def buffer_range():
@@ -100,6 +101,8 @@ def cases():
                              "bit 6 +0.5 LSB, bit 2 -0.3 LSB, 40 nA left on the bus"),
         "buffer.txt": buffer(),
         "buffer_range.txt": buffer_range(),
+        "buffer_low.txt": buffer(RF_LOW, RG_LOW),
+        "buffer_low_range.txt": buffer_range(),
         "comparator.txt": comparator(ramp(UP, DOWN), "thresholds +1.25 mV rising, +0.75 mV falling"),
         "mirror_trims.txt": trims(trim_rows(), "trim bits 0.9, 2, 4 and 8.2 units over a fixed 56"),
     }

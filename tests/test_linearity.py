@@ -67,6 +67,7 @@ def test_backward_step():
     assert result.inl[100] == pytest.approx(-1.25, abs=TOLERANCE)
     assert 60 <= result.inl_code < 180
     assert result.inl_max == pytest.approx(1.25, abs=TOLERANCE)
+    assert result.backward == 1
 
 
 def test_swapped_bits_6_and_7():
@@ -170,6 +171,7 @@ def test_command_prints_figures():
     assert printed["dnl_max_lsb"] == pytest.approx(0.7, abs=1e-5)
     assert printed["inl_max_lsb"] == pytest.approx(0.7, abs=1e-5)
     assert printed["dnl_code"] in (200, 201)
+    assert printed["backward_steps"] == 0
 
 
 def test_command_fails_on_truncated_file():

@@ -55,6 +55,8 @@ def test_whole_fit():
     assert ground.resistance == pytest.approx(4.0, rel=1e-6)
     assert buffer.rf == pytest.approx(26.8e3, rel=1e-6)
     assert buffer.rg == pytest.approx(3.87e3, rel=1e-6)
+    assert buffer.rf_low == pytest.approx(8.1e3, rel=1e-6)
+    assert buffer.rg_low == pytest.approx(1.94e3, rel=1e-6)
     assert buffer.gain == pytest.approx(1e5, rel=1e-3)
     assert buffer.offset == pytest.approx(20e-6, abs=1e-9)
     assert buffer.fit_error < 1e-7

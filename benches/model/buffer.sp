@@ -1,4 +1,4 @@
-MISTRIM model fit: buffer A with its feedback network, driven by a bus current, high range
+MISTRIM model fit: buffer A with its feedback network, driven by a bus current, in one range
 
 .option reltol=1e-6 vntol=1e-9
 .include @HEADER@
@@ -12,8 +12,8 @@ ibias 0 ibias {bias_a}
 * BUS CURRENT
 * The ladder's current flows into the bus, so a larger current pulls the output down.
 ibus 0 bus dc 0 ac 1
-vrange range 0 0
-xbuffer vg bus out ibias vdd 0 buffer
+vrange range 0 {range_level}
+xbuffer vg bus out ibias range vdd 0 buffer
 xfbnet out bus range vdd 0 fbnet
 xwire_bus bus 0 cparasitic c=30f
 cload out 0 10p

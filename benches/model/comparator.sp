@@ -28,7 +28,7 @@ vvg vg 0 {node_vg}
 ibias 0 ibias {bias_a}
 ibus 0 bus {bus_current}
 vrange range 0 0
-xbuffer vg bus vin ibias vdd 0 buffer
+xbuffer vg bus vin ibias range vdd 0 buffer
 xfbnet vin bus range vdd 0 fbnet
 xwire_bus bus 0 cparasitic c=30f
 cladder bus 0 9.8p

@@ -31,7 +31,7 @@ vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xmir iref ila ilb ivg iba ibb ibv vgl vg mode range_a range_b trim3 trim2 trim1 trim0 vdd 0 mirror
+xmir iref ila ilb ivg iba ibb ibv vgl vg mode trim3 trim2 trim1 trim0 vdd 0 mirror
 
 .nodeset v(xmir.pc)=0.55 v(xmir.nb)=0.30 v(xmir.nc)=0.68 v(xmir.pt)=0.75
 

@@ -30,7 +30,7 @@ nladder busa vg code7 code6 code5 code4 code3 code2 code1 code0 0 ladder_model
 + weight4={ladder_weight4} weight3={ladder_weight3} weight2={ladder_weight2}
 + weight1={ladder_weight1} weight0={ladder_weight0} conductance={ladder_conductance}
 + threshold={vdd/2} width=0.02
-nbuffer vg busa outa 0 buffer_model
+nbuffer vg busa outa 0 0 buffer_model
 .model buffer_model mistrim_buffer rf={buffer_rf} rg={buffer_rg} gain={buffer_gain}
 + offset={buffer_offset} bandwidth={buffer_bandwidth} out_min={buffer_out_min}
 + out_max={buffer_out_max}
