@@ -14,9 +14,11 @@ vsupply vdd 0 {vdd}
 
 * STROBE
 * 250 ns high every 500 ns, first rising edge at 500 ns. The first strobe of a ramp is a warm-up
-* and is not used, because the latch starts in either state.
+* and is not used, because the latch starts in either state. The source drives the clock through
+* 1 kOhm, as the other benches drive their pins. Through 200 Ohm the clock node's time constant
+* was about 1 ps, and the slow corner's last ramp stopped there on a timestep too small.
 vclock clock_source 0 pulse(0 {vdd} 500n 5n 5n 245n 500n)
-rclock clock_source clk 200
+rclock clock_source clk 1k
 xclock_wire clk 0 cparasitic c=5f
 
 * CHANNEL A

@@ -16,7 +16,7 @@ the ladder divides it into two 4-bit ladders.
                |                                               |
           +----v-----+   I_L, trimmed    +---------+   bus A   +----------+  OUTA      |
           |  mirror  |------------------>|         |---------->| buffer A |-----+------+---> comparator --> DEC
-          | trim, x4 |------------------>|  M-2M   |   bus B   +----------+     |       |
+          |   trim   |------------------>|  M-2M   |   bus B   +----------+     |       |
           | 17/16    |   second source   | ladder  |---------->| buffer B |--> OUTB     |
           +----------+                   | + split |           +----------+            |
                | IVG                     +---------+  dump bus       ^ fbnet A, B       |
@@ -34,7 +34,10 @@ ground VG. The output bus is the inverting input of a two-stage Miller transimpe
 whose non-inverting input is VG, so both buses sit at one potential and the division stays
 linear. The buffer's rppd network gives V_OUT = (1 + R_f/R_g) VG - R_f I_BUS. Every voltage
 of that transfer is a mirror current times an rppd resistance, so a 4-bit range trim on the
-mirror removes the resistor's spread.
+mirror removes the resistor's spread. The ladder current is the same in both output ranges.
+The range pin switches the feedback network (R_f 26.8 kOhm and R_g 3.87 kOhm in the high range,
+8.10 kOhm and 1.94 kOhm in the low range) and turns the buffer's class-A sink off in the low
+range, where the network itself pulls current out of the output (note on the low range).
 
 The ladder's units are thin-oxide devices, whose gates conduct a small current into their
 channels. The unit gates therefore sit on VGL, about 0.82 V, set by a diode-connected replica

@@ -72,4 +72,17 @@ The offsets come with no mismatch, so they hold the kickback imbalance between O
 - Buffer A's DC gain is under the plan's 80 dB at code 0 at both fast crossings (62.7 to 64.6 dB) and at code 255 (72 to 79 dB). The gain is lowest at code 0, not at code 255, so the shortfall is not only a matter of headroom. The top five steps lie within 0.05 LSB of the mean LSB, and the DNL with no mismatch at fast_low_supply_wcs is 0.070 LSB, so the shortfall shows in neither.
 - The comparator bench counted a decision of -1.9 mV on DEC at fast_low_supply as a measure that had not run, because its marker was -1, and exited with an error. The marker is now 1e30 (note on the bench checks), and the rerun gave no failure.
 
+## Low range at the high range's ladder current
+
+The low range changed after the runs above (note on the low range): the range pin now switches the feedback network and the buffer's sink, and I_L is the same in both ranges. We reran the benches that cover the changed blocks at the four crossings on the cells of commit 0c2882a, with `benches/crossings.toml`: `loop` and `step` at each crossing, the `dnl` bench in the low range with no mismatch (`--samples 0 --at low_range=1`) at each crossing, and `xtalk`, which now runs with both channels in the high range and then both in the low range, at the two extreme crossings. They ran three at a time, with other work on the machine. The comparator, calibration and headroom runs were not repeated.
+
+| crossing | pm high, low, VG (row: 50 deg) | step rise, fall at 1 us (row: 1.5 mV) | low-range step rise, fall (stretch: 0.4 mV) | low range code 0, code 255 | low-range dnl, inl, steps backwards | crosstalk high, low (row: 3 mV) |
+|---|---|---|---|---|---|---|
+| fast_low_supply | 72.3, 62.9, 62.6 | 0.10, 0.70 mV | 0.012, 0.019 mV | 0.324, 0.540 V | 0.041, 0.084 LSB, 0 | |
+| fast_low_supply_wcs | 84.5, 78.1, 66.7 | **2.25**, 0.12 mV | 0.022, 0.031 mV | 0.397, 0.661 V | 0.042, 0.087 LSB, 0 | 1.50, 1.03 mV |
+| typical_low_supply | 82.0, 75.3, 65.7 | 0.49, 0.36 mV | 0.020, 0.026 mV | 0.342, 0.566 V | 0.070, 0.148 LSB, 0 | |
+| slow_high_supply | 78.1, 70.5, 63.9 | 0.24, 0.28 mV | 0.015, 0.019 mV | 0.294, 0.486 V | 0.094, 0.202 LSB, 0 | 0.50, 0.39 mV |
+
+The low range's margin is lowest at fast_low_supply (62.9 deg), as at the fast corner. The untrimmed high-range step at fast_low_supply_wcs misses as before (2.25 mV against 2.20 mV), since nothing in the high range's output stage changed. The low range's ends move with the rppd corner as the high range's do, and the calibration removes that.
+
 Mismatch moves the pre-calibration error and with it the trim, so a seed that needs a higher trim comes closer to VDD. No run at a crossing used mismatch. The idd bench was not run at the crossings, because its row is set at the typical corner only.

@@ -17,12 +17,12 @@ The ladder's wire resistance is not extracted. Noise figures are estimates from 
 | 0 | one 8-bit DAC on OUTA; buffer B rests in its low range with no bus current | DIN[7:0] |
 | 1 | two 4-bit DACs | DIN[7:4] on OUTA, DIN[3:0] on OUTB |
 
-| RANGE_A, RANGE_B | range | nominal span |
-|---|---|---|
-| 0 | high | 0.15 to 0.95 V |
-| 1 | low | 0.40 to 0.60 V |
+| RANGE_A, RANGE_B | range | span | R_f, R_g |
+|---|---|---|---|
+| 0 | high | 0.15 to 0.95 V | 26.8 kOhm, 3.87 kOhm |
+| 1 | low | 0.40 to 0.60 V | 8.10 kOhm, 1.94 kOhm |
 
-The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG about 0.11 V. Every voltage of that transfer is a mirror current times an rppd resistance, so the 4-bit range trim on the mirror (TRIM, reset value 4) removes the resistor's spread. In dual mode each 4-bit ladder gets 17/16 of the ladder current, so that code 0 still reaches the bottom of both ranges.
+The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG about 0.11 V. Every voltage of that transfer is a mirror current times an rppd resistance, so the 4-bit range trim on the mirror (TRIM, reset value 4) removes the resistor's spread. The ladder current is the same in both ranges, and the range pin switches the feedback network. The low range's nominal ends, about 0.38 and 0.62 V with the trim at mid-scale, lie outside its span, to leave room for the calibration. In the low range the network pulls at least 32 uA out of the output at every code, so the buffer's class-A sink is off there. In dual mode each 4-bit ladder gets 17/16 of the ladder current, so that code 0 still reaches the bottom of both ranges.
 
 ## Pins
 
