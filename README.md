@@ -128,6 +128,25 @@ not adopted), and the ladder's DNL with wire resistance is not measured on its f
 These stand in `signoff/pending` with the model's INL over mismatch draws, a stretch row that
 misses 1 LSB with the buffer's offset as its largest contributor (note on the model INL).
 
+### Low range
+
+The low range now runs at the high range's ladder current (note on the low range). In the CI run
+of commit ea7da82 (clean clone, extracted ladder, other blocks schematic): the low range's
+largest DNL over 20 seeds at fast is 0.671 LSB in its own LSB with no step backwards (rows
+`dnl_low` and `dnl_low_backward`, limit 0.8 LSB and 0), and its INL up to 1.42 LSB; the supply
+current at trim 15 with the controller's estimate is 376.5 uA in the high range and 379.9 uA in
+the low range (row 379.9 uA against 400 uA); pm_low is 75.6, 86.1 and 62.9 deg; settle_low
+0.026, 0.033 and 0.019 mV; the crosstalk with both channels low 0.57, 0.58 and 0.98 mV. The
+runs of `make dnl-low`, made on the working tree that became commit 0c2882a, gave 0.625 LSB at tt
+and 0.771 LSB at slow over 20 seeds, no step backwards, INL up to 1.49 and 1.87 LSB.
+
+In the same CI run the high range's largest DNL over 20 seeds rose to 0.635, 0.770 and 0.649 LSB
+at tt, slow and fast (0.397, 0.480 and 0.527 LSB in the release run above), still under 0.8 LSB,
+with sample 15 the worst at tt and slow. The new devices in the buffer, network and mirror change
+the order in which the kit's mismatch draws are handed out, so every seed's draw changed, and the
+buffer's share printed by the bench stays at 0.39, 0.48 and 0.70 LSB. Whether the rise is only
+that reshuffle or also the mirror's change was not looked into; the margin at slow is 0.03 LSB.
+
 ### Release run
 
 `signoff run signoff/mistrim.toml --release` ran once in a clean clone of commit 73a6948 beside
@@ -223,43 +242,36 @@ model, and `make flow` takes the controller through the stock flow into `build/f
 
 ## Run times
 
-The last CI run (`.ci/run` in a clean clone of commit 3a08974 beside the shared documents, with
-an empty HOME, on this machine's 8 cores) took 3175 s and exited with 0. The ladder's
+The last CI run (`.ci/run` in a clean clone of commit ea7da82 beside the shared documents, with
+an empty HOME, on this machine's 8 cores) took 2801 s and exited with 0. The ladder's
 configuration gave SIGNOFF PASS. The main configuration gave SIGNOFF OPEN: the lock check
-passed, the spec check passed all 25 items in 2274 s, and the fault check caught three of its
-five faults in 870 s, the two listed driver faults being the ones it did not catch. The 72
-Python tests and both Icarus testbenches passed. The whole run is under our 60 minutes but
-above the 45 we aim at. The same benches took 30 % less time in an earlier run on the same
-machine (spec check 1845 s on commit 9bff781), so run times here vary by that much.
+passed, the spec check passed all 27 items in 2244 s, and the fault check caught three of its
+five faults in 533 s, the two listed driver faults being the ones it did not catch. The 72
+Python tests and both Icarus testbenches passed.
 
 CPU minutes of each bench in that run, each run taken as the newest file in its run folder less
-the oldest. The note on CI time gives the run times before the benches were made faster, what
-changed and what each change did to the figures.
+the oldest.
 
 | bench | runs | CPU minutes | minutes a run |
 |---|---|---|---|
-| dnl | 60 | 94.7 | 1.58 |
-| cal | 60 | 117.1 | 1.95 |
-| startup | 23 | 19.3 | 0.84 |
-| loop | 3 | 13.2 | 4.41 |
-| top | 3 | 8.3 | 2.75 |
-| model | 3 | 7.5 | 2.51 |
-| model_inl | 3 | 7.2 | 2.40 |
-| swrail_loop | 3 | 6.7 | 2.25 |
-| xtalk | 3 | 5.6 | 1.87 |
-| idd | 1 | 3.7 | 3.66 |
-| step | 3 | 3.5 | 1.18 |
-| search_tb | 3 | 3.1 | 1.03 |
-| flow | 1 | 1.7 | 1.70 |
-| reset_tb | 1 | 0.0 | 0.02 |
-| all | 170 | 291.6 | |
+| dnl (60 high range, 20 low range at fast) | 80 | 116.6 | 1.46 |
+| cal | 60 | 105.7 | 1.76 |
+| startup | 23 | 16.5 | 0.72 |
+| loop | 3 | 10.4 | 3.48 |
+| xtalk (both ranges) | 3 | 9.2 | 3.06 |
+| top | 3 | 8.2 | 2.73 |
+| model_inl | 3 | 6.6 | 2.19 |
+| model | 3 | 6.5 | 2.15 |
+| swrail_loop | 3 | 4.7 | 1.57 |
+| idd (both ranges and 8-bit mode) | 1 | 4.3 | 4.33 |
+| step | 3 | 3.1 | 1.03 |
+| search_tb | 3 | 3.0 | 0.99 |
+| flow | 1 | 1.5 | 1.51 |
+| reset_tb | 1 | 0.0 | 0.01 |
+| all | 191 | 296.3 | |
 
-The fault check runs each fault's row at the three corners, two at a time for each fault, and
-took about 54 CPU minutes: the Miller fault's loop bench 9.6, 4.9 and about 9 minutes at tt,
-slow and fast, the two driver faults' model bench 2.5 to 5.2 minutes a run, the comparator
-fault's search bench 1.1 to 2.2, and the reset fault's test under a second. The Miller fault's
-loop runs at tt and fast are the longest pole of the whole CI run, because the loop bench's 16
-operating points each take about 2200 Newton iterations of gmin stepping.
+The fault check runs each fault's row at the three corners, two at a time for each fault. Its
+longest pole is the Miller fault's loop bench at tt and then fast.
 
 The figures of the earlier CI runs, made before the benches were made faster, are in the git
 history of this file.

@@ -84,13 +84,16 @@ Unless a line says otherwise, the figures come from one `.ci/run` in a clean clo
 | buffer phase margin, high range | both channels, codes 0, 128, 255 | 82.4 deg | 92.0 deg | 73.3 deg | 50 deg | extracted, loop |
 | buffer phase margin, low range | same cases | 79.7 deg | 91.6 deg | 65.1 deg | 50 deg | extracted, loop |
 | VG regulator phase margin | with the ladder buses | 65.7 deg | 68.1 deg | 62.9 deg | 50 deg | extracted, loop |
-| supply current | dual mode, both channels stepping 14 to 15 at 1 MHz, comparator clocked | 341.4 uA | | | 400 uA | extracted, idd |
-| supply current | 8-bit mode, same bench | 288.5 uA | | | | extracted, idd |
+| supply current | dual mode, both channels stepping 14 to 15 at 1 MHz, comparator clocked, trim 15, controller estimate 16.2 uA added; high, low range (CI run of ea7da82) | 376.5, 379.9 uA | | | 400 uA | extracted, idd |
+| supply current | 8-bit mode, same bench (CI run of ea7da82) | 334.9 uA | | | | extracted, idd |
+| largest DNL, low range, own LSB | 8-bit, untrimmed, 20 seeds, no step backwards (tt, slow: make dnl-low on the tree of 0c2882a; fast: CI run of ea7da82) | 0.625 LSB | 0.771 LSB | 0.671 LSB | 0.8 LSB (fast, row) | extracted, dnl |
+| largest INL, low range, own LSB | same runs | 1.49 LSB | 1.87 LSB | 1.42 LSB | | extracted, dnl |
+| range change while running, recovery within half an LSB of the new range | codes 0 and 255, both directions (range_change, signoff sim at tt on the tree of ea7da82) | 0.63 us | | | | extracted, range_change |
 | controller power | 4 MHz, default switching activity | 19.4 uW | | | | estimate from the flow's power report, flow |
 | bias start-up after the supply ramp | ramps of 100 us and 1 ms | 0 us | 0 us (also 20 seeds) | 0 us | 5 us | extracted, startup |
 | model against transistors, worst of 256 codes | 8-bit, high range, reset trim | 0.151 LSB | 0.208 LSB | 0.294 LSB | 1 LSB | model and extracted, model |
 
-The supply-current bench has no controller, and it holds the trim at its reset value, so its 341.4 uA holds no logic current and none of the extra current that a higher trim draws. The flow's estimate of the controller, about 16 uA at 1.2 V, is not in that figure.
+The supply-current bench runs at trim 15, the highest that the calibration reaches at tt, in both ranges, and adds the flow's power estimate of the controller (19.4 uW over 1.2 V) as a fixed current; the controller itself is not simulated there. The other lines of the table above still come from the CI run of commit cb27927, before the low range changed; the README gives the figures of the later CI run.
 
 Further runs with no mismatch on the same cells, made on a copy of commit cb27927 after the CI run (extracted ladder), with `signoff sim signoff/mistrim.toml cal --corner C --samples 0`, then `signoff sim benches/sweeps.toml step_calibrated --corner C --samples 0 --at trim_high=N --at trim_low=M` at the trims of that run, the commands of `make dnl-low`, `make comparator` and `make noise`, and the dnl bench with `--samples 0` at tt (the step_calibrated entry of `benches/sweeps.toml` was added after the CI run):
 
