@@ -43,8 +43,8 @@ XM5 OUT SH VSS VSS sg13_lv_nmos w=30u l=2u ng=6             ; about 31 uA sink i
 * sink is turned off there to hold the supply current.
 XSP IBIAS RANGEN SH VSS sg13_lv_nmos w=1u l=0.13u           ; passes the sink bias in the high range
 XSN SH RANGE VSS VSS sg13_lv_nmos w=1u l=0.13u              ; grounds the sink gate in the low range
-XIP RANGEN RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u
-XIN RANGEN RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIP RANGEN RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u           ; minimum inverter for a static pin
+XIN RANGEN RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; as XIP
 
 * COMPENSATION
 XRZ X CZ VSS rppd w=1u l=79.6u b=0                          ; 21 kOhm, zero near the lower output pole

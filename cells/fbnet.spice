@@ -14,7 +14,7 @@ XCFP OUT FP cap_cmim w=51.8u l=51.8u                          ; 4.0 pF, low-rang
 * four equal units: two in both ranges, two more in the low range
 XRG1 BUS VSS VSS rppd w=1u l=29.86u b=0                     ; 7.74 kOhm
 XRG2 BUS VSS VSS rppd w=1u l=29.86u b=0                     ; 3.87 kOhm with XRG1, high range
-XRG3 BUS SW VSS rppd w=1u l=29.86u b=0
+XRG3 BUS SW VSS rppd w=1u l=29.86u b=0                      ; same unit as XRG1, so the legs match
 XRG4 BUS SW VSS rppd w=1u l=29.86u b=0                      ; 1.94 kOhm with all four, low range
 XMS SW RANGE VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4        ; on in the low range
 
