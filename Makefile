@@ -85,7 +85,7 @@ crossings: rtl layout
 		run dnl.$$corner dnl --corner $$corner --samples 0; \
 		run xtalk.$$corner xtalk --corner $$corner; \
 	done; \
-	run headroom.fast_low_supply_wcs headroom --corner fast_low_supply_wcs --at trim=4; \
+	run headroom.fast_low_supply_wcs headroom --corner fast_low_supply_wcs --at trim=10; \
 	for corner in $(CALIBRATED); do \
 		run cal.$$corner cal --corner $$corner --samples 0; \
 		log="$(CROSSINGS_OUT)/cal.$$corner/spec/cal/*/run.log"; \

@@ -22,24 +22,24 @@ xpin_iref iref 0 cparasitic c=200f                     ; pad and bench wiring
 .include $ROOT/benches/controller_model_short_wait.inc
 
 * HOST
-* high range: nominal code 48 at 2 us, start at 5 us; low range: reset at 27.5 us,
-* nominal code 64 at 29 us, start at 32 us. Host edges stay 60 ns after a clock edge.
-vreset reset_source 0 pwl(0 0 0.56u 0 0.565u {vdd} 27.56u {vdd} 27.565u 0 27.81u 0 27.815u {vdd})
+* high range: nominal code 48 at 2 us, start at 5 us; low range: reset at 29.3 us,
+* nominal code 64 at 30.8 us, start at 33.8 us. Host edges stay 60 ns after a clock edge.
+vreset reset_source 0 pwl(0 0 0.56u 0 0.565u {vdd} 29.36u {vdd} 29.365u 0 29.61u 0 29.615u {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 50f
 vstart start_source 0 pwl(0 0 5.06u 0 5.065u {vdd} 5.31u {vdd} 5.315u 0
-+ 32.06u 0 32.065u {vdd} 32.31u {vdd} 32.315u 0)
++ 33.86u 0 33.865u {vdd} 34.11u {vdd} 34.115u 0)
 rstart start_source cal_start 1k
 cstart cal_start 0 50f
 vupdate update_source 0 pwl(0 0 2.06u 0 2.065u {vdd} 2.31u {vdd} 2.315u 0
-+ 29.06u 0 29.065u {vdd} 29.31u {vdd} 29.315u 0)
++ 30.86u 0 30.865u {vdd} 31.11u {vdd} 31.115u 0)
 rupdate update_source update 1k
 cupdate update 0 50f
-vrange range_source 0 pwl(0 0 27.56u 0 27.565u {vdd})
+vrange range_source 0 pwl(0 0 29.36u 0 29.365u {vdd})
 rrange_a range_source range_a 1k
 crange_a range_a 0 50f
-vdin_48 din_48_source 0 pwl(0 0 1.9u 0 1.905u {vdd} 28u {vdd} 28.005u 0)
-vdin_64 din_64_source 0 pwl(0 0 28.5u 0 28.505u {vdd})
+vdin_48 din_48_source 0 pwl(0 0 1.9u 0 1.905u {vdd} 29.8u {vdd} 29.805u 0)
+vdin_64 din_64_source 0 pwl(0 0 30.3u 0 30.305u {vdd})
 rdin7 din7 0 1k
 rdin6 din_64_source din6 1k
 rdin5 din_48_source din5 1k
@@ -56,12 +56,12 @@ rrange_b range_b 0 1k
 
 * TARGET
 * 0.30 V for the high range, 0.45 V for the low range, through the 1 kOhm the IP allows
-vtarget target_source 0 pwl(0 0.30 27.5u 0.30 27.51u 0.45)
+vtarget target_source 0 pwl(0 0.30 29.3u 0.30 29.31u 0.45)
 rtarget target_source vtgt 1k
 
 * IP
 xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 mode_q range_a_q range_b_q strobe dec vdd 0 mistrim
++ trim4 trim3 trim2 trim1 trim0 mode_q range_a_q range_b_q strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
 * START-UP HINT
@@ -83,15 +83,15 @@ xload_dec dec 0 cparasitic c=5f
 set num_threads=1
 save v(outa) v(vtgt) v(cal_done) v(cal_err) v(busy)
 + v(cal_code7) v(cal_code6) v(cal_code5) v(cal_code4) v(cal_code3) v(cal_code2) v(cal_code1) v(cal_code0)
-+ v(trim3) v(trim2) v(trim1) v(trim0)
-tran 2n 54.5u 0 50n
++ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 2n 58.1u 0 50n
 
 * trace for the datasheet's calibration plot
 wrdata cal_trace.txt v(outa) v(vtgt)
 
 * A measure that fails keeps its old value, so each one starts from a mark that is checked.
-set measures_high = ( pre_high tgt_pre_high post_high tgt_high done_high err_high c7h c6h c5h c4h c3h c2h c1h c0h t3h t2h t1h t0h )
-set measures_low = ( pre_low tgt_pre_low post_low tgt_low done_low err_low c7l c6l c5l c4l c3l c2l c1l c0l t3l t2l t1l t0l )
+set measures_high = ( pre_high tgt_pre_high post_high tgt_high done_high err_high c7h c6h c5h c4h c3h c2h c1h c0h t4h t3h t2h t1h t0h )
+set measures_low = ( pre_low tgt_pre_low post_low tgt_low done_low err_low c7l c6l c5l c4l c3l c2l c1l c0l t4l t3l t2l t1l t0l )
 foreach name $measures_high $measures_low
   let $name = 1e30
 end
@@ -99,42 +99,44 @@ end
 * HIGH RANGE
 meas tran pre_high find v(outa) at=4.9u
 meas tran tgt_pre_high find v(vtgt) at=4.9u
-meas tran post_high find v(outa) at=27.4u
-meas tran tgt_high find v(vtgt) at=27.4u
-meas tran done_high find v(cal_done) at=27.4u
-meas tran err_high find v(cal_err) at=27.4u
-meas tran c7h find v(cal_code7) at=27.4u
-meas tran c6h find v(cal_code6) at=27.4u
-meas tran c5h find v(cal_code5) at=27.4u
-meas tran c4h find v(cal_code4) at=27.4u
-meas tran c3h find v(cal_code3) at=27.4u
-meas tran c2h find v(cal_code2) at=27.4u
-meas tran c1h find v(cal_code1) at=27.4u
-meas tran c0h find v(cal_code0) at=27.4u
-meas tran t3h find v(trim3) at=27.4u
-meas tran t2h find v(trim2) at=27.4u
-meas tran t1h find v(trim1) at=27.4u
-meas tran t0h find v(trim0) at=27.4u
+meas tran post_high find v(outa) at=29.2u
+meas tran tgt_high find v(vtgt) at=29.2u
+meas tran done_high find v(cal_done) at=29.2u
+meas tran err_high find v(cal_err) at=29.2u
+meas tran c7h find v(cal_code7) at=29.2u
+meas tran c6h find v(cal_code6) at=29.2u
+meas tran c5h find v(cal_code5) at=29.2u
+meas tran c4h find v(cal_code4) at=29.2u
+meas tran c3h find v(cal_code3) at=29.2u
+meas tran c2h find v(cal_code2) at=29.2u
+meas tran c1h find v(cal_code1) at=29.2u
+meas tran c0h find v(cal_code0) at=29.2u
+meas tran t4h find v(trim4) at=29.2u
+meas tran t3h find v(trim3) at=29.2u
+meas tran t2h find v(trim2) at=29.2u
+meas tran t1h find v(trim1) at=29.2u
+meas tran t0h find v(trim0) at=29.2u
 
 * LOW RANGE
-meas tran pre_low find v(outa) at=31.9u
-meas tran tgt_pre_low find v(vtgt) at=31.9u
-meas tran post_low find v(outa) at=54.4u
-meas tran tgt_low find v(vtgt) at=54.4u
-meas tran done_low find v(cal_done) at=54.4u
-meas tran err_low find v(cal_err) at=54.4u
-meas tran c7l find v(cal_code7) at=54.4u
-meas tran c6l find v(cal_code6) at=54.4u
-meas tran c5l find v(cal_code5) at=54.4u
-meas tran c4l find v(cal_code4) at=54.4u
-meas tran c3l find v(cal_code3) at=54.4u
-meas tran c2l find v(cal_code2) at=54.4u
-meas tran c1l find v(cal_code1) at=54.4u
-meas tran c0l find v(cal_code0) at=54.4u
-meas tran t3l find v(trim3) at=54.4u
-meas tran t2l find v(trim2) at=54.4u
-meas tran t1l find v(trim1) at=54.4u
-meas tran t0l find v(trim0) at=54.4u
+meas tran pre_low find v(outa) at=33.7u
+meas tran tgt_pre_low find v(vtgt) at=33.7u
+meas tran post_low find v(outa) at=58u
+meas tran tgt_low find v(vtgt) at=58u
+meas tran done_low find v(cal_done) at=58u
+meas tran err_low find v(cal_err) at=58u
+meas tran c7l find v(cal_code7) at=58u
+meas tran c6l find v(cal_code6) at=58u
+meas tran c5l find v(cal_code5) at=58u
+meas tran c4l find v(cal_code4) at=58u
+meas tran c3l find v(cal_code3) at=58u
+meas tran c2l find v(cal_code2) at=58u
+meas tran c1l find v(cal_code1) at=58u
+meas tran c0l find v(cal_code0) at=58u
+meas tran t4l find v(trim4) at=58u
+meas tran t3l find v(trim3) at=58u
+meas tran t2l find v(trim2) at=58u
+meas tran t1l find v(trim1) at=58u
+meas tran t0l find v(trim0) at=58u
 
 * FIGURES
 foreach name $measures_high $measures_low
@@ -148,9 +150,9 @@ end
 let half = 0.6
 set unclean = 0
 let code_high = (c7h gt half)*128 + (c6h gt half)*64 + (c5h gt half)*32 + (c4h gt half)*16 + (c3h gt half)*8 + (c2h gt half)*4 + (c1h gt half)*2 + (c0h gt half)
-let trim_high = (t3h gt half)*8 + (t2h gt half)*4 + (t1h gt half)*2 + (t0h gt half)
+let trim_high = (t4h gt half)*16 + (t3h gt half)*8 + (t2h gt half)*4 + (t1h gt half)*2 + (t0h gt half)
 let code_low = (c7l gt half)*128 + (c6l gt half)*64 + (c5l gt half)*32 + (c4l gt half)*16 + (c3l gt half)*8 + (c2l gt half)*4 + (c1l gt half)*2 + (c0l gt half)
-let trim_low = (t3l gt half)*8 + (t2l gt half)*4 + (t1l gt half)*2 + (t0l gt half)
+let trim_low = (t4l gt half)*16 + (t3l gt half)*8 + (t2l gt half)*4 + (t1l gt half)*2 + (t0l gt half)
 let precal_high_mv = abs(pre_high - tgt_pre_high) * 1000
 let precal_low_mv = abs(pre_low - tgt_pre_low) * 1000
 echo "precal_high_mv = $&precal_high_mv"
@@ -159,6 +161,19 @@ echo "code_high = $&code_high"
 echo "trim_high = $&trim_high"
 echo "code_low = $&code_low"
 echo "trim_low = $&trim_low"
+* steps left between each search's trim and the nearer end of 0 to 31
+let margin_high = trim_high
+if 31 - trim_high lt margin_high
+  let margin_high = 31 - trim_high
+end
+let trim_margin = margin_high
+if trim_low lt trim_margin
+  let trim_margin = trim_low
+end
+if 31 - trim_low lt trim_margin
+  let trim_margin = 31 - trim_low
+end
+echo "trim_margin = $&trim_margin"
 if done_high gt half & err_high lt half
   let error_high_mv = abs(post_high - tgt_high) * 1000
   echo "error_high_mv = $&error_high_mv"

@@ -64,10 +64,11 @@ rc0 cal_code0 cal_sum 1280k
 ccal_sum cal_sum 0 100f
 
 * TRIM READOUT
-rt3 trim3 trim_sum 10k
-rt2 trim2 trim_sum 20k
-rt1 trim1 trim_sum 40k
-rt0 trim0 trim_sum 80k
+rt4 trim4 trim_sum 10k
+rt3 trim3 trim_sum 20k
+rt2 trim2 trim_sum 40k
+rt1 trim1 trim_sum 80k
+rt0 trim0 trim_sum 160k
 ctrim_sum trim_sum 0 100f
 
 .control
@@ -82,7 +83,7 @@ meas tran err_level find v(cal_err) at=49u
 meas tran busy_rise when v(busy)=0.5 rise=1
 meas tran done_rise when v(cal_done)=0.5 rise=1
 let cal_code = floor(cal_level / supply * 255 + 0.5)
-let trim = floor(trim_level / supply * 15 + 0.5)
+let trim = floor(trim_level / supply * 31 + 0.5)
 let expected_code = floor(0.3 / supply * 255)
 let cal_done = floor(done_level / supply + 0.5)
 let cal_err = floor(err_level / supply + 0.5)

@@ -26,12 +26,14 @@ rc1 c1s code1 1k
 rc0 c0s code0 1k
 
 * TRIM
-* The trim code comes from the run (--at trim=N), 4 at reset or the value a calibration left.
+* The trim code comes from the run (--at trim=N), 10 at reset or the value a calibration left.
 * The deck gives it no default, because a .param here would override the run's value.
-vt3 t3s 0 {vdd*floor(trim/8)}
+vt4 t4s 0 {vdd*floor(trim/16)}
+vt3 t3s 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
 vt2 t2s 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
 vt1 t1s 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
 vt0 t0s 0 {vdd*(trim - 2*floor(trim/2))}
+rt4 t4s trim4 1k
 rt3 t3s trim3 1k
 rt2 t2s trim2 1k
 rt1 t1s trim1 1k
@@ -45,7 +47,7 @@ rrange_b range_b 0 1k
 * IP CORE
 * The blocks are wired as in the top level, with the bus of channel A brought out so that an
 * AC current can be injected there. The comparator is left out, because it only loads OUTA.
-xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode trim3 trim2 trim1 trim0 vdd 0 mirror
+xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode trim4 trim3 trim2 trim1 trim0 vdd 0 mirror
 xvgr vg_sink vg_sense ivg ibv vdd 0 vgref
 xdrv code7 code6 code5 code4 code3 code2 code1 code0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v

@@ -1,4 +1,4 @@
-MISTRIM supply current with 1 MHz code updates and the comparator clocked, both ranges, highest trim
+MISTRIM supply current with 1 MHz code updates and the comparator clocked, both ranges, trim above the typical calibration
 
 .option method=gear reltol=1e-4
 .csparam vddc = {vdd}
@@ -32,13 +32,15 @@ xpin_code1 code1 0 cparasitic c=50f
 xpin_code0 code0 0 cparasitic c=50f
 
 * TRIM
-* 15, the highest trim that the calibration reaches at tt, where the ladders, the VG reference and
-* the trim diode carry the most
+* 18, two steps above the trim that the calibration reaches at tt without mismatch (16), where
+* the ladders, the VG reference and the trim diode carry more than at reset
 vhigh high_source 0 {vdd}
-rtrim3 high_source trim3 1k
-rtrim2 high_source trim2 1k
+rtrim4 high_source trim4 1k
+rtrim3 trim3 0 1k
+rtrim2 trim2 0 1k
 rtrim1 high_source trim1 1k
-rtrim0 high_source trim0 1k
+rtrim0 trim0 0 1k
+xpin_trim4 trim4 0 cparasitic c=50f
 xpin_trim3 trim3 0 cparasitic c=50f
 xpin_trim2 trim2 0 cparasitic c=50f
 xpin_trim1 trim1 0 cparasitic c=50f
@@ -72,7 +74,7 @@ rtarget target_source vtgt 1k
 
 * IP
 xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
++ trim4 trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
 * START-UP HINT

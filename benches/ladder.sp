@@ -27,16 +27,17 @@ rc0 c0s c0 1k
 rmode mode 0 1k
 rrange_a range_a 0 1k
 rrange_b range_b 0 1k
-* trim at its reset value, 4
-rt3 t3 0 1k
-rt2 t2 vdd 1k
-rt1 t1 0 1k
+* trim at its reset value, 10
+rt4 t4 0 1k
+rt3 t3 vdd 1k
+rt2 t2 0 1k
+rt1 t1 vdd 1k
 rt0 t0 0 1k
 
 * MIRROR, DRIVERS AND LADDER
 * The buses sit on sources at VG, which stand for the buffers' virtual grounds. The ladder's
 * input current passes an ammeter so that each leg can be compared with its binary share.
-xmir iref ila_mirror ilb ivg iba ibb ibv vgl vg mode t3 t2 t1 t0 vdd 0 mirror
+xmir iref ila_mirror ilb ivg iba ibb ibv vgl vg mode t4 t3 t2 t1 t0 vdd 0 mirror
 vila ila_mirror ila 0
 xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v

@@ -33,19 +33,20 @@ rc0 c0s c0 1k
 rmode modes mode 1k
 rrange_a ras range_a 1k
 rrange_b rbs range_b 1k
-* trim at its reset value, 4
-rt3 t3 0 1k
-rt2 t2 vdd 1k
-rt1 t1 0 1k
+* trim at its reset value, 10
+rt4 t4 0 1k
+rt3 t3 vdd 1k
+rt2 t2 0 1k
+rt1 t1 vdd 1k
 rt0 t0 0 1k
 
 * LOOP CORE
 * The IP's blocks wired as in the top level, with a loop probe after each buffer and at the
 * regulator's sense input. Two copies run side by side, one for the voltage injection and one
 * for the current injection (Tian), so that one AC run gives both.
-.subckt loop_core c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t3 t2 t1 t0 vdd
+.subckt loop_core c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t4 t3 t2 t1 t0 vdd
 iref iref 0 10u
-xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode t3 t2 t1 t0 vdd 0 mirror
+xmir iref ila ilb ivg iba ibb ibv vgl vg_dump mode t4 t3 t2 t1 t0 vdd 0 mirror
 xvgr vg_sink vg_sense ivg ibv vdd 0 vgref_core
 xdrv c7 c6 c5 c4 c3 c2 c1 c0 mode
 + g7o g7v g6o g6v g5o g5v g4o g4v
@@ -99,8 +100,8 @@ iinj_g 0 ng dc 0 ac 0
 * The core uses the regulator's inner subcircuit, so the cell file is named here.
 .include $ROOT/cells/vgref.spice
 
-xvoltage c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t3 t2 t1 t0 vdd loop_core
-xcurrent c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t3 t2 t1 t0 vdd loop_core
+xvoltage c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t4 t3 t2 t1 t0 vdd loop_core
+xcurrent c7 c6 c5 c4 c3 c2 c1 c0 mode range_a range_b t4 t3 t2 t1 t0 vdd loop_core
 
 .control
 set num_threads=1

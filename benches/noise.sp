@@ -20,10 +20,12 @@ rc0 code0 0 1k
 rmode mode 0 1k
 rrange_a range_a 0 1k
 rrange_b range_b 0 1k
+vt4 t4s 0 0
 vt3 t3s 0 0
 vt2 t2s 0 0
 vt1 t1s 0 0
 vt0 t0s 0 0
+rt4 t4s trim4 1k
 rt3 t3s trim3 1k
 rt2 t2s trim2 1k
 rt1 t1s trim1 1k
@@ -40,7 +42,7 @@ rtarget target_source vtgt 1k
 
 * IP
 xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
++ trim4 trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
 * START-UP HINT
@@ -94,10 +96,11 @@ rideal ideal 0 26.8k
 set num_threads=1
 
 * TRIM
-* four steps at code 48 against 0.30 V, as in the calibration's trim search
+* five steps at code 48 against 0.30 V, as in the calibration's trim search
 set trim = 0
-foreach weight 8 4 2 1
+foreach weight 16 8 4 2 1
   let trial = $trim + $weight
+  alter vt4 = vd*(floor(trial/16) % 2)
   alter vt3 = vd*(floor(trial/8) % 2)
   alter vt2 = vd*(floor(trial/4) % 2)
   alter vt1 = vd*(floor(trial/2) % 2)
@@ -113,6 +116,7 @@ foreach weight 8 4 2 1
   end
 end
 let trial = $trim
+alter vt4 = vd*(floor(trial/16) % 2)
 alter vt3 = vd*(floor(trial/8) % 2)
 alter vt2 = vd*(floor(trial/4) % 2)
 alter vt1 = vd*(floor(trial/2) % 2)

@@ -28,12 +28,14 @@ xpin_code2 code2 0 cparasitic c=50f
 xpin_code1 code1 0 cparasitic c=50f
 xpin_code0 code0 0 cparasitic c=50f
 
-* TRIM AT RESET (4)
+* TRIM AT RESET (10)
 vhigh high_source 0 {vdd}
-rtrim3 trim3 0 1k
-rtrim2 high_source trim2 1k
-rtrim1 trim1 0 1k
+rtrim4 trim4 0 1k
+rtrim3 high_source trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 high_source trim1 1k
 rtrim0 trim0 0 1k
+xpin_trim4 trim4 0 cparasitic c=50f
 xpin_trim3 trim3 0 cparasitic c=50f
 xpin_trim2 trim2 0 cparasitic c=50f
 xpin_trim1 trim1 0 cparasitic c=50f
@@ -57,7 +59,7 @@ rtarget target_source vtgt 1k
 
 * IP
 xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
++ trim4 trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
 * START-UP HINT

@@ -17,7 +17,7 @@ MODULES = ("ladder", "buffer", "comparator", "mirror")
 NEEDED = ("ladder_il", "ladder_total", "ladder_offset", "ladder_conductance",
           *(f"ladder_weight{bit}" for bit in range(8)),
           "vg_level", "vg_resistance", "mirror_dump", "mirror_trim_base",
-          *(f"mirror_trim_weight{bit}" for bit in range(4)), "buffer_rf", "buffer_rg", "buffer_rf_low", "buffer_rg_low", "buffer_gain",
+          *(f"mirror_trim_weight{bit}" for bit in range(5)), "buffer_rf", "buffer_rg", "buffer_rf_low", "buffer_rg_low", "buffer_gain",
           "buffer_offset", "buffer_bandwidth", "buffer_out_min", "buffer_out_max",
           "comparator_offset", "comparator_hysteresis")
 
@@ -155,11 +155,12 @@ def model_netlist(params_path, vdd):
 vsupply vdd 0 {{vdd}}
 
 * MIRROR AND VIRTUAL GROUND
-nmirror iref trim3 trim2 trim1 trim0 bus_sense busa dump_sense vg vg_level vdd 0 mirror_model
+nmirror iref trim4 trim3 trim2 trim1 trim0 bus_sense busa dump_sense vg vg_level vdd 0 mirror_model
 .model mirror_model mistrim_mirror offset={{ladder_offset}} vg_level={{vg_level}}
 + b_source={{mirror_dump}} threshold={{vdd/2}} trim_base={{mirror_trim_base}}
-+ trim_weight3={{mirror_trim_weight3}} trim_weight2={{mirror_trim_weight2}}
-+ trim_weight1={{mirror_trim_weight1}} trim_weight0={{mirror_trim_weight0}}
++ trim_weight4={{mirror_trim_weight4}} trim_weight3={{mirror_trim_weight3}}
++ trim_weight2={{mirror_trim_weight2}} trim_weight1={{mirror_trim_weight1}}
++ trim_weight0={{mirror_trim_weight0}}
 rvg vg_level vg {{vg_resistance}}
 
 * CHANNEL A
@@ -182,7 +183,7 @@ cload_a outa 0 10p
 def table_deck(params_path, vdd, range_name, result):
     low = vdd if range_name == "low" else 0
     sources = "\n".join(f"vcode{bit} code{bit} 0 0" for bit in range(8))
-    sources += "\n" + "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(4))
+    sources += "\n" + "\n".join(f"vtrim{bit} trim{bit} 0 0" for bit in range(5))
     return f"""MISTRIM search bench: settled OUTA of the model over every trim and code, {range_name} range
 .option reltol=1e-6
 {model_netlist(params_path, vdd)}
@@ -194,9 +195,9 @@ vrange range_a_q 0 {low}
 .control
 set num_threads=1
 let trim = 0
-while trim lt 16
+while trim lt 32
   let bit = 0
-  while bit lt 4
+  while bit lt 5
     let level = vddc*(floor(trim/2^bit) % 2)
     alter vtrim$&bit dc = $&level
     let bit = bit + 1
@@ -229,7 +230,7 @@ end
 def read_table(path):
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
-    table = [[None] * 256 for _ in range(16)]
+    table = [[None] * 256 for _ in range(32)]
     for number, line in enumerate(path.read_text().split("\n"), start=1):
         if not line.strip():
             continue
@@ -277,7 +278,7 @@ def expected_results(model, range_name, target):
     band = model.band(range_name)
     nominal = NOMINAL[range_name]
     trims = {0}
-    for bit in (3, 2, 1, 0):
+    for bit in (4, 3, 2, 1, 0):
         trims = {trim | (1 << bit) if comp == 0 else trim
                  for trim in trims for comp in decisions(table[trim | (1 << bit)][nominal], target, offset, band)}
     results = set()
@@ -319,7 +320,7 @@ class Case:
 
 PINS = ("rst_n", "mode", "range_a", "range_b", "update", "cal_start", *(f"din{bit}" for bit in range(7, -1, -1)))
 STATUS = ("busy", "cal_done", "cal_err", "mode_q", "range_a_q", "strobe")
-WORDS = {"code": 8, "cal_code": 8, "trim": 4}
+WORDS = {"code": 8, "cal_code": 8, "trim": 5}
 
 
 def case_deck(case, model, result):
@@ -479,7 +480,7 @@ def host_edge(clocks):
 RELEASE = host_edge(2)        # 0.56 us; the controller leaves reset at 1.0 us
 START = host_edge(8)          # 2.06 us, after the 4-clock bias wait
 BEGIN = 12 * CLOCK            # 3.0 us, busy rises on the fourth rising edge after START
-SEARCH = 84 * CLOCK           # 21 us, 12 steps of 7 clocks
+SEARCH = 91 * CLOCK           # 22.75 us, 13 steps of 7 clocks
 LONG_BEGIN = 84 * CLOCK       # 21.0 us, end of the 20 us bias wait after reset leaves at 1.0 us
 
 
@@ -519,7 +520,7 @@ def sequence_cases(corner):
         case.pins["cal_start"] = pulse(start)
         case.windows = {"never_busy": ("busy", start, 9e-6), "never_strobe": ("strobe", start, 9e-6)}
         sample_outputs(case, 8.9e-6)
-        case.checks += [expect(cal_err=1, cal_done=0, code=code, trim=4, mode_q=1),
+        case.checks += [expect(cal_err=1, cal_done=0, code=code, trim=10, mode_q=1),
                         never("busy", "strobe")]
         return case
 
@@ -543,11 +544,11 @@ def sequence_cases(corner):
     case.windows = {"never_busy": ("busy", RELEASE, LONG_BEGIN + 3e-6),
                     "never_strobe": ("strobe", RELEASE, LONG_BEGIN + 3e-6)}
     sample_outputs(case, LONG_BEGIN + 2.9e-6)
-    case.checks += [expect(cal_err=1, cal_done=0, code=0, trim=4, mode_q=1), never("busy", "strobe")]
+    case.checks += [expect(cal_err=1, cal_done=0, code=0, trim=10, mode_q=1), never("busy", "strobe")]
     cases.append(case)
 
     # UPDATE during step 3 of the code search (bit 5 under test) is held and applied after
-    update = BEGIN + 4 * 7 * CLOCK + 2 * 7 * CLOCK + 2 * CLOCK + 60e-9
+    update = BEGIN + 5 * 7 * CLOCK + 2 * 7 * CLOCK + 2 * CLOCK + 60e-9
     case = search_case("update_during_search", corner, "high", 0.30)
     case.pins.update(word_events(0x96, update - 2 * CLOCK))
     case.pins["update"] = pulse(update)
@@ -573,7 +574,7 @@ def sequence_cases(corner):
                     "never_strobe": ("strobe", abort + OUTPUT_DELAY + 50e-9, restart)}
     sample_outputs(case, restart - 0.1e-6, "aborted")
     sample_outputs(case, restart + 4 * CLOCK + SEARCH + 1.8e-6)
-    case.checks += [expect(prefix="aborted", busy=0, cal_done=0, cal_err=0, code=0, trim=4, cal_code=0),
+    case.checks += [expect(prefix="aborted", busy=0, cal_done=0, cal_err=0, code=0, trim=10, cal_code=0),
                     never("busy", "strobe"), searched()]
     cases.append(case)
 
@@ -611,7 +612,7 @@ def search_cases(model):
         # 10 mV outside what the two searches can reach
         table = model.tables[range_name]
         below = min(table[0]) - 10e-3
-        above = max(table[15]) + 10e-3
+        above = max(table[31]) + 10e-3
         cases.append(search_case(f"{corner}_{range_name}_below_range", corner, range_name, round(below, 4)))
         cases.append(search_case(f"{corner}_{range_name}_above_range", corner, range_name, round(above, 4)))
     return cases
@@ -628,7 +629,7 @@ def run():
     # MODEL FITTED AT THIS CORNER
     runs = BlockRuns(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), settings)
     params, figures = runs.fit(PRODUCT_TARGETS["high"], vdd)
-    for name in ("trim_weight0", "trim_weight1", "trim_weight2", "trim_weight3",
+    for name in ("trim_weight0", "trim_weight1", "trim_weight2", "trim_weight3", "trim_weight4",
                  "comp_offset_mv", "comp_hysteresis_mv"):
         print(f"{name} = {figures[name]:.6g}")
     model = Model(corner, vdd, params, read_params(params))

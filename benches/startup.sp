@@ -18,7 +18,7 @@ dref_clamp 0 iref compliance
 .model compliance d(is=1e-15)
 xpin_iref iref 0 cparasitic c=200f                     ; pad and bench wiring
 
-* CODE 0, 8-BIT MODE, HIGH RANGE, TRIM AT RESET (4)
+* CODE 0, 8-BIT MODE, HIGH RANGE, TRIM AT RESET (10)
 rcode7 code7 0 1k
 rcode6 code6 0 1k
 rcode5 code5 0 1k
@@ -27,9 +27,10 @@ rcode3 code3 0 1k
 rcode2 code2 0 1k
 rcode1 code1 0 1k
 rcode0 code0 0 1k
-rtrim3 trim3 0 1k
-rtrim2 vdd trim2 1k
-rtrim1 trim1 0 1k
+rtrim4 trim4 0 1k
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 vdd trim1 1k
 rtrim0 trim0 0 1k
 rmode mode 0 1k
 rrange_a range_a 0 1k
@@ -39,7 +40,7 @@ rtarget vtgt 0 1k
 
 * IP
 xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
++ trim4 trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
 * LOADS

@@ -34,14 +34,17 @@ xpin_code0 code0 0 cparasitic c=50f
 
 * TRIM
 * Each range runs at the trim code that its calibration left, set in the control section.
+vtrim4 trim4_source 0 0
 vtrim3 trim3_source 0 0
 vtrim2 trim2_source 0 0
 vtrim1 trim1_source 0 0
 vtrim0 trim0_source 0 0
+rtrim4 trim4_source trim4 1k
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
+xpin_trim4 trim4 0 cparasitic c=50f
 xpin_trim3 trim3 0 cparasitic c=50f
 xpin_trim2 trim2 0 cparasitic c=50f
 xpin_trim1 trim1 0 cparasitic c=50f
@@ -64,7 +67,7 @@ rtarget target_source vtgt 1k
 
 * IP
 xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
++ trim4 trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
 * START-UP HINT
@@ -111,6 +114,7 @@ foreach index 1 2
   set range = $ranges[$index]
   alter vrange = $levels[$index]*vddc
   let trim_code = $trims[$index]
+  alter vtrim4 = vddc*(floor(trim_code/16) % 2)
   alter vtrim3 = vddc*(floor(trim_code/8) % 2)
   alter vtrim2 = vddc*(floor(trim_code/4) % 2)
   alter vtrim1 = vddc*(floor(trim_code/2) % 2)

@@ -35,15 +35,16 @@ rrange_b range_b 0 1k
 rstrobe strobe 0 1k
 rtarget vtgt 0 1k
 
-* TRIM AT RESET (4)
-rtrim3 trim3 0 1k
-rtrim2 vdd trim2 1k
-rtrim1 trim1 0 1k
+* TRIM AT RESET (10)
+rtrim4 trim4 0 1k
+rtrim3 vdd trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 vdd trim1 1k
 rtrim0 trim0 0 1k
 
 * IP
 xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
++ trim4 trim3 trim2 trim1 trim0 mode range_a range_b strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
 * LOADS

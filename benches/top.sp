@@ -22,16 +22,16 @@ vstart start_source 0 pwl(0 0 3.56u 0 3.565u {vdd} 4.06u {vdd} 4.065u 0)
 rstart start_source cal_start 1k
 cstart cal_start 0 50f
 vupdate update_source 0 pwl(0 0
-+ 45.06u 0 45.065u {vdd} 45.31u {vdd} 45.315u 0
-+ 50.06u 0 50.065u {vdd} 50.31u {vdd} 50.315u 0
-+ 55.06u 0 55.065u {vdd} 55.31u {vdd} 55.315u 0
-+ 60.06u 0 60.065u {vdd} 60.31u {vdd} 60.315u 0
-+ 65.06u 0 65.065u {vdd} 65.31u {vdd} 65.315u 0)
++ 47.06u 0 47.065u {vdd} 47.31u {vdd} 47.315u 0
++ 52.06u 0 52.065u {vdd} 52.31u {vdd} 52.315u 0
++ 57.06u 0 57.065u {vdd} 57.31u {vdd} 57.315u 0
++ 62.06u 0 62.065u {vdd} 62.31u {vdd} 62.315u 0
++ 67.06u 0 67.065u {vdd} 67.31u {vdd} 67.315u 0)
 rupdate update_source update 1k
 cupdate update 0 50f
-* host code: 0 at 45 us, 255 at 50 us, 0 at 55 us, 127 at 60 us, 128 at 65 us
-vdin_high din_high_source 0 pwl(0 0 49.9u 0 49.905u {vdd} 54.9u {vdd} 54.905u 0 64.9u 0 64.905u {vdd})
-vdin_low din_low_source 0 pwl(0 0 49.9u 0 49.905u {vdd} 54.9u {vdd} 54.905u 0 59.9u 0 59.905u {vdd} 64.9u {vdd} 64.905u 0)
+* host code: 0 at 47 us, 255 at 52 us, 0 at 57 us, 127 at 62 us, 128 at 67 us
+vdin_high din_high_source 0 pwl(0 0 51.9u 0 51.905u {vdd} 56.9u {vdd} 56.905u 0 66.9u 0 66.905u {vdd})
+vdin_low din_low_source 0 pwl(0 0 51.9u 0 51.905u {vdd} 56.9u {vdd} 56.905u 0 61.9u 0 61.905u {vdd} 66.9u {vdd} 66.905u 0)
 rdin7 din_high_source din7 1k
 rdin6 din_low_source din6 1k
 rdin5 din_low_source din5 1k
@@ -58,7 +58,7 @@ rtarget target_source vtgt 1k
 
 * IP
 xip iref vtgt outa outb code7 code6 code5 code4 code3 code2 code1 code0
-+ trim3 trim2 trim1 trim0 mode_q range_a_q range_b_q strobe dec vdd 0 mistrim
++ trim4 trim3 trim2 trim1 trim0 mode_q range_a_q range_b_q strobe dec vdd 0 mistrim
 .include $ROOT/cells/mistrim.spice
 
 * LOADS
@@ -73,7 +73,7 @@ xload_dec dec 0 cparasitic c=5f                       ; the logic input that rea
 .control
 set num_threads=1
 save v(outa) v(outb) v(vtgt) v(code7) v(code0) v(cal_done) v(busy) v(cal_err) v(vdd)
-tran 2n 70u 0 10n
+tran 2n 72u 0 10n
 
 * CALIBRATION
 * A measure that fails keeps its old value, so each one starts from a mark that is checked.
@@ -85,14 +85,14 @@ let busy_level = 1e30
 let done_end = 1e30
 let error_end = 1e30
 let busy_end = 1e30
-meas tran postcal find v(outa) at=44.9u
-meas tran target find v(vtgt) at=44.9u
-meas tran done find v(cal_done) at=44.9u
-meas tran error find v(cal_err) at=44.9u
-meas tran busy_level find v(busy) at=44.9u
-meas tran done_end find v(cal_done) at=69.9u
-meas tran error_end find v(cal_err) at=69.9u
-meas tran busy_end find v(busy) at=69.9u
+meas tran postcal find v(outa) at=46.9u
+meas tran target find v(vtgt) at=46.9u
+meas tran done find v(cal_done) at=46.9u
+meas tran error find v(cal_err) at=46.9u
+meas tran busy_level find v(busy) at=46.9u
+meas tran done_end find v(cal_done) at=71.9u
+meas tran error_end find v(cal_err) at=71.9u
+meas tran busy_end find v(busy) at=71.9u
 let measured = postcal lt 1e29 and target lt 1e29 and done lt 1e29 and error lt 1e29
 let measured = measured and busy_level lt 1e29 and done_end lt 1e29 and error_end lt 1e29 and busy_end lt 1e29
 if measured eq 0
@@ -119,9 +119,9 @@ echo "cal_error_mv = $&cal_error_mv"
 let t_up = 1e30
 let t_down = 1e30
 let t_mid = 1e30
-meas tran t_up when v(code7)=$&half rise=1 from=50u to=51u
-meas tran t_down when v(code7)=$&half fall=1 from=55u to=56u
-meas tran t_mid when v(code7)=$&half rise=1 from=65u to=66u
+meas tran t_up when v(code7)=$&half rise=1 from=52u to=53u
+meas tran t_down when v(code7)=$&half fall=1 from=57u to=58u
+meas tran t_mid when v(code7)=$&half rise=1 from=67u to=68u
 if t_up gt 1e29 or t_down gt 1e29 or t_mid gt 1e29
   echo "error: a code change was not found"
   quit 1
@@ -133,11 +133,11 @@ let v_code255 = 1e30
 let v_code0b = 1e30
 let v_code127 = 1e30
 let v_code128 = 1e30
-meas tran v_code0 find v(outa) at=49.9u
-meas tran v_code255 find v(outa) at=54.9u
-meas tran v_code0b find v(outa) at=59.9u
-meas tran v_code127 find v(outa) at=64.9u
-meas tran v_code128 find v(outa) at=69.9u
+meas tran v_code0 find v(outa) at=51.9u
+meas tran v_code255 find v(outa) at=56.9u
+meas tran v_code0b find v(outa) at=61.9u
+meas tran v_code127 find v(outa) at=66.9u
+meas tran v_code128 find v(outa) at=71.9u
 
 * ONE MICROSECOND AFTER EACH CHANGE
 let at_up = t_up + 1u

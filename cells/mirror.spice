@@ -1,4 +1,4 @@
-.subckt mirror IREF ILA ILB IVG IBA IBB IBV VGL VG MODE T3 T2 T1 T0 VDD VSS
+.subckt mirror IREF ILA ILB IVG IBA IBB IBV VGL VG MODE T4 T3 T2 T1 T0 VDD VSS
 
 * Densities: pMOS 0.31 uA/um at L = 2 um, nMOS 0.63 uA/um at L = 4 um, both in moderate
 * inversion. The pMOS sources keep 0.19 V of drain-source voltage at slow (0.22 V at tt).
@@ -30,21 +30,38 @@ XMSU PC PC NC VSS sg13_lv_nmos w=1u l=1u                    ; short enough to st
 * 10 uA copy into a cascoded nMOS diode; the trim sources see the same drain voltage
 XMN1P NRX IREF VDD VDD sg13_lv_pmos w=32u l=2u ng=4         ; unity copy
 XMN1PC NB PC NRX VDD sg13_lv_pmos w=32u l=0.5u ng=4        ; cascode at the copy's width
-XMN1 NX1 NB VSS VSS sg13_lv_nmos w=16u l=4u ng=2           ; L = 4 um against drain-voltage pull, 0.29 V across it
+XMN1 NX1 NB VSS VSS sg13_lv_nmos w=16u l=4u ng=8           ; unit fingers of the trim, L = 4 um against drain-voltage pull
 XMN1C NB NC NX1 VSS sg13_lv_nmos w=16u l=0.5u ng=2         ; cascode, same density as the trim cascode
 
 * RANGE TRIM
-* I_T = 10 uA (56 + T)/64 through one cascode into the trimmed diode
-XMTF TD NB VSS VSS sg13_lv_nmos w=14u l=4u ng=2            ; 56/64 of the reference
-XMT0 TS0 NB VSS VSS sg13_lv_nmos w=0.25u l=4u              ; 1/64, narrow; only monotonic steps matter
-XMT1 TS1 NB VSS VSS sg13_lv_nmos w=0.5u l=4u               ; 2/64
-XMT2 TS2 NB VSS VSS sg13_lv_nmos w=1u l=4u                 ; 4/64
-XMT3 TS3 NB VSS VSS sg13_lv_nmos w=2u l=4u                 ; 8/64
-* trim switches: a few mV at 1.25 uA
+* I_T = 10 uA (48 + T)/64 through one cascode into the trimmed diode. Every share is built
+* from one unit finger, 2 um by 4 um, in parallel or in series, because a narrow device
+* delivers well under its drawn share (a 0.25 um device gave 0.46 of its step at slow).
+* A stack of units delivers 3 to 6 % less than its count says, so the stacks are widened
+* until every step is within 0.12 of a step at the three corners.
+XMTF TD NB VSS VSS sg13_lv_nmos w=12u l=4u ng=6            ; 48/64, six unit fingers
+XMT4 TS4 NB VSS VSS sg13_lv_nmos w=4u l=4u ng=2            ; 16/64, two unit fingers
+XMT3 TS3 NB VSS VSS sg13_lv_nmos w=2u l=4u                 ; 8/64, one unit
+XMT2A TS2 NB T2M VSS sg13_lv_nmos w=2.06u l=4u               ; 4/64, two units in series, 3 % wider
+XMT2B T2M NB VSS VSS sg13_lv_nmos w=2.06u l=4u
+XMT1A TS1 NB T1M1 VSS sg13_lv_nmos w=2.105u l=4u              ; 2/64, four units in series, 5 % wider
+XMT1B T1M1 NB T1M2 VSS sg13_lv_nmos w=2.105u l=4u
+XMT1C T1M2 NB T1M3 VSS sg13_lv_nmos w=2.105u l=4u
+XMT1D T1M3 NB VSS VSS sg13_lv_nmos w=2.105u l=4u
+XMT0A TS0 NB T0M1 VSS sg13_lv_nmos w=2.135u l=4u              ; 1/64, eight units in series, 7 % wider
+XMT0B T0M1 NB T0M2 VSS sg13_lv_nmos w=2.135u l=4u
+XMT0C T0M2 NB T0M3 VSS sg13_lv_nmos w=2.135u l=4u
+XMT0D T0M3 NB T0M4 VSS sg13_lv_nmos w=2.135u l=4u
+XMT0E T0M4 NB T0M5 VSS sg13_lv_nmos w=2.135u l=4u
+XMT0F T0M5 NB T0M6 VSS sg13_lv_nmos w=2.135u l=4u
+XMT0G T0M6 NB T0M7 VSS sg13_lv_nmos w=2.135u l=4u
+XMT0H T0M7 NB VSS VSS sg13_lv_nmos w=2.135u l=4u
+* trim switches: a few mV at 2.5 uA
 XST0 TD T0 TS0 VSS sg13_lv_nmos w=1u l=0.13u               ; minimum length, drop under the cascode's margin
 XST1 TD T1 TS1 VSS sg13_lv_nmos w=1u l=0.13u
 XST2 TD T2 TS2 VSS sg13_lv_nmos w=1u l=0.13u
 XST3 TD T3 TS3 VSS sg13_lv_nmos w=1u l=0.13u
+XST4 TD T4 TS4 VSS sg13_lv_nmos w=2u l=0.13u               ; twice the others for twice the current
 XMTC PT NC TD VSS sg13_lv_nmos w=16u l=0.5u ng=2           ; holds TD at the reference's drain voltage
 
 * TRIMMED PMOS DIODE

@@ -1,9 +1,9 @@
 .subckt mistrim IREF VTGT OUTA OUTB
 + CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
-+ TRIM3 TRIM2 TRIM1 TRIM0 MODE RANGE_A RANGE_B STROBE DEC VDD VSS
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 MODE RANGE_A RANGE_B STROBE DEC VDD VSS
 
 * BIAS
-XMIR IREF ILA ILB IVG IBA IBB IBV VGL VG_DUMP MODE TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS mirror
+XMIR IREF ILA ILB IVG IBA IBB IBV VGL VG_DUMP MODE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS mirror
 XVGR VG_SINK VG_SENSE IVG IBV VDD VSS vgref
 
 * LADDER

@@ -216,11 +216,13 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - The trim runs out. Over 20 seeds the search ends at trim 14 to 15 at fast, and the
        calibrated ranges top out short of 0.95 and 0.60 V at slow.
      - serious
-     - A fifth trim bit and nominal ends wider than the span. Not built yet. The model
-       now takes the trim law from the mirror's runs, which shows the shortfall: the bits
-       deliver 0.80, 1.41, 2.74 and 5.81 steps at tt and 0.46, 1.01, 2.25 and 5.20 at slow
-       against 1, 2, 4 and 8.
-     - None yet. It stands in the pending list.
+     - A fifth trim bit, with every share built from one unit finger so that each step is
+       within 0.12 of a step at the three corners (note on the trim steps); the controller
+       takes five trim steps and the model fits five weights from the mirror's runs. The
+       nominal ends wider than the span are not built yet.
+     - Row ``trim_margin`` (cal bench, 20 seeds at every corner); the search bench and the
+       controller testbench at trims 2 and 29. Codes 0 and 255 after calibration are in the
+       pending list.
    * - R20
      - The model's comparator offset was fitted with VIN from an ideal source, +1.06 mV at
        tt, where the comparator bench behind buffer A gives -0.59 mV, and an unmeasured

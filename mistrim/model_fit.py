@@ -112,13 +112,13 @@ LADDER = (("il_drive", "bus_code0", "dump_code0", "node_ina", "node_vg", "node_v
 
 @dataclass
 class TrimLaw:
-    base: float            # fixed share of I_T, in the units where the fixed share is 56
+    base: float            # fixed share of I_T, in the units where the fixed share is 48
     weights: list          # weights[k]: trim bit k's share in the same units
     residual: float        # largest misfit over the trim codes, relative to I_L
 
 
-TRIM_BITS = 4
-TRIM_BASE = 56.0
+TRIM_BITS = 5
+TRIM_BASE = 48.0
 
 
 def fit_trim(table):

@@ -16,7 +16,7 @@ module controller #(
     input  logic       comp,
     output logic       strobe,
     output logic [7:0] code,
-    output logic [3:0] trim,
+    output logic [4:0] trim,
     output logic       mode_q,
     output logic       range_a_q,
     output logic       range_b_q,
@@ -28,7 +28,7 @@ module controller #(
 
     // PARAMETERS
     localparam int STROBE_TICK   = 6;          // 1.5 us from a change to the strobe
-    localparam logic [3:0] TRIM_RESET   = 4'd4;
+    localparam logic [4:0] TRIM_RESET   = 5'd10;
     localparam logic [7:0] NOMINAL_HIGH = 8'd48;
     localparam logic [7:0] NOMINAL_LOW  = 8'd64;
 
@@ -197,14 +197,14 @@ module controller #(
                         tick   <= '0;
                         strobe <= 1'b0;
                         if (comp)
-                            trim[bit_index[1:0]] <= 1'b0;
+                            trim[bit_index] <= 1'b0;
                         if (bit_index == 3'd0) begin
                             state     <= S_CODE;
                             bit_index <= 3'd7;
                             code      <= 8'b1000_0000;
                         end else begin
-                            bit_index                   <= bit_index - 3'd1;
-                            trim[bit_index[1:0] - 2'd1] <= 1'b1;
+                            bit_index              <= bit_index - 3'd1;
+                            trim[bit_index - 3'd1] <= 1'b1;
                         end
                     end
                 end
@@ -238,8 +238,8 @@ module controller #(
             if (search_begin) begin
                 state     <= S_TRIM;
                 tick      <= '0;
-                bit_index <= 3'd3;
-                trim      <= 4'b1000;
+                bit_index <= 3'd4;
+                trim      <= 5'b10000;
                 code      <= range_a_q ? NOMINAL_LOW : NOMINAL_HIGH;
             end
         end

@@ -8,12 +8,12 @@ module controller_cosim #(
     parameter int SETTLE_CYCLES = 80
 ) (
     input  logic [15:0] inputs,   // clk rst_n mode range_a range_b update cal_start comp din[7:0]
-    output logic [26:0] outputs   // strobe busy cal_done cal_err mode_q range_a_q range_b_q trim[3:0] code[7:0] cal_code[7:0]
+    output logic [27:0] outputs   // strobe busy cal_done cal_err mode_q range_a_q range_b_q trim[4:0] code[7:0] cal_code[7:0]
 );
 
     logic       strobe;
     logic [7:0] code;
-    logic [3:0] trim;
+    logic [4:0] trim;
     logic       mode_q, range_a_q, range_b_q;
     logic       busy, cal_done, cal_err;
     logic [7:0] cal_code;

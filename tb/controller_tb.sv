@@ -17,7 +17,7 @@ module controller_tb;
 
     logic       strobe;
     logic [7:0] code;
-    logic [3:0] trim;
+    logic [4:0] trim;
     logic       mode_q, range_a_q, range_b_q;
     logic       busy, cal_done, cal_err;
     logic [7:0] cal_code;
@@ -28,17 +28,17 @@ module controller_tb;
 
     // ANALOG STAND-IN
     // Testbench model of channel A, not the circuit: the range table at mid-scale trim, every
-    // voltage scaled by the trim factor (56 + trim)/64 and by a process scale, plus an offset.
+    // voltage scaled by the trim factor (48 + trim)/64 and by a process scale, plus an offset.
     real vtgt = 0.30;
     real process_scale = 1.0;
     real offset = 0.0;
     logic bias_up = 1'b1;
 
-    function automatic real outa_model(input logic [7:0] c, input logic [3:0] t, input logic low);
+    function automatic real outa_model(input logic [7:0] c, input logic [4:0] t, input logic low);
         real zero, lsb;
         zero = low ? 0.400 : 0.150;
         lsb  = low ? 0.200 / 255.0 : 0.800 / 255.0;
-        return process_scale * (56.0 + t) / 64.0 * (zero + c * lsb) + offset;
+        return process_scale * (48.0 + t) / 64.0 * (zero + c * lsb) + offset;
     endfunction
 
     function automatic real outa_now();
@@ -127,18 +127,18 @@ module controller_tb;
 
     // REFERENCE SEARCH
     // Plain scans over the stand-in, independent of the successive approximation.
-    function automatic logic [3:0] expected_trim(input logic low);
+    function automatic logic [4:0] expected_trim(input logic low);
         logic [7:0] nominal;
-        logic [3:0] best;
+        logic [4:0] best;
         nominal = low ? 8'd64 : 8'd48;
-        best = 4'd0;
-        for (int t = 0; t < 16; t++)
-            if (outa_model(nominal, t[3:0], low) <= vtgt)
-                best = t[3:0];
+        best = 5'd0;
+        for (int t = 0; t < 32; t++)
+            if (outa_model(nominal, t[4:0], low) <= vtgt)
+                best = t[4:0];
         return best;
     endfunction
 
-    function automatic logic [7:0] expected_code(input logic [3:0] t, input logic low);
+    function automatic logic [7:0] expected_code(input logic [4:0] t, input logic low);
         logic [7:0] best;
         best = 8'd0;
         for (int c = 0; c < 256; c++)
@@ -211,7 +211,7 @@ module controller_tb;
     // a whole search from idle with its result checked against the reference
     task automatic search_case(input string name, input logic low, input real target,
                                input real scale, input real off);
-        logic [3:0] trim_ref;
+        logic [4:0] trim_ref;
         logic [7:0] code_ref;
         bit         ended;
         real        error;
@@ -245,7 +245,7 @@ module controller_tb;
     // CASES
     bit         ended;
     logic [7:0] code_ref;
-    logic [3:0] trim_ref;
+    logic [4:0] trim_ref;
     int         strobes_before;
     int         busy_before;
 
@@ -260,6 +260,12 @@ module controller_tb;
         search_case("low_rppd_plus9", 1'b1, 0.450, 1.09, 0.0);
         search_case("low_rppd_minus9", 1'b1, 0.450, 0.91, 0.0);
         search_case("low_target_520mv", 1'b1, 0.520, 0.97, 1.0e-3);
+
+        // process spreads that take the trim to two steps inside either end
+        search_case("high_trim_near_0", 1'b0, 0.300, 1.26, 0.0);
+        search_case("high_trim_near_31", 1'b0, 0.300, 0.824, 0.0);
+        search_case("low_trim_near_0", 1'b1, 0.450, 1.26, 0.0);
+        search_case("low_trim_near_31", 1'b1, 0.450, 0.824, 0.0);
 
         // target below code 0 and above code 255
         search_case("target_below_range", 1'b0, 0.100, 1.00, 0.0);
@@ -285,7 +291,7 @@ module controller_tb;
         check(busy === 1'b0, "busy asserted");
         check(strobe_count == strobes_before, "comparator strobed");
         check(code === 8'h5A, "host code disturbed");
-        check(trim === 4'd4, "trim moved");
+        check(trim === 5'd10, "trim moved");
         mode = 1'b0;
         wait_clocks(2);
         pulse_start();
@@ -307,7 +313,7 @@ module controller_tb;
         trim_ref = expected_trim(1'b0);
         code_ref = expected_code(trim_ref, 1'b0);
         pulse_start();
-        wait_clocks(START_DELAY + 4 * 7 + 2 * 7 + 3);
+        wait_clocks(START_DELAY + 5 * 7 + 2 * 7 + 3);
         check(busy && dut.state == dut.S_CODE && dut.bit_index == 3'd5, "not in code step 3");
         host_update(8'hC3);
         mode = 1'b1;
@@ -384,7 +390,7 @@ module controller_tb;
         check(busy === 1'b1, "not searching");
         #30 rst_n = 1'b0;
         #10;
-        check(strobe === 1'b0 && code === 8'd0 && trim === 4'd4 && busy === 1'b0 &&
+        check(strobe === 1'b0 && code === 8'd0 && trim === 5'd10 && busy === 1'b0 &&
               cal_done === 1'b0 && cal_err === 1'b0 && cal_code === 8'd0 &&
               mode_q === 1'b0 && range_a_q === 1'b0 && range_b_q === 1'b0,
               "outputs not at reset values during reset");
@@ -421,7 +427,7 @@ module controller_tb;
         check(cal_err === 1'b1, "cal_err not raised");
         check(cal_done === 1'b0, "cal_done asserted");
         check(mode_q === 1'b1, "mode_q does not follow mode");
-        check(code === 8'd0 && trim === 4'd4, "code or trim moved");
+        check(code === 8'd0 && trim === 5'd10, "code or trim moved");
         cal_start = 1'b0;
         mode = 1'b0;
         wait_clocks(4);
@@ -450,7 +456,7 @@ module controller_tb;
         check(strobe_count == strobes_before, "comparator strobed");
         check(cal_err === 1'b1 && cal_done === 1'b0, "start not refused");
         check(mode_q === 1'b1, "mode_q does not follow mode");
-        check(code === 8'h33 && trim === 4'd4, "code or trim moved");
+        check(code === 8'h33 && trim === 5'd10, "code or trim moved");
         mode = 1'b0;
         end_case();
 
@@ -492,7 +498,7 @@ module controller_tb;
         check(busy === 1'b1, "busy not raised");
         wait_idle(200, ended);
         check(ended && cal_done, "search did not finish");
-        check(strobe_count - strobes_before == 12, $sformatf("%0d strobes, expected 12",
+        check(strobe_count - strobes_before == 13, $sformatf("%0d strobes, expected 13",
               strobe_count - strobes_before));
         check(cal_code === code_ref, $sformatf("cal_code %0d, expected %0d", cal_code, code_ref));
         end_case();
@@ -529,7 +535,7 @@ module controller_tb;
                           $sformatf("not idle after flop %0d split, pulse %0d, delay %0d",
                                     flop, pulse, delay));
                     check(strobe_count == strobes_before ||
-                          (strobe_count - strobes_before == 12 && cal_done),
+                          (strobe_count - strobes_before == 13 && cal_done),
                           $sformatf("partial search after flop %0d split, pulse %0d, delay %0d",
                                     flop, pulse, delay));
                 end
@@ -538,7 +544,7 @@ module controller_tb;
         wait_clocks(START_DELAY);
         check(busy === 1'b1, "later start not taken");
         wait_idle(200, ended);
-        check(ended && cal_done && strobe_count - strobes_before == 12, "later search did not run");
+        check(ended && cal_done && strobe_count - strobes_before == 13, "later search did not run");
         check(cal_code === code_ref, $sformatf("cal_code %0d, expected %0d", cal_code, code_ref));
         end_case();
 

@@ -10,7 +10,7 @@ module reset_tb;
 
     logic       strobe;
     logic [7:0] code;
-    logic [3:0] trim;
+    logic [4:0] trim;
     logic       mode_q, range_a_q, range_b_q;
     logic       busy, cal_done, cal_err;
     logic [7:0] cal_code;
@@ -20,7 +20,7 @@ module reset_tb;
     controller dut (.*);
 
     // OUTPUT VECTOR
-    localparam int WIDTH = 27;
+    localparam int WIDTH = 28;
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown_seen = '0;
 

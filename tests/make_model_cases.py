@@ -13,7 +13,7 @@ VG_LEVEL, VG_RESISTANCE = 0.110, 4.0
 RF, RG, GAIN, BUFFER_OFFSET, VG = 26.8e3, 3.87e3, 1e5, 20e-6, 0.1093
 RF_LOW, RG_LOW = 8.1e3, 1.94e3
 UP, DOWN = 1.25e-3, 0.75e-3     # comparator thresholds, VIN - VTGT, between ramp steps
-TRIM_WEIGHTS = (0.9, 2.0, 4.0, 8.2)   # trim bit shares in units of the fixed share over 56
+TRIM_WEIGHTS = (0.9, 2.0, 4.0, 8.2, 15.8)   # trim bit shares in units of the fixed share over 48
 
 
 def header(about):
@@ -30,14 +30,14 @@ def mirror():
                   "mirror outputs")
 
 
-def trim_rows(weights=TRIM_WEIGHTS, codes=range(16)):
-    unit = IL / (56 + weights[2])
-    return [(code, unit * (56 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)))
+def trim_rows(weights=TRIM_WEIGHTS, codes=range(32)):
+    unit = IL / (48 + weights[3] + weights[2])
+    return [(code, unit * (48 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)))
             for code in codes]
 
 
 def trims(rows, about):
-    return header(about) + "".join(f"{code} {current:.10g}\n" for code, current in rows)
+    return header(about) + "".join(f"{code} {current:.12g}\n" for code, current in rows)
 
 
 def contributions(errors):
@@ -104,7 +104,7 @@ def cases():
         "buffer_low.txt": buffer(RF_LOW, RG_LOW),
         "buffer_low_range.txt": buffer_range(),
         "comparator.txt": comparator(ramp(UP, DOWN), "thresholds +1.25 mV rising, +0.75 mV falling"),
-        "mirror_trims.txt": trims(trim_rows(), "trim bits 0.9, 2, 4 and 8.2 units over a fixed 56"),
+        "mirror_trims.txt": trims(trim_rows(), "trim bits 0.9, 2, 4, 8.2 and 15.8 units over a fixed 48"),
     }
     cases = {f"good/{name}": text for name, text in good.items()}
 
@@ -126,9 +126,9 @@ def cases():
         "comparator_never.txt": comparator(ramp(5e-3, DOWN), "rising threshold beyond the ramp"),
         "comparator_swapped.txt": comparator(ramp(DOWN, UP),
                                              "thresholds +0.75 mV rising, +1.25 mV falling"),
-        "trims_missing.txt": trims(trim_rows(codes=[code for code in range(16) if code != 9]),
+        "trims_missing.txt": trims(trim_rows(codes=[code for code in range(32) if code != 9]),
                                    "trim code 9 left out"),
-        "trims_repeated.txt": trims(trim_rows(codes=[*range(15), 14]), "trim code 14 twice, 15 left out"),
+        "trims_repeated.txt": trims(trim_rows(codes=[*range(31), 30]), "trim code 30 twice, 31 left out"),
         "trims_dead.txt": trims([(code, 0.0 if code == 0 else current) for code, current in trim_rows()],
                                 "no current at trim code 0"),
     }

@@ -41,9 +41,9 @@ def test_ladder_weights_follow_the_mirror_current():
 
 
 def test_trim_law():
-    trim = fit_trim(read_table(GOOD / "mirror_trims.txt", 2, 16))
-    assert trim.base == 56
-    assert trim.weights == pytest.approx([0.9, 2.0, 4.0, 8.2], rel=1e-9)
+    trim = fit_trim(read_table(GOOD / "mirror_trims.txt", 2, 32))
+    assert trim.base == 48
+    assert trim.weights == pytest.approx([0.9, 2.0, 4.0, 8.2, 15.8], rel=1e-9)
     assert trim.residual < 1e-8
 
 
@@ -119,8 +119,8 @@ def test_decisions_checked_outside_the_loop():
     (lambda path: read_table(path, 3), "buffer_garbled.txt", "expected 3 numbers"),
     (lambda path: fit_comparator(read_table(path, 2)), "comparator_chatter.txt", "turns 3 times"),
     (lambda path: fit_comparator(read_table(path, 2)), "comparator_never.txt", "never turns"),
-    (lambda path: fit_trim(read_table(path, 2)), "trims_missing.txt", "expected each of 0 to 15 once"),
-    (lambda path: fit_trim(read_table(path, 2)), "trims_repeated.txt", "expected each of 0 to 15 once"),
+    (lambda path: fit_trim(read_table(path, 2)), "trims_missing.txt", "expected each of 0 to 31 once"),
+    (lambda path: fit_trim(read_table(path, 2)), "trims_repeated.txt", "expected each of 0 to 31 once"),
     (lambda path: fit_trim(read_table(path, 2)), "trims_dead.txt", "no current"),
 ])
 def test_broken_input_is_refused(reader, name, message):
@@ -166,6 +166,7 @@ def test_command_writes_parameters(tmp_path):
     assert float(written["ladder_offset"]) == pytest.approx(40e-9, rel=1e-6)
     assert float(written["buffer_offset"]) == pytest.approx(20e-6, rel=1e-4)
     assert float(written["mirror_trim_weight0"]) == pytest.approx(0.9, rel=1e-6)
+    assert float(written["mirror_trim_weight4"]) == pytest.approx(15.8, rel=1e-6)
 
 
 def test_command_fails_on_a_cut_file(tmp_path):

@@ -26,12 +26,13 @@ vvg vg 0 {node_vg}
 vmode mode 0 0
 vrange_a range_a 0 0
 vrange_b range_b 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
+vtrim4 trim4 0 0
+vtrim3 trim3 0 {vdd}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 0
 
-xmir iref ila ilb ivg iba ibb ibv vgl vg mode trim3 trim2 trim1 trim0 vdd 0 mirror
+xmir iref ila ilb ivg iba ibb ibv vgl vg mode trim4 trim3 trim2 trim1 trim0 vdd 0 mirror
 
 .nodeset v(xmir.pc)=0.55 v(xmir.nb)=0.30 v(xmir.nc)=0.68 v(xmir.pt)=0.75
 
@@ -52,8 +53,8 @@ echo "bias_vg = $&i(vibv)" >> @RESULT@
 
 * TRIM LAW
 * I_L at every trim code, with the outputs where they are
-set sources = ( vtrim0 vtrim1 vtrim2 vtrim3 )
-foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+set sources = ( vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 )
+foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let bit = 0
   foreach source $sources
     let level = vddc*(floor($trim/2^bit) % 2)
