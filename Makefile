@@ -66,9 +66,10 @@ noise: layout
 	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml noise --corner $$corner --samples 0 -j 1; done
 
 # each block's shortest bench at the crossings of the supply and temperature ranges, one run at a time;
-# each calibration at 1.08 V gives the trims of the step and headroom runs at its crossing
+# each calibration at 1.08 V (the slow corner and three crossings) gives the trims of the step and
+# headroom runs there; headroom prints the buffer's gain at the calibrated code 255
 CROSSINGS := fast_low_supply fast_low_supply_wcs typical_low_supply slow_high_supply
-CALIBRATED := fast_low_supply fast_low_supply_wcs typical_low_supply
+CALIBRATED := slow fast_low_supply fast_low_supply_wcs typical_low_supply
 EXTREMES := fast_low_supply_wcs slow_high_supply
 CROSSINGS_OUT := build/crossings
 

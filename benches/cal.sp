@@ -22,41 +22,59 @@ xpin_iref iref 0 cparasitic c=200f                     ; pad and bench wiring
 .include $ROOT/benches/controller_model_short_wait.inc
 
 * HOST
-* high range: nominal code 48 at 2 us, start at 5 us; low range: reset at 29.3 us,
-* nominal code 64 at 30.8 us, start at 33.8 us. Host edges stay 60 ns after a clock edge.
-vreset reset_source 0 pwl(0 0 0.56u 0 0.565u {vdd} 29.36u {vdd} 29.365u 0 29.61u 0 29.615u {vdd})
+* High range: nominal code 48 loaded at 2 us, search started at 5 us and read at 29.2 us;
+* then codes 0 and 255 loaded at 29.3 and 31.8 us and read at 31.7 and 34.7 us, with the
+* trim that the search left. Low range: reset at 34.86 us, nominal code 64 at 36.4 us, search
+* started at 39.4 us and read at 63.5 us; codes 0 and 255 loaded at 63.6 and 66.3 us and read
+* at 66.2 and 69.2 us. A loaded code reaches the IP three clocks after its update edge.
+* Host edges stay 60 ns after a clock edge.
+vreset reset_source 0 pwl(0 0 0.56u 0 0.565u {vdd} 34.86u {vdd} 34.865u 0 35.11u 0 35.115u {vdd})
 rreset reset_source rst_n 1k
 creset rst_n 0 50f
 vstart start_source 0 pwl(0 0 5.06u 0 5.065u {vdd} 5.31u {vdd} 5.315u 0
-+ 33.86u 0 33.865u {vdd} 34.11u {vdd} 34.115u 0)
++ 39.36u 0 39.365u {vdd} 39.61u {vdd} 39.615u 0)
 rstart start_source cal_start 1k
 cstart cal_start 0 50f
 vupdate update_source 0 pwl(0 0 2.06u 0 2.065u {vdd} 2.31u {vdd} 2.315u 0
-+ 30.86u 0 30.865u {vdd} 31.11u {vdd} 31.115u 0)
++ 29.31u 0 29.315u {vdd} 29.56u {vdd} 29.565u 0
++ 31.81u 0 31.815u {vdd} 32.06u {vdd} 32.065u 0
++ 36.36u 0 36.365u {vdd} 36.61u {vdd} 36.615u 0
++ 63.56u 0 63.565u {vdd} 63.81u {vdd} 63.815u 0
++ 66.31u 0 66.315u {vdd} 66.56u {vdd} 66.565u 0)
 rupdate update_source update 1k
 cupdate update 0 50f
-vrange range_source 0 pwl(0 0 29.36u 0 29.365u {vdd})
+vrange range_source 0 pwl(0 0 34.86u 0 34.865u {vdd})
 rrange_a range_source range_a 1k
 crange_a range_a 0 50f
-vdin_48 din_48_source 0 pwl(0 0 1.9u 0 1.905u {vdd} 29.8u {vdd} 29.805u 0)
-vdin_64 din_64_source 0 pwl(0 0 30.3u 0 30.305u {vdd})
-rdin7 din7 0 1k
+* din: bits 5 and 4 for code 48, bit 6 for code 64, all bits for code 255, none for code 0
+vdin_48 din_48_source 0 pwl(0 0 1.9u 0 1.905u {vdd} 29.25u {vdd} 29.255u 0
++ 31.7u 0 31.705u {vdd} 34.75u {vdd} 34.755u 0 66.2u 0 66.205u {vdd})
+vdin_64 din_64_source 0 pwl(0 0 31.7u 0 31.705u {vdd} 34.75u {vdd} 34.755u 0
++ 35.8u 0 35.805u {vdd} 63.5u {vdd} 63.505u 0 66.2u 0 66.205u {vdd})
+vdin_255 din_255_source 0 pwl(0 0 31.7u 0 31.705u {vdd} 34.75u {vdd} 34.755u 0
++ 66.2u 0 66.205u {vdd})
+rdin7 din_255_source din7 1k
 rdin6 din_64_source din6 1k
 rdin5 din_48_source din5 1k
 rdin4 din_48_source din4 1k
-rdin3 din3 0 1k
-rdin2 din2 0 1k
-rdin1 din1 0 1k
-rdin0 din0 0 1k
+rdin3 din_255_source din3 1k
+rdin2 din_255_source din2 1k
+rdin1 din_255_source din1 1k
+rdin0 din_255_source din0 1k
+cdin7 din7 0 50f
 cdin6 din6 0 50f
 cdin5 din5 0 50f
 cdin4 din4 0 50f
+cdin3 din3 0 50f
+cdin2 din2 0 50f
+cdin1 din1 0 50f
+cdin0 din0 0 50f
 rmode mode 0 1k
 rrange_b range_b 0 1k
 
 * TARGET
 * 0.30 V for the high range, 0.45 V for the low range, through the 1 kOhm the IP allows
-vtarget target_source 0 pwl(0 0.30 29.3u 0.30 29.31u 0.45)
+vtarget target_source 0 pwl(0 0.30 34.8u 0.30 34.81u 0.45)
 rtarget target_source vtgt 1k
 
 * IP
@@ -83,16 +101,20 @@ xload_dec dec 0 cparasitic c=5f
 set num_threads=1
 save v(outa) v(vtgt) v(cal_done) v(cal_err) v(busy)
 + v(cal_code7) v(cal_code6) v(cal_code5) v(cal_code4) v(cal_code3) v(cal_code2) v(cal_code1) v(cal_code0)
-+ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 2n 58.1u 0 50n
++ v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(code7) v(code0)
+* The time step is capped at 20 ns: with 50 ns, three of 60 runs (slow seeds 2 and 12, fast
+* seed 10) stopped with "Timestep too small" at a controller output edge (note on the
+* calibration bench's time step).
+tran 2n 69.3u 0 20n
 
 * trace for the datasheet's calibration plot
 wrdata cal_trace.txt v(outa) v(vtgt)
 
 * A measure that fails keeps its old value, so each one starts from a mark that is checked.
 set measures_high = ( pre_high tgt_pre_high post_high tgt_high done_high err_high c7h c6h c5h c4h c3h c2h c1h c0h t4h t3h t2h t1h t0h )
+set measures_ends = ( code0_high code0_high_c7 code0_high_c0 code255_high code255_high_c7 code255_high_c0 code0_low code0_low_c7 code0_low_c0 code255_low code255_low_c7 code255_low_c0 )
 set measures_low = ( pre_low tgt_pre_low post_low tgt_low done_low err_low c7l c6l c5l c4l c3l c2l c1l c0l t4l t3l t2l t1l t0l )
-foreach name $measures_high $measures_low
+foreach name $measures_high $measures_low $measures_ends
   let $name = 1e30
 end
 
@@ -118,28 +140,42 @@ meas tran t1h find v(trim1) at=29.2u
 meas tran t0h find v(trim0) at=29.2u
 
 * LOW RANGE
-meas tran pre_low find v(outa) at=33.7u
-meas tran tgt_pre_low find v(vtgt) at=33.7u
-meas tran post_low find v(outa) at=58u
-meas tran tgt_low find v(vtgt) at=58u
-meas tran done_low find v(cal_done) at=58u
-meas tran err_low find v(cal_err) at=58u
-meas tran c7l find v(cal_code7) at=58u
-meas tran c6l find v(cal_code6) at=58u
-meas tran c5l find v(cal_code5) at=58u
-meas tran c4l find v(cal_code4) at=58u
-meas tran c3l find v(cal_code3) at=58u
-meas tran c2l find v(cal_code2) at=58u
-meas tran c1l find v(cal_code1) at=58u
-meas tran c0l find v(cal_code0) at=58u
-meas tran t4l find v(trim4) at=58u
-meas tran t3l find v(trim3) at=58u
-meas tran t2l find v(trim2) at=58u
-meas tran t1l find v(trim1) at=58u
-meas tran t0l find v(trim0) at=58u
+meas tran pre_low find v(outa) at=39.2u
+meas tran tgt_pre_low find v(vtgt) at=39.2u
+meas tran post_low find v(outa) at=63.5u
+meas tran tgt_low find v(vtgt) at=63.5u
+meas tran done_low find v(cal_done) at=63.5u
+meas tran err_low find v(cal_err) at=63.5u
+meas tran c7l find v(cal_code7) at=63.5u
+meas tran c6l find v(cal_code6) at=63.5u
+meas tran c5l find v(cal_code5) at=63.5u
+meas tran c4l find v(cal_code4) at=63.5u
+meas tran c3l find v(cal_code3) at=63.5u
+meas tran c2l find v(cal_code2) at=63.5u
+meas tran c1l find v(cal_code1) at=63.5u
+meas tran c0l find v(cal_code0) at=63.5u
+meas tran t4l find v(trim4) at=63.5u
+meas tran t3l find v(trim3) at=63.5u
+meas tran t2l find v(trim2) at=63.5u
+meas tran t1l find v(trim1) at=63.5u
+meas tran t0l find v(trim0) at=63.5u
+
+* CODES 0 AND 255 WITH THE TRIM THAT EACH SEARCH LEFT
+meas tran code0_high find v(outa) at=31.7u
+meas tran code0_high_c7 find v(code7) at=31.7u
+meas tran code0_high_c0 find v(code0) at=31.7u
+meas tran code255_high find v(outa) at=34.7u
+meas tran code255_high_c7 find v(code7) at=34.7u
+meas tran code255_high_c0 find v(code0) at=34.7u
+meas tran code0_low find v(outa) at=66.2u
+meas tran code0_low_c7 find v(code7) at=66.2u
+meas tran code0_low_c0 find v(code0) at=66.2u
+meas tran code255_low find v(outa) at=69.2u
+meas tran code255_low_c7 find v(code7) at=69.2u
+meas tran code255_low_c0 find v(code0) at=69.2u
 
 * FIGURES
-foreach name $measures_high $measures_low
+foreach name $measures_high $measures_low $measures_ends
   if $name gt 1e29
     echo "error: measure $name did not run"
     quit 1
@@ -174,6 +210,19 @@ if 31 - trim_low lt trim_margin
   let trim_margin = 31 - trim_low
 end
 echo "trim_margin = $&trim_margin"
+* The loaded code must have reached the IP when each end is read.
+if code0_high_c7 gt half | code0_high_c0 gt half | code0_low_c7 gt half | code0_low_c0 gt half
+  echo "error: code 0 was not at the IP when it was read"
+  quit 1
+end
+if code255_high_c7 lt half | code255_high_c0 lt half | code255_low_c7 lt half | code255_low_c0 lt half
+  echo "error: code 255 was not at the IP when it was read"
+  quit 1
+end
+echo "code0_high_v = $&code0_high"
+echo "code255_high_v = $&code255_high"
+echo "code0_low_v = $&code0_low"
+echo "code255_low_v = $&code255_low"
 if done_high gt half & err_high lt half
   let error_high_mv = abs(post_high - tgt_high) * 1000
   echo "error_high_mv = $&error_high_mv"

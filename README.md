@@ -33,7 +33,7 @@ The ladder steers each leg's current to its channel's output bus or to the share
 ground VG. The output bus is the inverting input of a two-stage Miller transimpedance buffer
 whose non-inverting input is VG, so both buses sit at one potential and the division stays
 linear. The buffer's rppd network gives V_OUT = (1 + R_f/R_g) VG - R_f I_BUS. Every voltage
-of that transfer is a mirror current times an rppd resistance, so a 4-bit range trim on the
+of that transfer is a mirror current times an rppd resistance, so a 5-bit range trim on the
 mirror removes the resistor's spread. The ladder current is the same in both output ranges.
 The range pin switches the feedback network (R_f 26.8 kOhm and R_g 3.87 kOhm in the high range,
 8.10 kOhm and 1.94 kOhm in the low range) and turns the buffer's class-A sink off in the low

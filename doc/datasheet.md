@@ -22,7 +22,7 @@ The ladder's wire resistance is not extracted. Noise figures are estimates from 
 | 0 | high | 0.15 to 0.95 V | 26.8 kOhm, 3.87 kOhm |
 | 1 | low | 0.40 to 0.60 V | 8.10 kOhm, 1.94 kOhm |
 
-The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG about 0.11 V. Every voltage of that transfer is a mirror current times an rppd resistance, so the 4-bit range trim on the mirror (TRIM, reset value 4) removes the resistor's spread. The ladder current is the same in both ranges, and the range pin switches the feedback network. The low range's nominal ends, about 0.38 and 0.62 V with the trim at mid-scale, lie outside its span, to leave room for the calibration. In the low range the network pulls at least 32 uA out of the output at every code, so the buffer's class-A sink is off there. In dual mode each 4-bit ladder gets 17/16 of the ladder current, so that code 0 still reaches the bottom of both ranges.
+The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG about 0.11 V. Every voltage of that transfer is a mirror current times an rppd resistance, so the 5-bit range trim on the mirror (TRIM, ladder current IREF (48 + TRIM)/64, reset value 10) removes the resistor's spread. The ladder current is the same in both ranges, and the range pin switches the feedback network. The low range's nominal ends, about 0.38 and 0.62 V with the trim at mid-scale, lie outside its span, to leave room for the calibration. In the low range the network pulls at least 32 uA out of the output at every code, so the buffer's class-A sink is off there. In dual mode each 4-bit ladder gets 17/16 of the ladder current, so that code 0 still reaches the bottom of both ranges.
 
 ## Pins
 
@@ -38,7 +38,7 @@ The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG about 0.11 V. Every 
 | DIN[7:0], UPDATE | digital in | host code and its strobe |
 | CAL_START | digital in | starts the calibration (8-bit mode only) |
 | BUSY, CAL_DONE, CAL_ERR | digital out | calibration status |
-| CAL_CODE[7:0], TRIM[3:0] | digital out | calibration results |
+| CAL_CODE[7:0], TRIM[4:0] | digital out | calibration results |
 
 The host pins are asynchronous to CLK. CAL_START, UPDATE, MODE and the range pins pass two-flop synchronisers. DIN must be stable from the rising edge of UPDATE until 750 ns after its falling edge, and a pulse on UPDATE or CAL_START must span a rising clock edge with margin.
 
@@ -46,10 +46,10 @@ The host pins are asynchronous to CLK. CAL_START, UPDATE, MODE and the range pin
 
 After reset the controller waits 20 us for the bias. CAL_START then runs two searches on channel A against VTGT, each step 1.5 us of settling and one comparator strobe:
 
-1. The code is held at 48 (high range) or 64 (low range), and four steps set TRIM so that OUTA meets VTGT.
+1. The code is held at 48 (high range) or 64 (low range), and five steps set TRIM, most significant bit first from 16, so that OUTA meets VTGT.
 2. Eight successive-approximation steps set the code.
 
-A search takes 21 us. BUSY is high from the fourth clock after CAL_START until CAL_DONE. A start in dual mode is refused with CAL_ERR, judged on the MODE pin and its register. CAL_ERR is also raised when the code search ends at 0 or 255, which is where a target outside the range ends. MODE, RANGE_A and host updates are held while BUSY is high, and the last update is applied when the search ends. RST_N aborts a search.
+A search takes 22.75 us (13 steps of 7 clocks). BUSY is high from the fourth clock after CAL_START until CAL_DONE. A start in dual mode is refused with CAL_ERR, judged on the MODE pin and its register. CAL_ERR is also raised when the code search ends at 0 or 255, which is where a target outside the range ends. MODE, RANGE_A and host updates are held while BUSY is high, and the last update is applied when the search ends. RST_N aborts a search.
 
 The product calibrates toward 0.30 V in the high range and 0.45 V in the low range.
 

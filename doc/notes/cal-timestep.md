@@ -9,3 +9,16 @@ The bench used trapezoidal integration with reltol at 1e-3. The kit's MOS models
 ## Fix
 
 The bench integrates with gear and keeps reltol at 1e-3. Seeds 1 to 7 at fast then all completed (`signoff sim` of the cal bench, fast, 7 samples, drawn ladder extracted with capacitance only, other blocks schematic), with a worst error of 3.23 mV in the high range and 1.19 mV in the low range.
+
+## Stops at controller output edges after the five-bit trim
+
+In the clean-clone CI run of commit 56d977b the bench stopped in 5 of its 60 runs with "Timestep too small" (time step 6.25e-20 s), first at slow, seed 12, at 11.315 us. ngspice named the IREF clamp diode, which sits reverse biased at about -0.56 V there and carries nothing; the stop time is 60 ns after a rising clock edge, where the controller's outputs change (d_cosim's delay), so the diode was only the last device that ngspice checked.
+
+Runs made to find the cause, each from the failed run's own deck cut short after the stop time (slow seed 12 alone first, then slow seeds 2, 8, 12 and 15 and fast seed 10):
+
+- A pad-like clamp diode (rs of 100 Ohm, 10 fF) let seed 12 pass, but seeds 8 and 15 at slow then stopped the same way, at 11.315 and 7.815 us, both controller output edges.
+- The strobe through 1 kOhm into the IP let seeds 8, 12 and 15 pass, but in a 60-run check slow seed 2 (36.565 us) and fast seed 10 (41.61 us) stopped.
+- A larger shunt conductance (rshunt of 1e12) or itl4 of 100 did not pass all of the failed seeds.
+- A 20 ns cap on the time step in place of 50 ns passed slow seeds 2 and 12 and fast seed 10.
+
+Fix: the bench caps the time step at 20 ns, as the model's comparator block run does since it met the same stop. The clamp diode and the strobe wiring are as before.
