@@ -1,4 +1,4 @@
-MISTRIM supply current with 1 MHz code updates and the comparator clocked, both ranges, trim above the typical calibration
+MISTRIM supply current with 1 MHz code updates and the comparator clocked, both ranges, at the highest trim of the typical calibration
 
 .option method=gear reltol=1e-4
 .csparam vddc = {vdd}
@@ -32,14 +32,14 @@ xpin_code1 code1 0 cparasitic c=50f
 xpin_code0 code0 0 cparasitic c=50f
 
 * TRIM
-* 18, two steps above the trim that the calibration reaches at tt without mismatch (16), where
-* the ladders, the VG reference and the trim diode carry more than at reset
+* 23 (10111), the highest trim that the calibration reaches at tt over its 20 seeds (cal bench),
+* where the ladders, the VG reference and the trim diode carry more than at reset
 vhigh high_source 0 {vdd}
 rtrim4 high_source trim4 1k
 rtrim3 trim3 0 1k
-rtrim2 trim2 0 1k
+rtrim2 high_source trim2 1k
 rtrim1 high_source trim1 1k
-rtrim0 trim0 0 1k
+rtrim0 high_source trim0 1k
 xpin_trim4 trim4 0 cparasitic c=50f
 xpin_trim3 trim3 0 cparasitic c=50f
 xpin_trim2 trim2 0 cparasitic c=50f
@@ -64,9 +64,9 @@ xpin_strobe strobe 0 cparasitic c=50f
 
 * CONTROLLER
 * The calibration controller is not simulated here. Its current is the flow's power estimate at
-* the typical corner (19.4 uW under OpenSTA's default activity, flow bench) over 1.2 V, drawn
-* from the same supply.
-icontroller vdd 0 16.2u
+* the typical corner (26.65 uW under OpenSTA's default activity, flow bench with the five-bit
+* trim) over 1.2 V, drawn from the same supply.
+icontroller vdd 0 22.2u
 
 * TARGET
 vtarget target_source 0 0.30

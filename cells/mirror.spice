@@ -12,7 +12,7 @@ XMRC IREF PC IRX VDD sg13_lv_pmos w=32u l=0.5u ng=4         ; short cascode, sma
 * CASCODE BIAS
 * 2.5 uA into a pMOS eight times denser than the reference sets the cascode gate PC
 XMCB PC PC VDD VDD sg13_lv_pmos w=1u l=2u                  ; narrow diode, one more overdrive than the reference
-XMCBN PC NB VSS VSS sg13_lv_nmos w=4u l=4u                 ; a quarter of the nMOS reference, 2.5 uA
+XMCBN PC NB VSS VSS sg13_lv_nmos w=4u l=4u                 ; half the nMOS reference, 2.5 uA at its density
 * 2.5 uA into a long nMOS diode gives the nMOS cascode gate NC, 0.68 V at tt and slow
 XMNCP NCX IREF VDD VDD sg13_lv_pmos w=8u l=2u              ; a quarter of the reference, 2.5 uA
 XMNCPC NC PC NCX VDD sg13_lv_pmos w=8u l=0.5u              ; cascode at the copy's width
@@ -27,11 +27,13 @@ XMNCD NC NC VSS VSS sg13_lv_nmos w=1u l=16u                ; long, so NC sits a 
 XMSU PC PC NC VSS sg13_lv_nmos w=1u l=1u                    ; short enough to start within the ramp, long for low leakage
 
 * NMOS REFERENCE
-* 10 uA copy into a cascoded nMOS diode; the trim sources see the same drain voltage
-XMN1P NRX IREF VDD VDD sg13_lv_pmos w=32u l=2u ng=4         ; unity copy
-XMN1PC NB PC NRX VDD sg13_lv_pmos w=32u l=0.5u ng=4        ; cascode at the copy's width
-XMN1 NX1 NB VSS VSS sg13_lv_nmos w=16u l=4u ng=8           ; unit fingers of the trim, L = 4 um against drain-voltage pull
-XMN1C NB NC NX1 VSS sg13_lv_nmos w=16u l=0.5u ng=2         ; cascode, same density as the trim cascode
+* 5 uA copy into a cascoded nMOS diode of four unit fingers, so each finger carries what the
+* trim's fingers carry (1.25 uA) and I_T is 10 uA (48 + T)/64 as drawn; half the reference
+* current keeps the supply row
+XMN1P NRX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2         ; half copy, the reference's 8 um fingers
+XMN1PC NB PC NRX VDD sg13_lv_pmos w=16u l=0.5u ng=2        ; cascode at the copy's width
+XMN1 NX1 NB VSS VSS sg13_lv_nmos w=8u l=4u ng=4            ; unit fingers of the trim, L = 4 um against drain-voltage pull
+XMN1C NB NC NX1 VSS sg13_lv_nmos w=8u l=0.5u               ; cascode, same density as the trim cascode
 
 * RANGE TRIM
 * I_T = 10 uA (48 + T)/64 through one cascode into the trimmed diode. Every share is built

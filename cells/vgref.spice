@@ -40,8 +40,8 @@ XMF VDD X GS VSS sg13_lv_nmos w=4u l=2u ng=1                ; follower shift kee
 XMFB GS IBIAS VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1         ; 1.4 uA
 
 * SINK
-XMS VG GS VSS VSS sg13_lv_nmos w=50u l=0.5u ng=5            ; gm/ID 26 at 15 uA, weak inversion with a 0.12 V drain
-XMST VG PB VDD VDD sg13_lv_pmos w=25.6u l=2u ng=4           ; 15 uA standing current sets the sink gm at low dump current
+XMS VG GS VSS VSS sg13_lv_nmos w=50u l=0.5u ng=5            ; weak inversion with a 0.12 V drain, gm/ID about 26
+XMST VG PB VDD VDD sg13_lv_pmos w=16u l=2u ng=4             ; 9.6 uA standing current sets the sink gm at low dump current, held down for the supply row
 
 * COMPENSATION AND HOLD
 XCC X VG cap_cmim w=36.5u l=36.5u                           ; 2 pF Miller, faster VG recovery after a dump step

@@ -217,12 +217,19 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
        calibrated ranges top out short of 0.95 and 0.60 V at slow.
      - serious
      - A fifth trim bit, with every share built from one unit finger so that each step is
-       within 0.12 of a step at the three corners (note on the trim steps); the controller
-       takes five trim steps and the model fits five weights from the mirror's runs. The
-       nominal ends wider than the span are not built yet.
-     - Row ``trim_margin`` (cal bench, 20 seeds at every corner); the search bench and the
-       controller testbench at trims 2 and 29. Codes 0 and 255 after calibration are in the
-       pending list.
+       within 0.12 of a step at the three corners (note on the trim steps; the mirror's block
+       runs of the model bench give the smallest step as 0.95, 0.88 and 1.00 of a step at tt,
+       slow and fast); the controller takes five trim steps and the model fits five weights
+       from the mirror's runs. The low range covers its span after calibration. The high
+       range's nominal ends are not made wider: the ratio error of R25 spreads both calibrated
+       ends by more than the headroom at 1.08 V leaves room for, so it stands in the pending
+       list behind R25.
+     - Row ``trim_margin`` (cal bench, 20 seeds at every corner: 2 to 15 steps); rows
+       ``cal_code0_low`` and ``cal_code255_low`` (met) and ``cal_code0_high`` and
+       ``cal_code255_high`` (pending), from codes 0 and 255 read after each search in the cal
+       bench; the search bench and the controller testbench at trims 2 and 29; ``make
+       crossings``, whose calibration runs at slow and the three 1.08 V crossings give the trims
+       there and the buffer's gain at the calibrated code 255 (headroom bench).
    * - R20
      - The model's comparator offset was fitted with VIN from an ideal source, +1.06 mV at
        tt, where the comparator bench behind buffer A gives -0.59 mV, and an unmeasured
@@ -265,11 +272,15 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - The calibration rows see no noise, while ``.noise`` puts 2.4 to 3.2 mV at 3 sigma at
        OUTA and the comparator.
      - serious
-     - A seeded noise source in series with the cal bench's VTGT source. Not built yet.
+     - A seeded noise source in series with the cal bench's VTGT source. Not built: with the
+       error without noise printed beside it, the bench would run each search twice, and its
+       140 CPU minutes in CI would grow to about 280, which puts CI past its 60 minutes.
      - None yet. Row ``calibration_noise`` of the pending list.
    * - R25
      - A one-point calibration multiplies the ratio error between (1 + R_f/R_g) VG and
        I_L R_f, about 30 mV sigma at code 255.
      - serious
-     - The ratio error budgeted at 0.2 % sigma. Not built yet.
-     - None yet. It stands in the pending list.
+     - The ratio error budgeted at 0.2 % sigma. Not built yet. The cal bench's reads of codes
+       0 and 255 after each search show it: over 20 seeds code 255 of the high range spans
+       0.89 to 1.02 V at slow.
+     - Rows ``cal_code0_high`` and ``cal_code255_high`` (pending), and the pending list.

@@ -86,3 +86,16 @@ The low range changed after the runs above (note on the low range): the range pi
 The low range's margin is lowest at fast_low_supply (62.9 deg), as at the fast corner. The untrimmed high-range step at fast_low_supply_wcs misses as before (2.25 mV against 2.20 mV), since nothing in the high range's output stage changed. The low range's ends move with the rppd corner as the high range's do, and the calibration removes that.
 
 Mismatch moves the pre-calibration error and with it the trim, so a seed that needs a higher trim comes closer to VDD. No run at a crossing used mismatch. The idd bench was not run at the crossings, because its row is set at the typical corner only.
+
+## Five-bit trim
+
+The mirror's trim gained a fifth bit (note on the trim steps), so the calibrations at 1.08 V were made again on the cells and benches of commit 2c70de6, with the slow corner added (`make crossings` now calibrates there too): `signoff sim benches/crossings.toml cal --corner C --samples 0` at each 1.08 V crossing and `signoff sim signoff/mistrim.toml cal --corner slow --samples 0`, then `headroom` at each one's high-range trim (`--at trim=N`). The cal bench now also loads codes 0 and 255 after each search and reads OUTA. The loop, step, comparator, dnl and xtalk runs and the calibrated step were not repeated.
+
+| corner | trim high, low | error high, low (row: 8 mV) | high range after calibration, code 0 and 255 | low range after calibration, code 0 and 255 | code 255 under VDD | gain at codes 0, 128, 255 (60 dB asked at code 255) |
+|---|---|---|---|---|---|---|
+| slow | 10, 11 | 0.39, 0.53 mV | 0.147, 0.955 V | 0.385, 0.634 V | 0.125 V | 104.7, 108.8, 100.1 dB |
+| fast_low_supply | 21, 20 | 2.33, 0.39 mV | 0.138, 0.987 V | 0.382, 0.636 V | 0.093 V | 63.4, 80.5, 75.4 dB |
+| fast_low_supply_wcs | 8, 7 | 0.47, 0.81 mV | 0.137, 0.983 V | 0.379, 0.631 V | 0.098 V | 64.2, 80.0, 74.6 dB |
+| typical_low_supply | 15, 16 | 3.08, 0.47 mV | 0.142, 0.962 V | 0.385, 0.637 V | 0.119 V | 96.4, 104.6, 93.8 dB |
+
+With no mismatch every trim lies at least 7 steps inside 0 to 31, where the four-bit trim ended at 0 in the low range at fast_low_supply_wcs. Buffer A keeps at least 74.6 dB of gain at the calibrated code 255. The high range's code 0 after calibration sits above 0.14 V at slow (0.147 V) and typical_low_supply (0.142 V), and its code 255 under 0.96 V at slow (0.955 V): the nominal ends are not wider than the span yet (signoff/pending, trim_range). Code 255 sits 93 and 98 mV under VDD at the two fast crossings, short of R14's 0.1 V.

@@ -75,11 +75,17 @@ Unless a line says otherwise, the figures come from one `.ci/run` in a clean clo
 | full-scale step, error at 1 us, rising and falling | high range, reset trim | 0.46, 0.35 mV | 0.75, 0.68 mV | 0.12, 0.42 mV | 1.5 mV | extracted, step |
 | full-scale step, error at 2 us, rising and falling | low range, reset trim | 0.043, 0.055 mV | 0.066, 0.078 mV | 0.025, 0.035 mV | 0.4 mV (stretch) | extracted, step |
 | error 1 us after a code step, whole circuit after calibration | supply ramp, search, then a code step | 0.147 LSB | 0.260 LSB | 0.157 LSB | 0.5 LSB | extracted, top |
-| calibration error toward 0.30 V | high range, 20 seeds | 3.15 mV | 3.24 mV | 4.08 mV | 8 mV | extracted, with the logic, cal |
-| error before calibration, at code 48 | same runs, largest | 57.3 mV | 36.8 mV | 82.7 mV | | extracted, with the logic, cal |
-| calibration error toward 0.45 V | low range, 20 seeds | 1.48 mV | 2.49 mV | 2.01 mV | 8 mV | extracted, with the logic, cal |
-| error before calibration, at code 64 | same runs, largest | 61.1 mV | 40.2 mV | 84.9 mV | | extracted, with the logic, cal |
-| trims reached by the search | high range, 20 seeds | 7 to 15 | 1 to 15 | 14 to 15 | | extracted, with the logic, cal |
+| calibration error toward 0.30 V | high range, 20 seeds (cal bench, 60 runs of `signoff sim` on commit 2c70de6) | 3.53 mV | 2.71 mV | 4.42 mV | 8 mV | extracted, with the logic, cal |
+| error before calibration, at code 48 | same runs, largest | 58.6 mV | 30.5 mV | 81.5 mV | | extracted, with the logic, cal |
+| calibration error toward 0.45 V | low range, same runs | 1.87 mV | 2.14 mV | 2.10 mV | 8 mV | extracted, with the logic, cal |
+| error before calibration, at code 64 | same runs, largest | 64.0 mV | 30.6 mV | 90.1 mV | | extracted, with the logic, cal |
+| trims reached by the search, high range | same runs | 10 to 23 | 5 to 16 | 16 to 29 | | extracted, with the logic, cal |
+| trims reached by the search, low range | same runs | 13 to 19 | 8 to 14 | 18 to 24 | | extracted, with the logic, cal |
+| steps from the trim reached to the nearer end of 0 to 31 | both ranges, same runs, smallest | 8 | 5 | 2 | 2 (project row) | extracted, with the logic, cal |
+| high range after calibration, code 0 | same runs, lowest to highest | 0.126 to 0.153 V | 0.131 to 0.159 V | 0.118 to 0.148 V | 0.14 V at most (project row, pending) | extracted, with the logic, cal |
+| high range after calibration, code 255 | same runs | 0.904 to 1.045 V | 0.891 to 1.018 V | 0.936 to 1.063 V | 0.96 V at least (project row, pending) | extracted, with the logic, cal |
+| low range after calibration, code 0 | same runs | 0.379 to 0.387 V | 0.379 to 0.387 V | 0.379 to 0.385 V | 0.39 V at most (project row) | extracted, with the logic, cal |
+| low range after calibration, code 255 | same runs | 0.629 to 0.644 V | 0.624 to 0.643 V | 0.631 to 0.650 V | 0.61 V at least (project row) | extracted, with the logic, cal |
 | crosstalk, settled shift of the other channel | dual mode, full-scale step, victim at codes 0 and 15 | 0.80 mV | 0.79 mV | 1.43 mV | 3 mV | extracted, xtalk |
 | buffer phase margin, high range | both channels, codes 0, 128, 255 | 82.4 deg | 92.0 deg | 73.3 deg | 50 deg | extracted, loop |
 | buffer phase margin, low range | same cases | 79.7 deg | 91.6 deg | 65.1 deg | 50 deg | extracted, loop |
@@ -92,6 +98,8 @@ Unless a line says otherwise, the figures come from one `.ci/run` in a clean clo
 | controller power | 4 MHz, default switching activity | 19.4 uW | | | | estimate from the flow's power report, flow |
 | bias start-up after the supply ramp | ramps of 100 us and 1 ms | 0 us | 0 us (also 20 seeds) | 0 us | 5 us | extracted, startup |
 | model against transistors, worst of 256 codes | 8-bit, high range, reset trim | 0.151 LSB | 0.208 LSB | 0.294 LSB | 1 LSB | model and extracted, model |
+
+The calibration lines come from 60 runs of the cal bench (`signoff sim signoff/mistrim.toml cal --corner tt,slow,fast --samples 20`) on the cells and benches of commit 2c70de6, with the five-bit trim (reset value 10). After each search the bench loads codes 0 and 255 and reads OUTA with the trim that the search left. The low range covers 0.40 to 0.60 V with at least 3 mV more than the 10 mV asked at every seed. The high range does not: its calibrated ends spread by the ratio error between (1 + R_f/R_g) VG and I_L R_f, which is not yet cut (signoff/pending: ratio_error, trim_range). None of these errors contains device noise (signoff/pending: calibration_noise).
 
 The supply-current bench runs at trim 15, the highest that the calibration reaches at tt, in both ranges, and adds the flow's power estimate of the controller (19.4 uW over 1.2 V) as a fixed current; the controller itself is not simulated there. The other lines of the table above still come from the CI run of commit cb27927, before the low range changed; the README gives the figures of the later CI run.
 
