@@ -57,7 +57,7 @@ calibration-slow: rtl model layout
 # the low range's DNL over the dnl row's 20 seeds at tt and slow (CI runs it at fast)
 dnl-low: rtl model layout
 	for corner in tt slow; do $(SIGNOFF) sim signoff/mistrim.toml dnl --corner $$corner \
-		--at low_range=1 --out build/dnl_low_$$corner; done
+		--at low_range=1 --at hold=1.25u --out build/dnl_low_$$corner; done
 
 comparator: layout
 	for corner in tt slow fast; do $(SIGNOFF) sim benches/sweeps.toml comparator --corner $$corner --samples 0 -j 1; done

@@ -253,9 +253,11 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - The supply current is taken at the reset trim and holds no controller current.
      - moderate
      - The supply bench runs dual mode with both channels stepping between codes 14 and 15,
-       in the high and in the low range, at trim 15 (the highest that the calibration reaches
-       at tt), with the flow's power estimate of the controller (16.2 uA) drawn from VDD. The
-       row takes the larger range.
+       in the high and in the low range, at the highest trim that the calibration reaches at
+       tt over its 20 seeds (23 with the five-bit trim), with the flow's power estimate of the
+       controller (22.2 uA) drawn from VDD. The row takes the larger range. At trim 23 the
+       current first came to 406.8 uA; the trim's nMOS reference now runs at 5 uA and the VG
+       regulator's standing current at 9.6 uA (note on the supply current at the highest trim).
      - Row ``supply_current`` (idd bench), which prints both ranges and 8-bit mode.
    * - R23
      - The low range divides I_L by four, so the buffer's share of its DNL grows four times,

@@ -111,8 +111,8 @@ The calibration errors in mV are |OUTA - VTGT|. The flow runs once and reads its
 the slow and fast corners itself, so those two columns hold setup and hold slack in ns. The
 last row is the ladder's own configuration, with the drawn ladder between bench sources. The
 start-up, switch-rail and drawn-ladder rows are the project's own. The flow's power report
-gives the controller 19.4 uW at 4 MHz with default switching activity, an estimate that the
-supply-current bench, which has no controller, does not hold.
+gave the controller 19.4 uW at 4 MHz with default switching activity in that run (26.65 uW
+with the five-bit trim), an estimate that the supply-current bench adds as a fixed current.
 
 The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`,
 made on the final cells. At ff, 1.08 V, 85 C with rppd and MIM at wcs the untrimmed
@@ -146,6 +146,26 @@ with sample 15 the worst at tt and slow. The new devices in the buffer, network 
 the order in which the kit's mismatch draws are handed out, so every seed's draw changed, and the
 buffer's share printed by the bench stays at 0.39, 0.48 and 0.70 LSB. Whether the rise is only
 that reshuffle or also the mirror's change was not looked into; the margin at slow is 0.03 LSB.
+
+### Five-bit trim
+
+The range trim now has five bits, I_T = IREF (48 + TRIM)/64 with every share built from one unit
+finger, and the reset value is 10 (note on the trim steps). In the clean-clone CI run of commit
+5f8dec6 (extracted ladder, other blocks schematic, 20 seeds at each corner) the searches ended at
+trims 10 to 23, 4 to 16 and 16 to 29 in the high range and 13 to 19, 8 to 14 and 18 to 24 in the
+low range at tt, slow and fast, so the trim stays at least 2 steps inside 0 to 31 (row
+`trim_margin`). The calibration errors were at most 3.18, 2.78 and 4.40 mV in the high range and
+1.85, 2.14 and 2.39 mV in the low range. After each search the cal bench loads codes 0 and 255:
+the low range then covers 0.379 to 0.651 V at every seed (rows `cal_code0_low` and
+`cal_code255_low`), while the high range's code 0 reaches 0.158 V and its code 255 falls to
+0.888 V at slow, so those two rows stand in `signoff/pending` behind the ratio error. The supply
+bench runs at trim 23, the highest that the calibration reaches at tt, with the controller's
+26.65 uW from the flow added as 22.2 uA: 388.1 uA in the high range, 396.1 uA in the low range
+and 344.7 uA in 8-bit mode, after the trim's nMOS reference went down to 5 uA and the VG
+regulator's standing current to 9.6 uA (note on the supply current at the highest trim). The
+low-range DNL runs hold each code 1.25 us since that change. In the same run the model agreed
+with the transistors within 0.163, 0.217 and 0.154 LSB at tt, slow and fast, and the search bench's 20 cases passed
+at each corner with the model's five fitted trim weights.
 
 ### Release run
 

@@ -75,33 +75,33 @@ Unless a line says otherwise, the figures come from one `.ci/run` in a clean clo
 | full-scale step, error at 1 us, rising and falling | high range, reset trim | 0.46, 0.35 mV | 0.75, 0.68 mV | 0.12, 0.42 mV | 1.5 mV | extracted, step |
 | full-scale step, error at 2 us, rising and falling | low range, reset trim | 0.043, 0.055 mV | 0.066, 0.078 mV | 0.025, 0.035 mV | 0.4 mV (stretch) | extracted, step |
 | error 1 us after a code step, whole circuit after calibration | supply ramp, search, then a code step | 0.147 LSB | 0.260 LSB | 0.157 LSB | 0.5 LSB | extracted, top |
-| calibration error toward 0.30 V | high range, 20 seeds (cal bench, 60 runs of `signoff sim` on commit 2c70de6) | 3.53 mV | 2.71 mV | 4.42 mV | 8 mV | extracted, with the logic, cal |
-| error before calibration, at code 48 | same runs, largest | 58.6 mV | 30.5 mV | 81.5 mV | | extracted, with the logic, cal |
-| calibration error toward 0.45 V | low range, same runs | 1.87 mV | 2.14 mV | 2.10 mV | 8 mV | extracted, with the logic, cal |
-| error before calibration, at code 64 | same runs, largest | 64.0 mV | 30.6 mV | 90.1 mV | | extracted, with the logic, cal |
-| trims reached by the search, high range | same runs | 10 to 23 | 5 to 16 | 16 to 29 | | extracted, with the logic, cal |
+| calibration error toward 0.30 V | high range, 20 seeds (cal bench, clean-clone CI run of commit 5f8dec6) | 3.18 mV | 2.78 mV | 4.40 mV | 8 mV | extracted, with the logic, cal |
+| error before calibration, at code 48 | same runs, largest | 58.4 mV | 30.2 mV | 81.5 mV | | extracted, with the logic, cal |
+| calibration error toward 0.45 V | low range, same runs | 1.85 mV | 2.14 mV | 2.39 mV | 8 mV | extracted, with the logic, cal |
+| error before calibration, at code 64 | same runs, largest | 63.3 mV | 30.7 mV | 89.7 mV | | extracted, with the logic, cal |
+| trims reached by the search, high range | same runs | 10 to 23 | 4 to 16 | 16 to 29 | | extracted, with the logic, cal |
 | trims reached by the search, low range | same runs | 13 to 19 | 8 to 14 | 18 to 24 | | extracted, with the logic, cal |
-| steps from the trim reached to the nearer end of 0 to 31 | both ranges, same runs, smallest | 8 | 5 | 2 | 2 (project row) | extracted, with the logic, cal |
-| high range after calibration, code 0 | same runs, lowest to highest | 0.126 to 0.153 V | 0.131 to 0.159 V | 0.118 to 0.148 V | 0.14 V at most (project row, pending) | extracted, with the logic, cal |
-| high range after calibration, code 255 | same runs | 0.904 to 1.045 V | 0.891 to 1.018 V | 0.936 to 1.063 V | 0.96 V at least (project row, pending) | extracted, with the logic, cal |
-| low range after calibration, code 0 | same runs | 0.379 to 0.387 V | 0.379 to 0.387 V | 0.379 to 0.385 V | 0.39 V at most (project row) | extracted, with the logic, cal |
-| low range after calibration, code 255 | same runs | 0.629 to 0.644 V | 0.624 to 0.643 V | 0.631 to 0.650 V | 0.61 V at least (project row) | extracted, with the logic, cal |
+| steps from the trim reached to the nearer end of 0 to 31 | both ranges, same runs, smallest | 8 | 4 | 2 | 2 (project row) | extracted, with the logic, cal |
+| high range after calibration, code 0 | same runs, lowest to highest | 0.126 to 0.154 V | 0.131 to 0.158 V | 0.118 to 0.148 V | 0.14 V at most (project row, pending) | extracted, with the logic, cal |
+| high range after calibration, code 255 | same runs | 0.916 to 1.047 V | 0.888 to 1.019 V | 0.933 to 1.065 V | 0.96 V at least (project row, pending) | extracted, with the logic, cal |
+| low range after calibration, code 0 | same runs | 0.379 to 0.387 V | 0.381 to 0.386 V | 0.379 to 0.386 V | 0.39 V at most (project row) | extracted, with the logic, cal |
+| low range after calibration, code 255 | same runs | 0.628 to 0.645 V | 0.621 to 0.644 V | 0.629 to 0.651 V | 0.61 V at least (project row) | extracted, with the logic, cal |
 | crosstalk, settled shift of the other channel | dual mode, full-scale step, victim at codes 0 and 15 | 0.80 mV | 0.79 mV | 1.43 mV | 3 mV | extracted, xtalk |
 | buffer phase margin, high range | both channels, codes 0, 128, 255 | 82.4 deg | 92.0 deg | 73.3 deg | 50 deg | extracted, loop |
 | buffer phase margin, low range | same cases | 79.7 deg | 91.6 deg | 65.1 deg | 50 deg | extracted, loop |
 | VG regulator phase margin | with the ladder buses | 65.7 deg | 68.1 deg | 62.9 deg | 50 deg | extracted, loop |
-| supply current | dual mode, both channels stepping 14 to 15 at 1 MHz, comparator clocked, trim 15, controller estimate 16.2 uA added; high, low range (CI run of ea7da82) | 376.5, 379.9 uA | | | 400 uA | extracted, idd |
-| supply current | 8-bit mode, same bench (CI run of ea7da82) | 334.9 uA | | | | extracted, idd |
+| supply current | dual mode, both channels stepping 14 to 15 at 1 MHz, comparator clocked, trim 23, controller estimate 22.2 uA added; high, low range (CI run of 5f8dec6) | 388.1, 396.1 uA | | | 400 uA | extracted, idd |
+| supply current | 8-bit mode, same bench (CI run of 5f8dec6) | 344.7 uA | | | | extracted, idd |
 | largest DNL, low range, own LSB | 8-bit, untrimmed, 20 seeds, no step backwards (tt, slow: make dnl-low on the tree of 0c2882a; fast: CI run of ea7da82) | 0.625 LSB | 0.771 LSB | 0.671 LSB | 0.8 LSB (fast, row) | extracted, dnl |
 | largest INL, low range, own LSB | same runs | 1.49 LSB | 1.87 LSB | 1.42 LSB | | extracted, dnl |
 | range change while running, recovery within half an LSB of the new range | codes 0 and 255, both directions (range_change, signoff sim at tt on the tree of ea7da82) | 0.63 us | | | | extracted, range_change |
-| controller power | 4 MHz, default switching activity | 19.4 uW | | | | estimate from the flow's power report, flow |
+| controller power | 4 MHz, default switching activity (CI run of 5f8dec6) | 26.65 uW | | | | estimate from the flow's power report, flow |
 | bias start-up after the supply ramp | ramps of 100 us and 1 ms | 0 us | 0 us (also 20 seeds) | 0 us | 5 us | extracted, startup |
 | model against transistors, worst of 256 codes | 8-bit, high range, reset trim | 0.151 LSB | 0.208 LSB | 0.294 LSB | 1 LSB | model and extracted, model |
 
-The calibration lines come from 60 runs of the cal bench (`signoff sim signoff/mistrim.toml cal --corner tt,slow,fast --samples 20`) on the cells and benches of commit 2c70de6, with the five-bit trim (reset value 10). After each search the bench loads codes 0 and 255 and reads OUTA with the trim that the search left. The low range covers 0.40 to 0.60 V with at least 3 mV more than the 10 mV asked at every seed. The high range does not: its calibrated ends spread by the ratio error between (1 + R_f/R_g) VG and I_L R_f, which is not yet cut (signoff/pending: ratio_error, trim_range). None of these errors contains device noise (signoff/pending: calibration_noise).
+The calibration lines come from the 60 runs of the cal bench in the clean-clone CI run of commit 5f8dec6, with the five-bit trim (reset value 10). After each search the bench loads codes 0 and 255 and reads OUTA with the trim that the search left. The low range covers 0.40 to 0.60 V with at least 2.9 mV more than the 10 mV asked at every seed. The high range does not: its calibrated ends spread by the ratio error between (1 + R_f/R_g) VG and I_L R_f, which is not yet cut (signoff/pending: ratio_error, trim_range). None of these errors contains device noise (signoff/pending: calibration_noise).
 
-The supply-current bench runs at trim 15, the highest that the calibration reaches at tt, in both ranges, and adds the flow's power estimate of the controller (19.4 uW over 1.2 V) as a fixed current; the controller itself is not simulated there. The other lines of the table above still come from the CI run of commit cb27927, before the low range changed; the README gives the figures of the later CI run.
+The supply-current bench runs at trim 23, the highest that the calibration reaches at tt over 20 seeds, in both ranges, and adds the flow's power estimate of the controller (26.65 uW over 1.2 V) as a fixed current; the controller itself is not simulated there. The other lines of the table above still come from the CI run of commit cb27927, before the low range changed; the README gives the figures of the later CI run.
 
 Further runs with no mismatch on the same cells, made on a copy of commit cb27927 after the CI run (extracted ladder), with `signoff sim signoff/mistrim.toml cal --corner C --samples 0`, then `signoff sim benches/sweeps.toml step_calibrated --corner C --samples 0 --at trim_high=N --at trim_low=M` at the trims of that run, the commands of `make dnl-low`, `make comparator` and `make noise`, and the dnl bench with `--samples 0` at tt (the step_calibrated entry of `benches/sweeps.toml` was added after the CI run):
 
@@ -147,7 +147,7 @@ The drawn ladder core, 203.7 um by 414.0 um (`layout/plot.py`).
 
 ## Behavioural model
 
-`model/` holds the Verilog-A model of channel A (the ladder as a network of unit conductances, the buffer with its feedback network, the comparator, and the mirror's trim and range), compiled with OpenVAF. The block runs and the fit are in `mistrim/model_runs.py`. The `model` bench fits the model at each corner in the same run and compares it with the transistors over all 256 codes, and the search bench fits it the same way before it runs the controller against it (notes on the model and on the search bench). Fitted at tt, the buffer's gain is 103 dB, its bandwidth in the feedback network 1.15 MHz and its output range 0.032 to 1.183 V (`signoff sim signoff/mistrim.toml model --corner tt`, schematic blocks). The trim bits deliver 0.80, 1.41, 2.74 and 5.81 steps of 1/64 at tt against 1, 2, 4 and 8 drawn, and 0.46, 1.01, 2.25 and 5.20 at slow (search bench, tt and slow), so the trim spans about 11 and 9 of the 15 drawn steps.
+`model/` holds the Verilog-A model of channel A (the ladder as a network of unit conductances, the buffer with its feedback network, the comparator, and the mirror's trim and range), compiled with OpenVAF. The block runs and the fit are in `mistrim/model_runs.py`. The `model` bench fits the model at each corner in the same run and compares it with the transistors over all 256 codes, and the search bench fits it the same way before it runs the controller against it (notes on the model and on the search bench). Fitted at tt, the buffer's gain is 103 dB, its bandwidth in the feedback network 1.15 MHz and its output range 0.032 to 1.183 V (`signoff sim signoff/mistrim.toml model --corner tt`, schematic blocks). The five trim bits deliver 0.99, 1.97, 3.94, 7.85 and 15.70 steps of 1/64 at tt against 1, 2, 4, 8 and 16 drawn, 1.00, 2.00, 3.96, 7.84 and 15.68 at slow and 0.97, 1.95, 3.91, 7.83 and 15.66 at fast (the mirror's block runs of the model bench, CI run of 5f8dec6), so the smallest step is 0.95, 0.88 and 1.00 of a step and the trim spans 30.3 to 30.5 of its 31 drawn steps.
 
 ## Not covered
 

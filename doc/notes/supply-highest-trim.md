@@ -12,3 +12,7 @@ At trim 23, with the new controller estimate, the supply bench gave 398.7 uA in 
 ## Fix
 
 The second attempt. The supply bench runs at trim 23 with the controller at 22.2 uA (26.65 uW over 1.2 V).
+
+## Consequence for the low-range DNL bench
+
+With the standing current at 9.6 uA the VG regulator recovers a little more slowly from the dump steps of the staircase. In the clean-clone CI run of commit 5f8dec6, six of the 20 low-range DNL runs at fast were still moving by 0.100 to 0.109 mV when read 1 us after each code edge, over the bench's 0.1 mV, so the rows dnl_low and dnl_low_backward had no figure. Seeds 1 and 2 held 1.25 us gave 0.036 and 0.040 mV, and 1.5 us gave 0.017 and 0.019 mV. The low-range rows now hold each code 1.25 us; the bench's threshold is unchanged.
