@@ -274,9 +274,9 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - The calibration rows see no noise, while ``.noise`` puts 2.4 to 3.2 mV at 3 sigma at
        OUTA and the comparator.
      - serious
-     - A seeded noise source in series with the cal bench's VTGT source. Not built: with the
-       error without noise printed beside it, the bench would run each search twice, and its
-       140 CPU minutes in CI would grow to about 280, which puts CI past its 60 minutes.
+     - A seeded noise source in series with the cal bench's VTGT source. Not built yet. With
+       the error without noise printed beside it the bench would run each search twice, about
+       103 more CPU minutes, which would bring CI from 42 to about 55 minutes.
      - None yet. Row ``calibration_noise`` of the pending list.
    * - R25
      - A one-point calibration multiplies the ratio error between (1 + R_f/R_g) VG and

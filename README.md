@@ -262,33 +262,34 @@ model, and `make flow` takes the controller through the stock flow into `build/f
 
 ## Run times
 
-The last CI run (`.ci/run` in a clean clone of commit ea7da82 beside the shared documents, with
-an empty HOME, on this machine's 8 cores) took 2801 s and exited with 0. The ladder's
+The last CI run (`.ci/run` in a clean clone of commit ec442a9 beside the shared documents, with
+an empty HOME, on this machine's 8 cores) took 2543 s and exited with 0. The ladder's
 configuration gave SIGNOFF PASS. The main configuration gave SIGNOFF OPEN: the lock check
-passed, the spec check passed all 27 items in 2244 s, and the fault check caught three of its
-five faults in 533 s, the two listed driver faults being the ones it did not catch. The 72
+passed, the spec check passed 30 of its 32 items in 2009 s, the two others being the pending
+rows on the high range's codes 0 and 255 after calibration, and the fault check caught three of
+its five faults in 515 s, the two listed driver faults being the ones it did not catch. The 72
 Python tests and both Icarus testbenches passed.
 
 CPU minutes of each bench in that run, each run taken as the newest file in its run folder less
-the oldest.
+the oldest (links left out).
 
 | bench | runs | CPU minutes | minutes a run |
 |---|---|---|---|
-| dnl (60 high range, 20 low range at fast) | 80 | 116.6 | 1.46 |
-| cal | 60 | 105.7 | 1.76 |
-| startup | 23 | 16.5 | 0.72 |
-| loop | 3 | 10.4 | 3.48 |
-| xtalk (both ranges) | 3 | 9.2 | 3.06 |
-| top | 3 | 8.2 | 2.73 |
-| model_inl | 3 | 6.6 | 2.19 |
-| model | 3 | 6.5 | 2.15 |
-| swrail_loop | 3 | 4.7 | 1.57 |
-| idd (both ranges and 8-bit mode) | 1 | 4.3 | 4.33 |
-| step | 3 | 3.1 | 1.03 |
-| search_tb | 3 | 3.0 | 0.99 |
-| flow | 1 | 1.5 | 1.51 |
+| cal (both ranges, codes 0 and 255 after each search) | 60 | 103.1 | 1.72 |
+| dnl (60 high range, 20 low range at fast) | 80 | 94.4 | 1.18 |
+| startup | 23 | 14.6 | 0.63 |
+| loop | 3 | 8.3 | 2.76 |
+| xtalk (both ranges) | 3 | 7.8 | 2.61 |
+| model_inl | 3 | 7.3 | 2.42 |
+| top | 3 | 6.0 | 2.01 |
+| model | 3 | 6.0 | 2.00 |
+| swrail_loop | 3 | 4.4 | 1.47 |
+| search_tb | 3 | 4.2 | 1.39 |
+| idd (both ranges and 8-bit mode) | 1 | 3.9 | 3.88 |
+| flow | 1 | 3.0 | 3.01 |
+| step | 3 | 2.3 | 0.76 |
 | reset_tb | 1 | 0.0 | 0.01 |
-| all | 191 | 296.3 | |
+| all | 190 | 265.3 | |
 
 The fault check runs each fault's row at the three corners, two at a time for each fault. Its
 longest pole is the Miller fault's loop bench at tt and then fast.
