@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all model gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings flow clean
+.PHONY: all model gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings calibrated-steps flow clean
 
 all: rtl model gmid layout
 
@@ -96,6 +96,16 @@ crossings: rtl layout
 		run headroom.$${corner}_cal headroom --corner $$corner --at trim=$$high; \
 	done; \
 	exit $$status
+
+# host steps to and from code 255 after calibration over 20 seeds, at the 1.08 V corners that
+# CI does not run (CI runs fast_low_supply)
+CALIBRATED_STEPS := fast_low_supply_wcs typical_low_supply slow
+
+calibrated-steps: rtl layout
+	@status=0; for corner in $(CALIBRATED_STEPS); do \
+		$(SIGNOFF) sim benches/crossings.toml cal_step --corner $$corner \
+			--out build/calibrated_steps/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -108,8 +108,9 @@ xload_dec dec 0 cparasitic c=5f
 set num_threads=1
 save v(outa) v(vtgt) v(code7_pin) v(code0_pin) v(cal_done) v(cal_err) v(busy)
 + v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* time step capped at 20 ns, as in the calibration bench
-tran 2n 43.1u 0 20n
+* time step capped at 20 ns, as in the calibration bench; a 1 ns print step, because with 2 ns
+* one seed at slow stopped at a controller output edge (note on the calibration bench's time step)
+tran 1n 43.1u 0 20n
 
 * SEARCH
 * A measure that fails keeps its old value, so each one starts from a mark that is checked.

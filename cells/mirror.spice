@@ -95,8 +95,11 @@ XSBL BSUM MODE ILB VSS sg13_lv_nmos w=2u l=0.13u           ; steering pair, equa
 XSBG BSUM MODEN VG VSS sg13_lv_nmos w=2u l=0.13u
 
 * VG REFERENCE CURRENT
-* 5 uA, trimmed with the ladders so that VG tracks them
-XMV VX PT VDD VDD sg13_lv_pmos w=16u l=2u ng=2             ; half the reference
+* 5 uA, trimmed with the ladders so that VG tracks them. Two devices of the ladder sources'
+* length in series give four times the area at the same ratio, because a single 4 um device
+* moved the ratio to the ladder current by 1.2 % between corners against 0.3 % for the stack.
+XMV VX PT VM VDD sg13_lv_pmos w=32u l=2u ng=4              ; upper half of the stack
+XMVS VM PT VDD VDD sg13_lv_pmos w=32u l=2u ng=4            ; 128 um2 in all, a quarter of the single device's mismatch variance
 XMVC IVG PC VX VDD sg13_lv_pmos w=16u l=0.5u ng=2          ; cascode at the source's width
 
 * BIAS CURRENTS

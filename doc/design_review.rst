@@ -282,7 +282,13 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - A one-point calibration multiplies the ratio error between (1 + R_f/R_g) VG and
        I_L R_f, about 30 mV sigma at code 255.
      - serious
-     - The ratio error budgeted at 0.2 % sigma. Not built yet. The cal bench's reads of codes
-       0 and 255 after each search show it: over 20 seeds code 255 of the high range spans
-       0.89 to 1.02 V at slow.
+     - The ratio error budgeted at 0.2 % sigma. Built in part: the VG regulator's offset is
+       0.39 to 0.44 mV sigma and the VG reference source is a stacked pair of four times the
+       area (note on settling after calibration). The rest of the budget is not met.
      - Rows ``cal_code0_high`` and ``cal_code255_high`` (pending), and the pending list.
+   * - R26
+     - At ff, 1.08 V, 85 C, high-trim seeds put code 255 22 mV under VDD; steps to and
+       from it missed 0.5 LSB (1.14 LSB).
+     - serious
+     - Lower-offset VG regulator, stacked VG source, wider output pMOS.
+     - ``settle_calibrated`` (``signoff/fast_low_supply.toml``); ``make calibrated-steps``.

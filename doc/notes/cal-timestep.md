@@ -22,3 +22,13 @@ Runs made to find the cause, each from the failed run's own deck cut short after
 - A 20 ns cap on the time step in place of 50 ns passed slow seeds 2 and 12 and fast seed 10.
 
 Fix: the bench caps the time step at 20 ns, as the model's comparator block run does since it met the same stop. The clamp diode and the strobe wiring are as before.
+
+## Stop in the calibrated-step bench at slow
+
+The `cal_step` bench (host steps after the high-range search) stopped at slow, seed 20, with "Timestep too small" (2.5e-20 s) at 20.357 us, where the controller's outputs change, and ngspice again named the IREF clamp diode. The bench had the calibration bench's `tran 2n 43.1u 0 20n`. The failed run's own deck, run again:
+
+- as it was: stopped at 20.357 us (57 s);
+- with the step cap at 10 ns: passed, 0.308 LSB, 106 s;
+- with a print step of 1 ns and the 20 ns cap: passed, 0.296 LSB, 85 s.
+
+On seed 19 at slow, which passed before, the 1 ns print step gave 0.1622 LSB against 0.1621 LSB and took 84 s against 80 s. Fix: the bench runs `tran 1n 43.1u 0 20n`.
