@@ -175,10 +175,10 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - serious
      - The gate current is cancelled (R9 to R11). Calibrated code 255 must stay 0.1 V
        under VDD at 1.08 V.
-     - The step and headroom benches at the calibrated trim at tt and 1.08 V, outside CI
-       (``make crossings``, recorded in the note on the crossings): 0.115 V of headroom.
-       At ff, 1.08 V, 85 C with rppd and MIM at wcs the calibrated code 255 sits only
-       94 mV under VDD, which stands in the pending list.
+     - The step and headroom benches at the calibrated trim at each corner with a 1.08 V
+       supply, outside CI (``make crossings``, recorded in the note on the crossings): 102
+       to 120 mV of headroom with no mismatch. Over 20 seeds (``cal_step``) the worst seed
+       has 60 to 80 mV, which stands in the pending list.
    * - R15
      - The supply bench toggled the channels in antiphase between codes 0 and 15. Both
        stepping 14 to 15 drew 397.6 uA at tt.

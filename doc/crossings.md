@@ -1,6 +1,8 @@
 # Crossings of the supply and temperature ranges
 
-CI judges MISTRIM at three corners, each of which ties the process to one end of the supply and temperature ranges. The specification allows 1.08 to 1.32 V and -20 to 85 C in any combination, so we ran each block's shortest bench once more at the crossings below, outside CI. Every figure comes from the drawn ladder, extracted with capacitance only, and every other block as a schematic, with no mismatch. The runs were made on the cells of commit c6884f3 (the buffer's output pMOS back at 0.5 um) with the benches of commit 0751350. The comparator at fast_low_supply was run again on commit 197ed3f, after a mend to its bench (below).
+CI judges MISTRIM at three corners, each of which ties the process to one end of the supply and temperature ranges. The specification allows 1.08 to 1.32 V and -20 to 85 C in any combination, so each block's shortest bench runs once more at the crossings below, outside CI, and the host steps after calibration run over 20 mismatch seeds at every corner with a 1.08 V supply.
+
+Every figure here was made on the cells and benches of commit 3eb5cc6, with the drawn ladder extracted with capacitance only and every other block as a schematic. The runs of `make crossings` have no mismatch. The calibrated-step runs have the kit's mismatch over 20 seeds: those at fast_low_supply are the row `settle_calibrated` of the clean-clone CI run of commit 3eb5cc6, and the others are the runs of `make calibrated-steps` on the same commit.
 
 | crossing | process | VDD | temperature | rppd and MIM |
 |---|---|---|---|---|
@@ -9,93 +11,80 @@ CI judges MISTRIM at three corners, each of which ties the process to one end of
 | typical_low_supply | tt | 1.08 V | 27 C | typical |
 | slow_high_supply | ss | 1.32 V | -20 C | bcs |
 
-The corners are defined in `benches/crossings.toml`, which includes the locked limits, so `signoff sim` judges the rows whose figures a bench prints. HBTs are not used, so their corner follows the passives. `make crossings` runs every bench below one at a time and leaves each run's log and deck in `build/crossings/NAME/`, where NAME is the bench and the crossing. We ran the same commands four at a time, each with its own `--out`, in about 25 minutes.
+The corners are defined in `benches/crossings.toml`, which includes the locked limits, so `signoff sim` judges the rows whose figures a bench prints. HBTs are not used, so their corner follows the passives. `make crossings` runs every bench below one at a time and leaves each run's log and deck in `build/crossings/NAME/`, where NAME is the bench and the crossing; the runs here were the same commands, eight at a time, each with its own `--out`. `make calibrated-steps` runs the `cal_step` bench at fast_low_supply_wcs, typical_low_supply and slow into `build/calibrated_steps/`; the runs here were the same bench at the three corners in one `signoff sim` call.
 
 ## Benches
 
 - `loop` covers the buffers in both ranges and both channels, fbnet and the VG regulator, with the mirror, drivers and ladder at their operating points.
-- `step` covers the ladder, drivers, mirror and buffer A in a full-scale step at the reset trim.
+- `step` covers the ladder, drivers, mirror and buffer A in a full-scale step at the reset trim, in both ranges.
 - `comparator` covers the comparator, with VIN behind a real buffer and feedback network.
-- `dnl` and `xtalk` are the CI benches of the DNL and crosstalk rows, run at the two extreme crossings with no mismatch.
-- `cal` gives the calibrated trim of each range (`--samples 0`), at each 1.08 V crossing.
+- `dnl` and `xtalk` are the CI benches of the DNL and crosstalk rows, run at the two extreme crossings with no mismatch; `xtalk` runs both channels in the high range and then both in the low range.
+- `cal` gives the calibrated trim of each range (`--samples 0`), at each corner with a 1.08 V supply, the slow corner among them.
 - `step_calibrated` is the step bench at the trims of that cal run, and prints the distance from code 255 to VDD.
 - `headroom` puts buffer A at codes 0, 64, 128, 192 and 250 to 255 (8-bit mode, high range) at the trim given by `--at trim=N`. It prints the distance from code 255 to VDD, the buffer's own DC gain at codes 0, 128 and 255, and the error of each of the top five steps against the mean LSB of codes 64 to 192.
+- `cal_step` runs the high-range search with the controller through d_cosim and then host codes 0, 255, 0 and 255, each held 4 us, and gives the worst error 1 us after a step to or from code 255 in LSB of the calibrated range.
 
 ## Results
 
-Limits marked "row" are locked rows of the specification. The others come from the plan's budgets, the comparator's own note or a design-review finding.
+Limits marked "row" are locked rows of the specification or rows of the project's own configurations. The others come from the plan's budgets, the comparator's own note or a design-review finding.
 
-**Loop, step, dnl and xtalk** (reset trim)
+**Loop, step, dnl and xtalk** (reset trim, no mismatch)
 
-| crossing | pm high, low, VG (row: 50 deg) | step rise, fall at 1 us (row: 1.5 mV) | low-range step (stretch: 0.4 mV) | code 0, code 255 | dnl, inl (row: 0.8 LSB) | crosstalk (row: 3 mV) |
-|---|---|---|---|---|---|---|
-| fast_low_supply | 72.5, 64.5, 62.7 | 0.10, 0.70 mV | 0.036 mV | 0.113, 0.825 V | | |
-| fast_low_supply_wcs | 84.6, 82.1, 66.7 | **2.20**, 0.14 mV | 0.066 mV | 0.141, 1.010 V | 0.070, 0.096 LSB | 1.50 mV |
-| typical_low_supply | 82.0, 79.3, 65.7 | 0.49, 0.35 mV | 0.057 mV | 0.128, 0.867 V | | |
-| slow_high_supply | 78.2, 75.2, 63.9 | 0.24, 0.28 mV | 0.040 mV | 0.110, 0.744 V | 0.090, 0.214 LSB | 0.50 mV |
+| crossing | pm high, low, VG (row: 50 deg) | step rise, fall at 1 us (row: 1.5 mV) | low-range step rise, fall (stretch: 0.4 mV) | high range code 0, code 255 | low range code 0, code 255 | dnl, inl (row: 0.8 LSB) | crosstalk high, low (row: 3 mV) |
+|---|---|---|---|---|---|---|---|
+| fast_low_supply | 70.1, 59.6, 56.2 | 0.09, 0.57 mV | 0.010, 0.017 mV | 0.122, 0.836 V | 0.330, 0.546 V | | |
+| fast_low_supply_wcs | 83.1, 75.9, 63.6 | **1.73**, 1.07 mV | 0.008, 0.018 mV | 0.150, 1.022 V | 0.404, 0.668 V | 0.167, 0.170 LSB | 0.57, 0.42 mV |
+| typical_low_supply | 80.9, 73.6, 62.4 | 0.15, 0.11 mV | 0.016, 0.022 mV | 0.130, 0.884 V | 0.349, 0.577 V | | |
+| slow_high_supply | 77.2, 68.9, 59.9 | 0.14, 0.18 mV | 0.014, 0.018 mV | 0.112, 0.775 V | 0.305, 0.506 V | 0.090, 0.209 LSB | 0.12, 0.08 mV |
 
-The dnl runs give a buffer share of 0.091 LSB at fast_low_supply_wcs and 0.008 LSB at slow_high_supply, and every output held within 0.08 mV over its last microsecond.
+The dnl runs have no step backwards, give a buffer share of 0.22 LSB at fast_low_supply_wcs and 0.009 LSB at slow_high_supply, and every output held within 0.09 mV over its last microsecond.
 
 **Comparator**
 
 | crossing | decision errors | delay (note: 100 ns) | kick | offset at 0.30 V, 0.45 V (budget: 1.5 mV) |
 |---|---|---|---|---|
-| fast_low_supply | 0 | 71.4 ns | 1.28 mV | -0.78, -0.72 mV |
-| fast_low_supply_wcs | 0 | 72.1 ns | 1.28 mV | -0.84, -0.78 mV |
-| typical_low_supply | 0 | 66.0 ns | 1.08 mV | -0.59, -0.47 mV |
-| slow_high_supply | 0 | 37.7 ns | 1.76 mV | -0.47, -0.47 mV |
+| fast_low_supply | 0 | 60.4 ns | 1.27 mV | -0.78, -0.53 mV |
+| fast_low_supply_wcs | 0 | 62.4 ns | 1.28 mV | -0.84, -0.59 mV |
+| typical_low_supply | 0 | 54.4 ns | 1.05 mV | -0.53, -0.28 mV |
+| slow_high_supply | 0 | 36.4 ns | 1.55 mV | -0.41, -0.09 mV |
 
 The offsets come with no mismatch, so they hold the kickback imbalance between OUTA and VTGT and little else.
 
-**Calibration and the calibrated step**
+**Calibration and the calibrated step** (no mismatch)
 
-| crossing | trim, code high | trim, code low | error high, low (row: 8 mV) | error before | code 255 under VDD (R14: 0.1 V) | step rise, fall (row: 1.5 mV) |
-|---|---|---|---|---|---|---|
-| fast_low_supply | 15, 51 | 15, 67 | 2.78, 0.37 mV | 52.9, 64.8 mV | 0.124 V | 0.18, 0.76 mV |
-| fast_low_supply_wcs | 2, 48 | 0, 67 | 2.74, 1.04 mV | 4.4, 22.1 mV | **0.094 V** | 0.31, 0.12 mV |
-| typical_low_supply | 13, 48 | 12, 65 | 2.41, 0.90 mV | 32.8, 42.3 mV | 0.115 V | 0.64, 0.42 mV |
+| corner | trim, code high | trim, code low | error high, low (row: 8 mV) | error before, high and low | high range code 0, code 255 | code 255 under VDD (R14: 0.1 V) | step rise, fall (row: 1.5 mV) |
+|---|---|---|---|---|---|---|---|
+| slow | 12, 47 | 12, 64 | 1.95, 0.39 mV | 9.0, 15.4 mV | 0.144, 0.978 V | 0.102 V | 0.39, 0.84 mV |
+| fast_low_supply | 19, 48 | 19, 69 | 2.45, 1.02 mV | 43.3, 65.4 mV | 0.142, 0.965 V | 0.115 V | 0.13, 0.33 mV |
+| fast_low_supply_wcs | 7, 48 | 7, 67 | 2.10, 0.80 mV | 14.4, 20.6 mV | 0.141, 0.969 V | 0.111 V | 0.12, 1.01 mV |
+| typical_low_supply | 15, 49 | 16, 65 | 0.81, 0.92 mV | 28.0, 43.7 mV | 0.142, 0.960 V | 0.120 V | 0.21, 0.07 mV |
+
+After calibration the low range spans 0.381 to 0.631 V or more at each of these corners (rows `cal_code0_low` and `cal_code255_low`: 0.39 V at most and 0.61 V at least).
 
 **Buffer A's DC gain** (headroom bench; plan budget 80 dB)
 
-| crossing | trim | gain at codes 0, 128, 255 | top five steps, worst error |
-|---|---|---|---|
-| fast_low_supply | 15 | 62.7, 80.0, 78.6 dB | 0.045 LSB |
-| fast_low_supply_wcs | 4 | 64.6, 80.4, 72.2 dB | 0.047 LSB |
-| fast_low_supply_wcs | 2 | 64.2, 80.1, 74.2 dB | 0.045 LSB |
-| typical_low_supply | 13 | 96.4, 104.6, 93.1 dB | 0.070 LSB |
+| corner | trim | gain at codes 0, 128, 255 | code 255 under VDD | top five steps, worst error |
+|---|---|---|---|---|
+| fast_low_supply_wcs | 10 (reset) | 59.8, 72.9, 60.6 dB | 0.059 V | 0.030 LSB |
+| slow | 12 | 105.8, 110.3, 100.9 dB | 0.102 V | 0.085 LSB |
+| fast_low_supply | 19 | 58.2, 72.4, 69.2 dB | 0.115 V | 0.020 LSB |
+| fast_low_supply_wcs | 7 | 58.8, 72.4, 67.9 dB | 0.111 V | 0.007 LSB |
+| typical_low_supply | 15 | 90.2, 102.7, 97.9 dB | 0.120 V | 0.067 LSB |
+
+**Host steps after calibration** (`cal_step`, 20 mismatch seeds, 8-bit high range)
+
+| corner | trims reached | code 255, lowest to highest | least headroom under VDD | worst error 1 us after a step to or from code 255 (row: 0.5 LSB) | largest drift over the last microsecond (row: 0.1 LSB) |
+|---|---|---|---|---|---|
+| fast_low_supply (CI run) | 17 to 23 | 0.937 to 1.004 V | 76 mV | 0.227 LSB | 0.016 LSB |
+| fast_low_supply_wcs | 5 to 10 | 0.948 to 1.007 V | 73 mV | 0.386 LSB | 0.021 LSB |
+| typical_low_supply | 13 to 19 | 0.944 to 1.000 V | 80 mV | 0.070 LSB | 0.019 LSB |
+| slow | 9 to 16 | 0.937 to 1.020 V | 60 mV | 0.400 LSB | 0.025 LSB |
 
 ## Findings
 
-- The first run of these crossings on the final cells, with the output pMOS at 1 um, missed the settling row after calibration at both fast crossings (2.71 mV rising at fast_low_supply_wcs, 1.79 mV falling at fast_low_supply) and gave 7.38 mV at the reset trim at fast_low_supply_wcs. The output pMOS went back to 0.5 um (note on the output pMOS length), and every calibrated step now settles within 0.76 mV.
-- The untrimmed step at fast_low_supply_wcs still misses, 2.20 mV on the rising edge. Code 255 sits at 1.010 V there, 70 mV under VDD, and the output stage leaves saturation near the top of the step. After calibration the trim falls to 2 and the same step settles within 0.31 mV, so the miss is confined to the reset trim at this crossing.
-- The calibrated code 255 sits 94 mV under VDD at fast_low_supply_wcs, 6 mV short of R14's 0.1 V. The step there still settles within 0.31 mV.
-- Buffer A's DC gain is under the plan's 80 dB at code 0 at both fast crossings (62.7 to 64.6 dB) and at code 255 (72 to 79 dB). The gain is lowest at code 0, not at code 255, so the shortfall is not only a matter of headroom. The top five steps lie within 0.05 LSB of the mean LSB, and the DNL with no mismatch at fast_low_supply_wcs is 0.070 LSB, so the shortfall shows in neither.
-- The comparator bench counted a decision of -1.9 mV on DEC at fast_low_supply as a measure that had not run, because its marker was -1, and exited with an error. The marker is now 1e30 (note on the bench checks), and the rerun gave no failure.
+- The untrimmed full-scale step at fast_low_supply_wcs misses, 1.73 mV on the rising edge. Code 255 sits at 1.022 V there, 59 mV under VDD, and the output stage's gain at code 255 is down to 60.6 dB. After calibration the trim falls to 7, code 255 sits 111 mV under VDD and the same step settles within 1.01 mV, so the miss is confined to the reset trim at this crossing.
+- With no mismatch the calibrated code 255 sits at least 102 mV under VDD at every corner with a 1.08 V supply. Over the 20 seeds of the calibrated-step runs the worst seed of each corner comes to 60 to 80 mV under VDD (last table), short of R14's 0.1 V, and every seed's steps to and from code 255 still settle within the 0.5 LSB of the row, the worst 0.400 LSB at slow on the falling step.
+- Buffer A's DC gain is under the plan's 80 dB at both fast crossings at every code read (58.2 to 72.9 dB). The gain is lowest at code 0, not at code 255, so the shortfall is not only a matter of headroom; the 72 um output pMOS costs gain at ff (note on settling after calibration). The top five steps lie within 0.03 LSB of the mean LSB, and the DNL with no mismatch at fast_low_supply_wcs is 0.167 LSB, against 0.8 LSB.
+- The VG regulator's margin is lowest at fast_low_supply (56.2 deg), as at the fast corner, and the low range's buffer margin is lowest there too (59.6 deg).
 
-## Low range at the high range's ladder current
-
-The low range changed after the runs above (note on the low range): the range pin now switches the feedback network and the buffer's sink, and I_L is the same in both ranges. We reran the benches that cover the changed blocks at the four crossings on the cells of commit 0c2882a, with `benches/crossings.toml`: `loop` and `step` at each crossing, the `dnl` bench in the low range with no mismatch (`--samples 0 --at low_range=1`) at each crossing, and `xtalk`, which now runs with both channels in the high range and then both in the low range, at the two extreme crossings. They ran three at a time, with other work on the machine. The comparator, calibration and headroom runs were not repeated.
-
-| crossing | pm high, low, VG (row: 50 deg) | step rise, fall at 1 us (row: 1.5 mV) | low-range step rise, fall (stretch: 0.4 mV) | low range code 0, code 255 | low-range dnl, inl, steps backwards | crosstalk high, low (row: 3 mV) |
-|---|---|---|---|---|---|---|
-| fast_low_supply | 72.3, 62.9, 62.6 | 0.10, 0.70 mV | 0.012, 0.019 mV | 0.324, 0.540 V | 0.041, 0.084 LSB, 0 | |
-| fast_low_supply_wcs | 84.5, 78.1, 66.7 | **2.25**, 0.12 mV | 0.022, 0.031 mV | 0.397, 0.661 V | 0.042, 0.087 LSB, 0 | 1.50, 1.03 mV |
-| typical_low_supply | 82.0, 75.3, 65.7 | 0.49, 0.36 mV | 0.020, 0.026 mV | 0.342, 0.566 V | 0.070, 0.148 LSB, 0 | |
-| slow_high_supply | 78.1, 70.5, 63.9 | 0.24, 0.28 mV | 0.015, 0.019 mV | 0.294, 0.486 V | 0.094, 0.202 LSB, 0 | 0.50, 0.39 mV |
-
-The low range's margin is lowest at fast_low_supply (62.9 deg), as at the fast corner. The untrimmed high-range step at fast_low_supply_wcs misses as before (2.25 mV against 2.20 mV), since nothing in the high range's output stage changed. The low range's ends move with the rppd corner as the high range's do, and the calibration removes that.
-
-Mismatch moves the pre-calibration error and with it the trim, so a seed that needs a higher trim comes closer to VDD. No run at a crossing used mismatch. The idd bench was not run at the crossings, because its row is set at the typical corner only.
-
-## Five-bit trim
-
-The mirror's trim gained a fifth bit (note on the trim steps), so the calibrations at 1.08 V were made again on the cells and benches of commit 2c70de6, with the slow corner added (`make crossings` now calibrates there too): `signoff sim benches/crossings.toml cal --corner C --samples 0` at each 1.08 V crossing and `signoff sim signoff/mistrim.toml cal --corner slow --samples 0`, then `headroom` at each one's high-range trim (`--at trim=N`). The cal bench now also loads codes 0 and 255 after each search and reads OUTA. The loop, step, comparator, dnl and xtalk runs and the calibrated step were not repeated.
-
-| corner | trim high, low | error high, low (row: 8 mV) | high range after calibration, code 0 and 255 | low range after calibration, code 0 and 255 | code 255 under VDD | gain at codes 0, 128, 255 (60 dB asked at code 255) |
-|---|---|---|---|---|---|---|
-| slow | 10, 11 | 0.39, 0.53 mV | 0.147, 0.955 V | 0.385, 0.634 V | 0.125 V | 104.7, 108.8, 100.1 dB |
-| fast_low_supply | 21, 20 | 2.33, 0.39 mV | 0.138, 0.987 V | 0.382, 0.636 V | 0.093 V | 63.4, 80.5, 75.4 dB |
-| fast_low_supply_wcs | 8, 7 | 0.47, 0.81 mV | 0.137, 0.983 V | 0.379, 0.631 V | 0.098 V | 64.2, 80.0, 74.6 dB |
-| typical_low_supply | 15, 16 | 3.08, 0.47 mV | 0.142, 0.962 V | 0.385, 0.637 V | 0.119 V | 96.4, 104.6, 93.8 dB |
-
-With no mismatch every trim lies at least 7 steps inside 0 to 31, where the four-bit trim ended at 0 in the low range at fast_low_supply_wcs. Buffer A keeps at least 74.6 dB of gain at the calibrated code 255. The high range's code 0 after calibration sits above 0.14 V at slow (0.147 V) and typical_low_supply (0.142 V), and its code 255 under 0.96 V at slow (0.955 V): the nominal ends are not wider than the span yet (signoff/pending, trim_range). Code 255 sits 93 and 98 mV under VDD at the two fast crossings, short of R14's 0.1 V.
+Mismatch moves the pre-calibration error and with it the trim, so a seed that needs a higher trim comes closer to VDD; only the `cal_step` runs hold mismatch here. The idd bench was not run at the crossings, because its row is set at the typical corner only.

@@ -37,4 +37,23 @@ The regulator's input offset was 1.62 to 1.73 mV sigma at the four corners (core
 - VG reference source: two devices of the ladder sources' length in series, four times the area. A single 4 um device moved the ratio to the ladder current by 1.2 % between corners, the stack by 0.3 %.
 - Buffer Miller capacitor 1.51 pF instead of 1.65 pF, and the output pMOS XM6 at 72 um instead of 36 um.
 
-With these the sigma of the calibrated code 255 at trim 21 fell from 27.5 to 13.8 mV (scratch deck, all blocks with mismatch). The figures of the delivered cells are those of the CI run named in the README.
+With these the sigma of the calibrated code 255 at trim 21 fell from 27.5 to 13.8 mV (scratch deck, all blocks with mismatch).
+
+A further stop of the bench at slow, seed 20, at a controller edge is in the note on the calibration bench's time step; the bench now runs with a 1 ns print step.
+
+## Result
+
+On commit 3eb5cc6 (schematic blocks with the extracted ladder):
+
+| corner | trims reached | code 255 after calibration | worst error 1 us after a step to or from code 255 (row: 0.5 LSB) | run |
+|---|---|---|---|---|
+| fast_low_supply | 17 to 23 | 0.937 to 1.004 V | 0.227 LSB | clean-clone CI run, row settle_calibrated |
+| fast_low_supply_wcs | 5 to 10 | 0.948 to 1.007 V | 0.386 LSB | `make calibrated-steps` commands |
+| typical_low_supply | 13 to 19 | 0.944 to 1.000 V | 0.070 LSB | same |
+| slow | 9 to 16 | 0.937 to 1.020 V | 0.400 LSB | same |
+
+In the same CI run every row that held before still holds, and the high range's calibrated ends moved outward at every corner: code 0 at most 0.145 V (0.154, 0.158 and 0.148 V at tt, slow and fast before) and code 255 at least 0.947, 0.933 and 0.947 V (0.916, 0.888 and 0.933 V before). The calibrated code 255 still comes within 60 to 80 mV of VDD at the worst seed of each corner with a 1.08 V supply, short of the design review's 0.1 V.
+
+## Cost
+
+The 72 um output pMOS lowers buffer A's DC gain at ff. With no mismatch at fast_low_supply and its calibrated trim, the gain at codes 0, 128 and 255 is 58.2, 72.4 and 69.2 dB, against 63.4, 80.5 and 75.4 dB with the 36 um device on the cells of commit 2c70de6 at its trim 21 (headroom bench; the regulator and the Miller capacitor changed as well between the two), much as the note on the supply current found for a 60 um device. The buffer's share of the DNL at fast in the CI run rose to 0.90 LSB (seed 17); the same deck run again with XM6 at 36 um gives 0.61 LSB. The DNL row holds at 0.72 LSB at fast (0.8 LSB). A narrower device that still meets the host-step row at slow and fast_low_supply_wcs was not searched for.
