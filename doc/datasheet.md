@@ -63,83 +63,69 @@ The corners are those of the specification's sign-off:
 | slow | ss | 1.08 V | -20 C | wcs |
 | fast | ff | 1.32 V | 85 C | bcs |
 
-Unless a line says otherwise, the figures come from one `.ci/run` in a clean clone of commit cb27927 (the README records it under Run times), with 10 pF on each output, IREF 10 uA and VTGT through 1 kOhm. Lines marked "20 seeds" give the worst of 20 mismatch seeds, and the others are single runs with no mismatch.
+Every figure of the table comes from one `.ci/run` in a clean clone of commit 3eb5cc6, whose cells are the delivered ones (the README records it under Run times), with 10 pF on each output, IREF 10 uA and VTGT through 1 kOhm. Lines marked "20 seeds" give the worst of 20 mismatch seeds, and the others are single runs with no mismatch. A blank cell is a corner that the run does not simulate for that line.
 
 | parameter | conditions | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|---|
-| high range, code 0 and code 255 | 8-bit, reset trim | 0.126, 0.866 V | 0.141, 0.912 V | 0.109, 0.823 V | | extracted, step |
-| LSB, high range | 8-bit, reset trim | 2.90 mV | 3.02 mV | 2.80 mV | | extracted, step |
-| low range, code 0 and code 255 | 8-bit, reset trim | 0.360, 0.546 V | 0.382, 0.575 V | 0.338, 0.517 V | | extracted, step |
-| largest DNL, high range | 8-bit, untrimmed, 20 seeds | 0.39 LSB | 0.48 LSB | 0.53 LSB | 0.8 LSB | extracted, dnl |
-| largest INL, high range | same runs | 0.82 LSB | 1.01 LSB | 1.22 LSB | | extracted, dnl |
-| full-scale step, error at 1 us, rising and falling | high range, reset trim | 0.46, 0.35 mV | 0.75, 0.68 mV | 0.12, 0.42 mV | 1.5 mV | extracted, step |
-| full-scale step, error at 2 us, rising and falling | low range, reset trim | 0.043, 0.055 mV | 0.066, 0.078 mV | 0.025, 0.035 mV | 0.4 mV (stretch) | extracted, step |
-| error 1 us after a code step, whole circuit after calibration | supply ramp, search, then a code step | 0.147 LSB | 0.260 LSB | 0.157 LSB | 0.5 LSB | extracted, top |
-| calibration error toward 0.30 V | high range, 20 seeds (cal bench, clean-clone CI run of commit 5f8dec6) | 3.18 mV | 2.78 mV | 4.40 mV | 8 mV | extracted, with the logic, cal |
-| error before calibration, at code 48 | same runs, largest | 58.4 mV | 30.2 mV | 81.5 mV | | extracted, with the logic, cal |
-| calibration error toward 0.45 V | low range, same runs | 1.85 mV | 2.14 mV | 2.39 mV | 8 mV | extracted, with the logic, cal |
-| error before calibration, at code 64 | same runs, largest | 63.3 mV | 30.7 mV | 89.7 mV | | extracted, with the logic, cal |
-| trims reached by the search, high range | same runs | 10 to 23 | 4 to 16 | 16 to 29 | | extracted, with the logic, cal |
-| trims reached by the search, low range | same runs | 13 to 19 | 8 to 14 | 18 to 24 | | extracted, with the logic, cal |
-| steps from the trim reached to the nearer end of 0 to 31 | both ranges, same runs, smallest | 8 | 4 | 2 | 2 (project row) | extracted, with the logic, cal |
-| high range after calibration, code 0 | same runs, lowest to highest | 0.126 to 0.154 V | 0.131 to 0.158 V | 0.118 to 0.148 V | 0.14 V at most (project row, pending) | extracted, with the logic, cal |
-| high range after calibration, code 255 | same runs | 0.916 to 1.047 V | 0.888 to 1.019 V | 0.933 to 1.065 V | 0.96 V at least (project row, pending) | extracted, with the logic, cal |
-| low range after calibration, code 0 | same runs | 0.379 to 0.387 V | 0.381 to 0.386 V | 0.379 to 0.386 V | 0.39 V at most (project row) | extracted, with the logic, cal |
-| low range after calibration, code 255 | same runs | 0.628 to 0.645 V | 0.621 to 0.644 V | 0.629 to 0.651 V | 0.61 V at least (project row) | extracted, with the logic, cal |
-| crosstalk, settled shift of the other channel | dual mode, full-scale step, victim at codes 0 and 15 | 0.80 mV | 0.79 mV | 1.43 mV | 3 mV | extracted, xtalk |
-| buffer phase margin, high range | both channels, codes 0, 128, 255 | 82.4 deg | 92.0 deg | 73.3 deg | 50 deg | extracted, loop |
-| buffer phase margin, low range | same cases | 79.7 deg | 91.6 deg | 65.1 deg | 50 deg | extracted, loop |
-| VG regulator phase margin | with the ladder buses | 65.7 deg | 68.1 deg | 62.9 deg | 50 deg | extracted, loop |
-| supply current | dual mode, both channels stepping 14 to 15 at 1 MHz, comparator clocked, trim 23, controller estimate 22.2 uA added; high, low range (CI run of 5f8dec6) | 388.1, 396.1 uA | | | 400 uA | extracted, idd |
-| supply current | 8-bit mode, same bench (CI run of 5f8dec6) | 344.7 uA | | | | extracted, idd |
-| largest DNL, low range, own LSB | 8-bit, untrimmed, 20 seeds, no step backwards (tt, slow: make dnl-low on the tree of 0c2882a; fast: CI run of ea7da82) | 0.625 LSB | 0.771 LSB | 0.671 LSB | 0.8 LSB (fast, row) | extracted, dnl |
-| largest INL, low range, own LSB | same runs | 1.49 LSB | 1.87 LSB | 1.42 LSB | | extracted, dnl |
-| range change while running, recovery within half an LSB of the new range | codes 0 and 255, both directions (range_change, signoff sim at tt on the tree of ea7da82) | 0.63 us | | | | extracted, range_change |
-| controller power | 4 MHz, default switching activity (CI run of 5f8dec6) | 26.65 uW | | | | estimate from the flow's power report, flow |
+| high range, code 0 and code 255 | 8-bit, reset trim | 0.129, 0.885 V | 0.139, 0.946 V | 0.120, 0.836 V | | extracted, step |
+| LSB, high range | 8-bit, reset trim | 2.96 mV | 3.16 mV | 2.81 mV | | extracted, step |
+| low range, code 0 and code 255 | 8-bit, reset trim | 0.349, 0.577 V | 0.373, 0.617 V | 0.330, 0.546 V | | extracted, step |
+| largest DNL, high range | 8-bit, untrimmed, 20 seeds | 0.55 LSB | 0.59 LSB | 0.72 LSB | 0.8 LSB | extracted, dnl |
+| largest INL, high range | same runs | 0.89 LSB | 1.06 LSB | 1.18 LSB | | extracted, dnl |
+| largest DNL, low range, own LSB | 8-bit, untrimmed, 20 seeds, no step backwards | | | 0.70 LSB | 0.8 LSB | extracted, dnl |
+| largest INL, low range, own LSB | same runs | | | 1.24 LSB | | extracted, dnl |
+| full-scale step, error at 1 us, rising and falling | high range, reset trim | 0.15, 0.06 mV | 0.44, 0.83 mV | 0.06, 0.29 mV | 1.5 mV | extracted, step |
+| full-scale step, error at 2 us, rising and falling | low range, reset trim | 0.016, 0.022 mV | 0.021, 0.025 mV | 0.010, 0.017 mV | 0.4 mV (stretch) | extracted, step |
+| error 1 us after a code step, whole circuit after calibration | supply ramp, search, then a code step | 0.042 LSB | 0.292 LSB | 0.046 LSB | 0.5 LSB | extracted, with the logic, top |
+| error 1 us after a host step to or from code 255 after calibration | 8-bit high range, 20 seeds, at ff, 1.08 V, 85 C, rppd and MIM bcs (fast column; configuration signoff/fast_low_supply.toml) | | | 0.227 LSB | 0.5 LSB | extracted, with the logic, cal_step |
+| calibration error toward 0.30 V | high range, 20 seeds | 5.02 mV | 4.21 mV | 3.80 mV | 8 mV | extracted, with the logic, cal |
+| error before calibration, at code 48 | same runs, largest | 49.6 mV | 33.1 mV | 62.9 mV | | extracted, with the logic, cal |
+| calibration error toward 0.45 V | low range, same runs | 2.39 mV | 1.76 mV | 2.25 mV | 8 mV | extracted, with the logic, cal |
+| error before calibration, at code 64 | same runs, largest | 63.7 mV | 39.1 mV | 82.5 mV | | extracted, with the logic, cal |
+| trims reached by the search, high range | same runs | 13 to 20 | 8 to 16 | 17 to 24 | | extracted, with the logic, cal |
+| trims reached by the search, low range | same runs | 14 to 19 | 10 to 15 | 18 to 22 | | extracted, with the logic, cal |
+| steps from the trim reached to the nearer end of 0 to 31 | both ranges, same runs, fewest | 11 | 8 | 7 | 2 (project row) | extracted, with the logic, cal |
+| high range after calibration, code 0 | same runs, lowest to highest | 0.134 to 0.145 V | 0.133 to 0.145 V | 0.135 to 0.145 V | 0.14 V at most (project row, pending) | extracted, with the logic, cal |
+| high range after calibration, code 255 | same runs | 0.947 to 1.003 V | 0.933 to 1.005 V | 0.947 to 1.003 V | 0.96 V at least (project row, pending) | extracted, with the logic, cal |
+| low range after calibration, code 0 | same runs | 0.379 to 0.386 V | 0.379 to 0.386 V | 0.380 to 0.386 V | 0.39 V at most (project row) | extracted, with the logic, cal |
+| low range after calibration, code 255 | same runs | 0.629 to 0.642 V | 0.629 to 0.640 V | 0.628 to 0.638 V | 0.61 V at least (project row) | extracted, with the logic, cal |
+| crosstalk, settled shift of the other channel | dual mode, full-scale step on one channel, victim at codes 0 and 15, both ranges; settled shift only, the victim is disturbed while the step settles | 0.19 mV | 0.17 mV | 0.57 mV | 3 mV | extracted, xtalk |
+| buffer phase margin, high range | both channels, codes 0, 128, 255 | 81.2 deg | 92.0 deg | 71.0 deg | 50 deg | extracted, loop |
+| buffer phase margin, low range | same cases | 73.9 deg | 85.7 deg | 59.8 deg | 50 deg | extracted, loop |
+| VG regulator phase margin | with the ladder buses | 62.5 deg | 67.1 deg | 56.7 deg | 50 deg | extracted, loop |
+| supply current, high and low range | dual mode, both channels stepping 14 to 15 at 1 MHz, comparator clocked, trim 23, controller estimate 22.2 uA added | 387.4, 395.5 uA | | | 400 uA | extracted, idd |
+| supply current, 8-bit mode | same bench | 344.2 uA | | | | extracted, idd |
+| controller power | 4 MHz, default switching activity | 26.65 uW | | | | estimate from the flow's power report, flow |
 | bias start-up after the supply ramp | ramps of 100 us and 1 ms | 0 us | 0 us (also 20 seeds) | 0 us | 5 us | extracted, startup |
-| model against transistors, worst of 256 codes | 8-bit, high range, reset trim | 0.151 LSB | 0.208 LSB | 0.294 LSB | 1 LSB | model and extracted, model |
+| model against transistors, worst of 256 codes | 8-bit, high range, reset trim | 0.179 LSB | 0.234 LSB | 0.252 LSB | 1 LSB | model and extracted, model |
 
-The calibration lines come from the 60 runs of the cal bench in the clean-clone CI run of commit 5f8dec6, with the five-bit trim (reset value 10). After each search the bench loads codes 0 and 255 and reads OUTA with the trim that the search left. The low range covers 0.40 to 0.60 V with at least 2.9 mV more than the 10 mV asked at every seed. The high range does not: its calibrated ends spread by the ratio error between (1 + R_f/R_g) VG and I_L R_f, which is not yet cut (signoff/pending: ratio_error, trim_range). None of these errors contains device noise (signoff/pending: calibration_noise).
+After each search the cal bench loads codes 0 and 255 and reads OUTA with the trim that the search left. The low range covers 0.40 to 0.60 V with at least 13 mV to spare at every seed. The high range does not: its calibrated ends spread by the ratio error between (1 + R_f/R_g) VG and I_L R_f, which is not yet cut to its budget (signoff/pending: ratio_error, trim_range). None of these errors contains device noise (signoff/pending: calibration_noise).
 
-The supply-current bench runs at trim 23, the highest that the calibration reaches at tt over 20 seeds, in both ranges, and adds the flow's power estimate of the controller (26.65 uW over 1.2 V) as a fixed current; the controller itself is not simulated there. The other lines of the table above still come from the CI run of commit cb27927, before the low range changed; the README gives the figures of the later CI run.
+The supply-current bench runs at trim 23, above the highest trim that the calibration reaches at tt over 20 seeds (20), in both ranges, and adds the flow's power estimate of the controller (26.65 uW over 1.2 V) as a fixed current; the controller itself is not simulated there.
 
-Further runs with no mismatch on the same cells, made on a copy of commit cb27927 after the CI run (extracted ladder), with `signoff sim signoff/mistrim.toml cal --corner C --samples 0`, then `signoff sim benches/sweeps.toml step_calibrated --corner C --samples 0 --at trim_high=N --at trim_low=M` at the trims of that run, the commands of `make dnl-low`, `make comparator` and `make noise`, and the dnl bench with `--samples 0` at tt (the step_calibrated entry of `benches/sweeps.toml` was added after the CI run):
+The crosstalk line is the settled shift: the victim's level after the other channel's full-scale step has settled, against its level before. The other channel is disturbed while a step settles; the xtalk bench reads the victim only before the step and after it has settled, so that transient is neither in the figure nor measured here. The two 4-bit outputs are independent in their settled levels, not during each other's steps.
 
-| parameter | conditions | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| calibration result, high range | trim, code, error before and after | 14, 48, 35.1 and 1.91 mV | 7, 50, 14.2 and 0.43 mV | 15, 53, 57.2 and 0.32 mV | extracted, with the logic, cal |
-| calibration result, low range | same | 12, 67, 43.4 and 0.23 mV | 7, 75, 19.7 and 0.24 mV | 15, 69, 67.1 and 0.68 mV | extracted, with the logic, cal |
-| high range after calibration, code 0 and code 255 | 8-bit, those trims | 0.142, 0.973 V | 0.144, 0.935 V | 0.128, 0.954 V | extracted, step_calibrated |
-| code 255 under VDD after calibration | same | 0.227 V | 0.145 V | 0.366 V | extracted, step_calibrated |
-| full-scale step after calibration, rising and falling | high range, same | 0.54, 0.42 mV | 0.74, 0.69 mV | 0.14, 0.43 mV | extracted, step_calibrated |
-| low range after calibration, code 0 and code 255 | 8-bit, those trims | 0.396, 0.600 V | 0.392, 0.589 V | 0.393, 0.600 V | extracted, step_calibrated |
-| largest DNL and INL, low range | 8-bit, reset trim, in the low range's own LSB (0.70 to 0.76 mV) | 0.14, 0.30 LSB | 0.15, 0.38 LSB | 0.13, 0.38 LSB | extracted, dnl with `--at low_range=1` |
-| largest DNL and INL, high range | 8-bit, reset trim | 0.074, 0.170 LSB | | | extracted, dnl |
-| comparator offset at 0.30 V and 0.45 V | VIN behind buffer A, VTGT through 1 kOhm; includes the kickback imbalance | -0.59, -0.53 mV | -0.53, -0.28 mV | -0.72, -0.84 mV | schematic, comparator (benches/sweeps.toml) |
-| comparator decision delay, worst | | 51.8 ns | 64.9 ns | 52.8 ns | same runs |
-| noise at OUTA and the comparator, 3 sigma | estimate from `.noise`, buffer and VG regulator with the comparator's integration window | 2.77 mV | 2.43 mV | 3.19 mV | schematic, noise (benches/sweeps.toml) |
+Outside CI, on the cells of commit 3eb5cc6 (schematic blocks, no ladder, no mismatch), `make comparator` gave comparator offsets of -0.59 and -0.28 mV at tt, -0.41 and -0.16 mV at slow and -0.72 and -0.34 mV at fast at 0.30 V and 0.45 V, with VIN behind buffer A and VTGT through 1 kOhm, kickback imbalance included, and a worst decision delay of 45.4, 53.3 and 52.8 ns. `make noise` gave a noise estimate from `.noise` at OUTA and the comparator, with the comparator's integration window, of 2.42, 2.12 and 2.80 mV at 3 sigma. A negative offset decides high with VIN a little below VTGT. ngspice's devices make no noise in transient, so none of the calibration errors above contains that noise, and the calibration budget, which adds every term at its worst, does not close with it (signoff/pending, calibration_noise).
 
-The comparator's offset is VIN - VTGT where its decision turns, so a negative offset decides high with VIN a little below VTGT. The comparator and noise benches hold the blocks they name as schematics (no ladder). The noise figure is an estimate: ngspice's devices make no noise in transient, so none of the calibration errors above contains it. Added to the 20-seed calibration errors it would still leave them under 8 mV, but the calibration budget, which adds every term at its worst, does not close with it (signoff/pending, calibration_noise).
-
-The step at the reset trim was also run at the crossings of the supply and temperature ranges (doc/crossings.md). At ff, 1.08 V and 85 C with rppd and MIM at wcs it misses, 2.20 mV on the rising edge, because code 255 sits 70 mV under VDD before calibration. After calibration the same step settles within 0.31 mV, and code 255 sits 94 mV under VDD there.
+The runs at the crossings of the supply and temperature ranges, on the cells and benches of commit 3eb5cc6, are in doc/crossings.md. At ff, 1.08 V and 85 C with rppd and MIM at wcs the step at the reset trim misses, 1.73 mV on the rising edge, with code 255 59 mV under VDD. After calibration the same step settles within 1.01 mV, and code 255 sits 111 mV under VDD there with no mismatch. Over 20 mismatch seeds at each corner with a 1.08 V supply, every seed's host steps to and from code 255 after calibration settle within 0.40 LSB.
 
 ## Curves
 
 ![Transfer, DNL and INL at tt](linearity_tt.png)
 
-Transfer, DNL and INL in the high range at tt with no mismatch (the dnl run of the table above). `doc/plot_linearity.py` makes it from the run's `dnl_codes.txt`.
+Transfer, DNL and INL in the high range at tt with no mismatch and the reset trim (`signoff sim signoff/mistrim.toml dnl --corner tt --samples 0` on commit 3eb5cc6, outside CI, extracted ladder): largest DNL 0.067 LSB, INL 0.164 LSB. `doc/plot_linearity.py` makes it from the run's `dnl_codes.txt`.
 
 ![Full-scale step at tt](step_tt.png)
 
-Full-scale high-range step at tt, 0 to 255 and back, with the error against the settled level and the 1.5 mV band (step bench of the CI run). `doc/plot_curves.py step` makes it from the run's `step_high.txt`.
+Full-scale high-range step at tt, 0 to 255 and back, with the error against the settled level and the 1.5 mV band (step bench of the CI run of 3eb5cc6, extracted ladder). `doc/plot_curves.py step` makes it from the run's `step_high.txt`.
 
 ![Loop gain at tt](loop_tt.png)
 
-Loop gain and phase of buffer A in the high range at code 128, tt (loop bench of the CI run, case 2). `doc/plot_curves.py loop` makes it from the run's `loop_case2.txt`.
+Loop gain and phase of buffer A in the high range at code 128, tt (loop bench of the CI run of 3eb5cc6, case 2, extracted ladder). `doc/plot_curves.py loop` makes it from the run's `loop_case2.txt`.
 
 ![Calibration at tt](cal_tt.png)
 
-One calibration at tt with mismatch seed 1: the trim search and the code search toward 0.30 V in the high range, then a reset and the same toward 0.45 V in the low range (cal bench of the CI run). `doc/plot_curves.py cal` makes it from the run's `cal_trace.txt`.
+One calibration at tt with mismatch seed 1: the trim search and the code search toward 0.30 V in the high range, then a reset and the same toward 0.45 V in the low range (cal bench of the CI run of 3eb5cc6, extracted ladder, logic through d_cosim). `doc/plot_curves.py cal` makes it from the run's `cal_trace.txt`.
 
 ![Drawn ladder core](ladder_layout.png)
 
@@ -147,11 +133,13 @@ The drawn ladder core, 203.7 um by 414.0 um (`layout/plot.py`).
 
 ## Behavioural model
 
-`model/` holds the Verilog-A model of channel A (the ladder as a network of unit conductances, the buffer with its feedback network, the comparator, and the mirror's trim and range), compiled with OpenVAF. The block runs and the fit are in `mistrim/model_runs.py`. The `model` bench fits the model at each corner in the same run and compares it with the transistors over all 256 codes, and the search bench fits it the same way before it runs the controller against it (notes on the model and on the search bench). Fitted at tt, the buffer's gain is 103 dB, its bandwidth in the feedback network 1.15 MHz and its output range 0.032 to 1.183 V (`signoff sim signoff/mistrim.toml model --corner tt`, schematic blocks). The five trim bits deliver 0.99, 1.97, 3.94, 7.85 and 15.70 steps of 1/64 at tt against 1, 2, 4, 8 and 16 drawn, 1.00, 2.00, 3.96, 7.84 and 15.68 at slow and 0.97, 1.95, 3.91, 7.83 and 15.66 at fast (the mirror's block runs of the model bench, CI run of 5f8dec6), so the smallest step is 0.95, 0.88 and 1.00 of a step and the trim spans 30.3 to 30.5 of its 31 drawn steps.
+`model/` holds the Verilog-A model of channel A (the ladder as a network of unit conductances, the buffer with its feedback network, the comparator, and the mirror's trim and range), compiled with OpenVAF. The block runs and the fit are in `mistrim/model_runs.py`. The `model` bench fits the model at each corner in the same run and compares it with the transistors over all 256 codes, and the search bench fits it the same way before it runs the controller against it (notes on the model and on the search bench). In the CI run of 3eb5cc6 (schematic block runs) the fitted buffer's gain is 99.0, 109.4 and 67.5 dB at tt, slow and fast, its bandwidth in the feedback network 1.19, 1.00 and 1.46 MHz, and its output range 0.032 to 1.192 V at tt. The five trim bits deliver 0.99, 1.97, 3.94, 7.85 and 15.70 steps of 1/64 at tt against 1, 2, 4, 8 and 16 drawn, 1.00, 2.00, 3.96, 7.84 and 15.68 at slow and 0.97, 1.95, 3.91, 7.83 and 15.66 at fast (the mirror's block runs of the model bench, same CI run), so the smallest step is 0.95, 0.88 and 1.00 of a step and the trim spans 30.3 to 30.5 of its 31 drawn steps.
 
 ## Not covered
 
 - The ladder's wire resistance is not extracted on its final routing. One run on an earlier routing gave 0.18 LSB of ladder DNL at fast.
-- The buffer's share of the DNL is over its 0.25 LSB budget (0.42, 0.55 and 0.75 LSB worst of 20 seeds at tt, slow and fast in the CI run), while the DNL row holds.
-- The model's INL over 200 mismatch draws is not measured.
+- The buffer's share of the DNL is over its 0.25 LSB budget (0.38, 0.51 and 0.90 LSB worst of 20 seeds at tt, slow and fast in the CI run of 3eb5cc6), while the DNL row holds.
+- The model's INL over 200 mismatch draws misses its 1 LSB stretch row (1.20, 1.50 and 1.26 LSB at tt, slow and fast in the same run).
+- The high range's calibrated ends do not cover 0.15 to 0.95 V with the margin of their project rows at every seed, and at the worst seeds with a 1.08 V supply the calibrated code 255 sits 60 to 80 mV under VDD, short of the design review's 0.1 V (doc/crossings.md).
+- Buffer A's DC gain at ff with a 1.08 V supply is 58 to 73 dB, under the plan's 80 dB (doc/crossings.md).
 - Every block but the ladder is simulated as a schematic with estimated wire loads. No other block is drawn.
