@@ -229,7 +229,7 @@ with a 1.08 V supply that CI does not run).
 
 ## Run times
 
-The last CI run (`.ci/run` in a clean clone of commit 3eb5cc6 beside the shared documents, with
+The CI run of the delivered cells (`.ci/run` in a clean clone of commit 3eb5cc6 beside the shared documents, with
 an empty HOME, on this machine's 8 cores) took 3155 s and exited with 0. The fast low-supply
 configuration gave SIGNOFF PASS (spec check 2 of 2 items in 217 s), and so did the ladder's.
 The main configuration gave SIGNOFF OPEN: the lock check passed, the spec check passed 30 of

@@ -8,7 +8,7 @@ The `cal_step` bench (configuration `signoff/fast_low_supply.toml`, 20 seeds at 
 
 ## Where the spread comes from
 
-We ran operating points of the whole IP at trim 21 over 20 seeds at that corner with the kit's mismatch turned off (`mm_ok=0`) on every block but one, and took 0.30 V times V(255)/V(48) as the calibrated code 255 (scratch deck, schematic ladder). Its sigma was:
+Operating points of the whole IP at trim 21 over 20 seeds at that corner, with the kit's mismatch turned off (`mm_ok=0`) on every block but one, took 0.30 V times V(255)/V(48) as the calibrated code 255 (scratch deck, schematic ladder). Its sigma was:
 
 | mismatch only in | sigma of the calibrated code 255 |
 |---|---|
