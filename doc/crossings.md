@@ -59,7 +59,7 @@ The offsets come with no mismatch, so they hold the kickback imbalance between O
 | fast_low_supply_wcs | 7, 48 | 7, 67 | 2.10, 0.80 mV | 14.4, 20.6 mV | 0.141, 0.969 V | 0.111 V | 0.12, 1.01 mV |
 | typical_low_supply | 15, 49 | 16, 65 | 0.81, 0.92 mV | 28.0, 43.7 mV | 0.142, 0.960 V | 0.120 V | 0.21, 0.07 mV |
 
-After calibration the low range spans 0.381 to 0.631 V or more at each of these corners (rows `cal_code0_low` and `cal_code255_low`: 0.39 V at most and 0.61 V at least).
+After calibration the low range's code 0 sits at 0.382 to 0.386 V and its code 255 at 0.631 to 0.639 V at these corners (rows `cal_code0_low` and `cal_code255_low`: 0.39 V at most and 0.61 V at least).
 
 **Buffer A's DC gain** (headroom bench; plan budget 80 dB)
 
