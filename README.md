@@ -238,7 +238,7 @@ its 32 items in 2152 s, the two others being the pending rows on the high range'
 listed driver faults being the ones it did not catch. The 72 Python tests and both Icarus
 testbenches passed. A second clean-clone CI run, of commit 159e7fc (the same cells, benches and
 configurations, with documents changed), gave the same verdicts and took 3402 s (spec check
-2439 s, fault check 650 s), so CI now sits 3 to 6 minutes under its 60.
+2439 s, fault check 650 s), so CI now sits 3 to 7 minutes under its 60.
 
 CPU minutes of each bench in that run, each run taken as the newest file in its run folder less
 the oldest (links left out).
