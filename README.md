@@ -21,7 +21,7 @@ the ladder divides it into two 4-bit ladders.
           +----------+                   | + split |           +----------+            |
                | IVG                     +---------+  dump bus       ^ fbnet A, B       |
           +----v-----+                        |                      | (R_f, R_g, C_f)  |
-          |  vgref   |<-----------------------+---- VG (0.12 V) -----+                  |
+          |  vgref   |<-----------------------+---- VG (0.11 V) -----+                  |
           +----------+                                                                 |
                          CODE, TRIM, MODE, RANGE  +--------------+  STROBE             |
           drivers <-------------------------------|  controller  |<--------------------+
@@ -40,7 +40,8 @@ The range pin switches the feedback network (R_f 26.8 kOhm and R_g 3.87 kOhm in 
 range, where the network itself pulls current out of the output (note on the low range).
 
 The ladder's units are thin-oxide devices, whose gates conduct a small current into their
-channels. The unit gates therefore sit on VGL, about 0.82 V, set by a diode-connected replica
+channels. The unit gates therefore sit on VGL (0.824 V at tt in the dnl run with no mismatch on
+commit 3eb5cc6, extracted ladder), set by a diode-connected replica
 of a twelfth of a unit fed with 5 uA, so that I_L is half a unit's saturation current at every
 corner. The switches and the drivers' last stage run from VSW, one pMOS VGS above VGL or at
 VDD where that is lower, made by a flipped voltage follower. Every leg has a leakage twin that

@@ -22,7 +22,7 @@ The ladder's wire resistance is not extracted. Noise figures are estimates from 
 | 0 | high | 0.15 to 0.95 V | 26.8 kOhm, 3.87 kOhm |
 | 1 | low | 0.40 to 0.60 V | 8.10 kOhm, 1.94 kOhm |
 
-The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG about 0.11 V. Every voltage of that transfer is a mirror current times an rppd resistance, so the 5-bit range trim on the mirror (TRIM, ladder current IREF (48 + TRIM)/64, reset value 10) removes the resistor's spread. The ladder current is the same in both ranges, and the range pin switches the feedback network. The low range's nominal ends, about 0.38 and 0.62 V with the trim at mid-scale, lie outside its span, to leave room for the calibration. In the low range the network pulls at least 32 uA out of the output at every code, so the buffer's class-A sink is off there. In dual mode each 4-bit ladder gets 17/16 of the ladder current, so that code 0 still reaches the bottom of both ranges.
+The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG at 0.112 V at tt (the model bench's buffer block run in the clean-clone CI run of commit 159e7fc, schematic, on the delivered cells). Every voltage of that transfer is a mirror current times an rppd resistance, so the 5-bit range trim on the mirror (TRIM, ladder current IREF (48 + TRIM)/64, reset value 10) removes the resistor's spread. The ladder current is the same in both ranges, and the range pin switches the feedback network. After calibration the low range's ends lie outside its span, to leave room for the calibration: over 20 seeds code 0 sits at 0.379 to 0.386 V and code 255 at 0.628 to 0.642 V (table below). In the low range the network pulls at least 32 uA out of the output at every code (worked from the network's resistors and VG in the note on the low range, not simulated), so the buffer's class-A sink is off there. In dual mode each 4-bit ladder gets 17/16 of the ladder current, so that code 0 still reaches the bottom of both ranges.
 
 ## Pins
 
