@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all model gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings calibrated-steps flow clean
+.PHONY: all model gmid layout layout-plot test top signoff calibration-slow dnl-low comparator noise crossings calibrated-steps held-trim flow clean
 
 all: rtl model gmid layout
 
@@ -105,6 +105,18 @@ calibrated-steps: rtl layout
 	@status=0; for corner in $(CALIBRATED_STEPS); do \
 		$(SIGNOFF) sim benches/crossings.toml cal_step --corner $$corner \
 			--out build/calibrated_steps/$$corner || status=1; \
+	done; exit $$status
+
+# host steps at 85 C with the trim that a search at -20 C and 1.08 V left, without mismatch and
+# over 20 seeds, at the slow corner and at ff with rppd and MIM bcs
+HELD_TRIM := slow fast_cold_low_supply
+
+held-trim: rtl layout
+	@status=0; for corner in $(HELD_TRIM); do \
+		for samples in 0 20; do \
+			$(SIGNOFF) sim benches/crossings.toml held_trim --corner $$corner --samples $$samples \
+				--out build/held_trim/$$corner.$$samples || status=1; \
+		done; \
 	done; exit $$status
 
 clean:

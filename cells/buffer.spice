@@ -35,7 +35,7 @@ XMRL1 G1 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1           ; 1.5 uA load
 XMRL2 G2 PB VDD VDD sg13_lv_pmos w=2.4u l=2u ng=1
 
 * OUTPUT STAGE
-XM6 OUT X VDD VDD sg13_lv_pmos w=72u l=0.5u ng=12           ; short and wide for headroom at the top codes at 1.08 V, where it nears triode; l=1u settled 3 to 5 times slower
+XM6 OUT X VDD VDD sg13_lv_pmos w=96u l=0.5u ng=16           ; short and wide for the top codes at 1.08 V and 85 C, where it nears triode; l=1u settled 3 to 5 times slower
 XM5 OUT SH VSS VSS sg13_lv_nmos w=30u l=2u ng=6             ; about 31 uA sink in the high range, sets the falling slew and the supply row
 
 * SINK SWITCH
@@ -48,7 +48,7 @@ XIN RANGEN RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; as XIP
 
 * COMPENSATION
 XRZ X CZ VSS rppd w=1u l=79.6u b=0                          ; 21 kOhm, zero near the lower output pole
-XCC CZ OUT cap_cmim w=31.8u l=31.8u                         ; 1.51 pF, falling step at slow settles on the buffer alone; 1.39 pF left the staircase at fast moving
+XCC CZ OUT cap_cmim w=30.5u l=30.5u                         ; 1.39 pF, the top codes settle faster near triode; the staircase at fast still holds
 
 * WIRE LOADS
 XCW1 F1 VSS cparasitic c=10f

@@ -13,34 +13,40 @@ XMRC IREF PC IRX VDD sg13_lv_pmos w=32u l=0.5u ng=4         ; short cascode, sma
 * 2.5 uA into a pMOS eight times denser than the reference sets the cascode gate PC
 XMCB PC PC VDD VDD sg13_lv_pmos w=1u l=2u                  ; narrow diode, one more overdrive than the reference
 XMCBN PC NB VSS VSS sg13_lv_nmos w=4u l=4u                 ; half the nMOS reference, 2.5 uA at its density
-* 2.5 uA into a long nMOS diode gives the nMOS cascode gate NC, 0.68 V at tt and slow
+* 2.5 uA into a stack of two diodes gives the trim cascode's gate NC: a replica of the nMOS
+* reference at its density under a replica of the trim cascode at its density. The cascode's
+* source, the trim's drain TD, then sits where the replica's top sits, at the reference's own
+* drain voltage NB, at every corner and temperature.
 XMNCP NCX IREF VDD VDD sg13_lv_pmos w=8u l=2u              ; a quarter of the reference, 2.5 uA
 XMNCPC NC PC NCX VDD sg13_lv_pmos w=8u l=0.5u              ; cascode at the copy's width
-XMNCD NC NC VSS VSS sg13_lv_nmos w=1u l=16u                ; long, so NC sits a strong-inversion VGS up
+XMNCD NC NC NCM VSS sg13_lv_nmos w=4u l=0.5u               ; trim cascode's replica, 0.63 uA/um as XMTC at mid trim
+XMNCR NCM NCM VSS VSS sg13_lv_nmos w=4u l=4u ng=2           ; two unit fingers of the reference, 1.25 uA each as in XMN1
 
 * START-UP
-* With the supply ramping, PC follows VDD and NB and NC stay near VSS, and the loop leaves that
-* state on leakage alone. This diode conducts from PC into NC only while PC is more than a
-* threshold above NC, which happens only in that state. Once the loop is up PC sits between
-* 0.29 V below NC (slow) and 35 mV above it (fast), far under a threshold, so it carries at most
-* about 1 nA, into cascode gates only.
-XMSU PC PC NC VSS sg13_lv_nmos w=1u l=1u                    ; short enough to start within the ramp, long for low leakage
+* With the supply ramping, PC follows VDD and NB and NCM stay near VSS, and the loop leaves
+* that state on leakage alone. XMSD senses NB: while the reference diode carries no current,
+* the weak XMSP holds SU high and XMSU pulls PC down into NCM, which turns the cascodes on.
+* Once NB is up, XMSD sinks far more than XMSP gives, SU sits a few mV above VSS, and XMSU's
+* gate is 0.26 to 0.38 V below its source, so it carries a few pA at most.
+XMSP SU VSS VDD VDD sg13_lv_pmos w=0.15u l=20u              ; weak pull-up, 0.2 to 0.35 uA, a small fraction of XMSD's current
+XMSD SU NB VSS VSS sg13_lv_nmos w=8u l=4u ng=4              ; the reference's size, 5 uA when NB is up
+XMSU PC SU NCM VSS sg13_lv_nmos w=1u l=1u                   ; short enough to start within the ramp
 
 * NMOS REFERENCE
-* 5 uA copy into a cascoded nMOS diode of four unit fingers, so each finger carries what the
+* 5 uA copy into a plain nMOS diode of four unit fingers, so each finger carries what the
 * trim's fingers carry (1.25 uA) and I_T is 10 uA (48 + T)/64 as drawn; half the reference
-* current keeps the supply row
+* current keeps the supply row. The diode's drain is its gate, and XMTC holds the trim's drain
+* near it, so that the trim's ratio does not move with temperature.
 XMN1P NRX IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2         ; half copy, the reference's 8 um fingers
 XMN1PC NB PC NRX VDD sg13_lv_pmos w=16u l=0.5u ng=2        ; cascode at the copy's width
-XMN1 NX1 NB VSS VSS sg13_lv_nmos w=8u l=4u ng=4            ; unit fingers of the trim, L = 4 um against drain-voltage pull
-XMN1C NB NC NX1 VSS sg13_lv_nmos w=8u l=0.5u               ; cascode, same density as the trim cascode
+XMN1 NB NB VSS VSS sg13_lv_nmos w=8u l=4u ng=4             ; unit fingers of the trim, L = 4 um against drain-voltage pull
 
 * RANGE TRIM
 * I_T = 10 uA (48 + T)/64 through one cascode into the trimmed diode. Every share is built
 * from one unit finger, 2 um by 4 um, in parallel or in series, because a narrow device
 * delivers well under its drawn share (a 0.25 um device gave 0.46 of its step at slow).
-* A stack of units delivers 3 to 6 % less than its count says, so the stacks are widened
-* until every step is within 0.12 of a step at the three corners.
+* A stack of units delivers 3 to 6 % less than its count says, so the stacks are widened,
+* which leaves every step within 0.17 of a step at the three corners.
 XMTF TD NB VSS VSS sg13_lv_nmos w=12u l=4u ng=6            ; 48/64, six unit fingers
 XMT4 TS4 NB VSS VSS sg13_lv_nmos w=4u l=4u ng=2            ; 16/64, two unit fingers
 XMT3 TS3 NB VSS VSS sg13_lv_nmos w=2u l=4u                 ; 8/64, one unit
@@ -120,6 +126,11 @@ XMGL VGL IREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2          ; 5 uA into the VGL 
 XWPT PT VSS cparasitic c=30f
 XWPC PC VSS cparasitic c=30f
 XWRF IREF VSS cparasitic c=20f
+XWTD TD VSS cparasitic c=5f                                 ; trim sources' drains to the cascode
+XWNB NB VSS cparasitic c=5f                                 ; reference gate to the trim array and the start-up sensor
+XWNC NC VSS cparasitic c=2f
+XWNCM NCM VSS cparasitic c=2f
+XWSU SU VSS cparasitic c=2f
 .ends mirror
 
 .subckt mirror_inv A Y VDD VSS

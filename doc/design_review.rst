@@ -292,3 +292,9 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - serious
      - Lower-offset VG regulator, stacked VG source, wider output pMOS.
      - ``settle_calibrated`` (``signoff/fast_low_supply.toml``); ``make calibrated-steps``.
+   * - R27
+     - Calibrated cold, the held trim put code 255 29 to 47 mV under VDD at 85 C and
+       1.08 V; host steps missed 0.5 LSB.
+     - serious
+     - Plain-diode trim reference, replica-gated trim cascode, NB-sensing start-up.
+     - ``settle_held_trim``; pending.

@@ -22,9 +22,11 @@ def simulate(folder, name, text, environment=None):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
+    # stdout line-buffered, so that ngspice's notes on stderr fall between printed lines
     with log.open("w") as stream:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT, env=environment).returncode
+        code = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder,
+                              stdout=stream, stderr=subprocess.STDOUT,
+                              env=environment).returncode
     failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
                 if FAILED.search(line)]
     if code != 0 or failures:

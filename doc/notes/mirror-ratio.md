@@ -19,3 +19,8 @@ reference diode has a matching cascode, both gated from a long nMOS diode (NC, 0
 reference and the trim sources then see the same drain voltage (0.29 V). The same bench gives
 27.7 uA at tt, 26.4 uA at slow and 29.4 uA at fast with the trim at its reset value; the
 spread left over is removed by the range trim.
+
+The drain voltages were matched at tt only. Hot, the reference's cascode went into triode and
+the trim sources gave 3 to 5 % more current at 85 C than at -20 C; the reference is now a
+plain diode with the trim cascode's gate made from replicas (note on the scale drift with
+temperature at a held trim).

@@ -25,6 +25,10 @@ The startup bench ramps the supply over 100 us and over 1 ms with the whole IP o
 
 The trimmed currents did not move. The ladder bench gives I_L = 27.698 uA at tt before and after the change, and a DC sweep of the mirror alone over the 16 trim codes at tt gives the same ILA and IVG to 0.1 nA at every code (26.402 to 31.473 uA and 4.345 to 5.181 uA, scratch deck, schematic).
 
+## Later change
+
+When the trim cascode's gate NC was rebuilt from replicas, NC at ff and 85 C fell to 0.48 V, and this XMSU would have carried about 100 nA at the fast corner. The start-up now senses NB, and XMSU's gate is driven by that sensor (note on the scale drift with temperature at a held trim). The table above is for the diode.
+
 ## Bench notes
 
 - An ideal current source on IREF drags a dead mirror's IREF to any negative voltage and starts it by force, so the bench reference has a compliance limit.
