@@ -50,8 +50,9 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
        sits 6.25 % low, and the DNL row is measured at that value. Buffer B rests in its
        low range in 8-bit mode.
      - Row ``dnl`` at the slow corner. The code-255 check at ff, 1.08 V, 85 C and rppd
-       +10 % (bench ``headroom``, ``make crossings``) gave 63.8 dB of buffer gain, under the
-       80 dB budget, with the top five steps within 0.045 LSB. It stands in the pending list.
+       +10 % (bench ``headroom``, ``make crossings``) gave 65.8 dB of buffer gain on commit
+       f864497, under the 80 dB budget, with the top five steps within 0.025 LSB. It stands in
+       the pending list.
    * - R3
      - Units sized for matching hang 14 to 32 pF on the output bus at code 0. With
        R_f = 80 kOhm a falling step takes 2.5 to 4 us to settle to 1.5 mV, and a two-pole
@@ -176,9 +177,9 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
      - The gate current is cancelled (R9 to R11). Calibrated code 255 must stay 0.1 V
        under VDD at 1.08 V.
      - The step and headroom benches at the calibrated trim at each corner with a 1.08 V
-       supply, outside CI (``make crossings``, recorded in the note on the crossings): 102
-       to 120 mV of headroom with no mismatch. Over 20 seeds (``cal_step``) the worst seed
-       has 60 to 80 mV, which stands in the pending list.
+       supply, outside CI (``make crossings``, recorded in the note on the crossings): 104
+       to 129 mV of headroom with no mismatch. Over 20 seeds (``cal_step``) the worst seed
+       has 84 to 99 mV, which stands in the pending list.
    * - R15
      - The supply bench toggled the channels in antiphase between codes 0 and 15. Both
        stepping 14 to 15 drew 397.6 uA at tt.
@@ -297,4 +298,4 @@ made yet, the entry says so, and the matching row stands in ``signoff/pending``.
        1.08 V; host steps missed 0.5 LSB.
      - serious
      - Plain-diode trim reference, replica-gated trim cascode, NB-sensing start-up.
-     - ``settle_held_trim``; pending.
+     - ``settle_held_trim`` (``make held-trim``).

@@ -40,8 +40,8 @@ The range pin switches the feedback network (R_f 26.8 kOhm and R_g 3.87 kOhm in 
 range, where the network itself pulls current out of the output (note on the low range).
 
 The ladder's units are thin-oxide devices, whose gates conduct a small current into their
-channels. The unit gates therefore sit on VGL (0.824 V at tt in the dnl run with no mismatch on
-commit 3eb5cc6, extracted ladder), set by a diode-connected replica
+channels. The unit gates therefore sit on VGL (0.821 V at tt in the dnl run with no mismatch on
+commit f864497, extracted ladder), set by a diode-connected replica
 of a twelfth of a unit fed with 5 uA, so that I_L is half a unit's saturation current at every
 corner. The switches and the drivers' last stage run from VSW, one pMOS VGS above VGL or at
 VDD where that is lower, made by a flipped voltage follower. Every leg has a leakage twin that
@@ -72,7 +72,7 @@ blocks simulated from their SPICE netlists, and the ladder is not among them. Th
 wire resistance is not extracted. The datasheet (`doc/datasheet.md`) gives the
 characteristics of both ranges and both modes, with the run and source of every figure.
 
-Every figure in the table comes from one run: `.ci/run` in a clean clone of commit 3eb5cc6,
+Every figure in the table comes from one run: `.ci/run` in a clean clone of commit f864497,
 recorded under Run times, whose cells are the delivered ones. Rows with 20 mismatch seeds
 give the worst seed at each corner, and the other rows are single runs with no mismatch. The
 model rows compare the Verilog-A model with the transistors (model and extracted), and the
@@ -80,38 +80,38 @@ logic rows come from Icarus, d_cosim and the stock flow.
 
 | row | limit | tt | slow | fast | bench | status |
 |---|---|---|---|---|---|---|
-| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.042 | 0.292 | 0.046 | top | met |
-| host steps to and from code 255 after calibration, error at 1 us, worst of 20 seeds, at ff, 1.08 V, 85 C, rppd and MIM bcs (fast column) | 0.5 LSB | | | 0.227 | cal_step | met |
-| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.552 | 0.594 | 0.725 | dnl | met |
-| largest INL, same runs | | 0.89 | 1.06 | 1.18 | dnl | printed |
-| largest DNL, 8-bit low range in its own LSB, untrimmed, worst of 20 seeds, no step backwards | 0.8 LSB | | | 0.695 | dnl | met |
-| buffer's share of the high-range DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.38 | 0.51 | 0.90 | dnl | over budget, pending |
-| full-scale high-range step, error at 1 us | 1.5 mV | 0.15 | 0.83 | 0.29 | step | met |
-| low-range step, error at 2 us (stretch) | 0.4 mV | 0.022 | 0.025 | 0.017 | step | met |
-| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 5.02 | 4.21 | 3.80 | cal | met |
-| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 2.39 | 1.76 | 2.25 | cal | met |
-| steps from the trim reached to the nearer end of 0 to 31, fewest of 20 seeds | 2 | 11 | 8 | 7 | cal | met |
-| high range after calibration, code 0, highest of 20 seeds | 0.14 V | 0.145 | 0.145 | 0.145 | cal | missed, pending |
-| high range after calibration, code 255, lowest of 20 seeds | 0.96 V | 0.947 | 0.933 | 0.947 | cal | missed, pending |
-| low range after calibration, code 0, highest of 20 seeds | 0.39 V | 0.386 | 0.386 | 0.386 | cal | met |
-| low range after calibration, code 255, lowest of 20 seeds | 0.61 V | 0.629 | 0.629 | 0.628 | cal | met |
-| dual-mode crosstalk, settled shift, victim at codes 0 and 15 | 3 mV | 0.19 | 0.17 | 0.57 | xtalk | met |
-| buffer phase margin, high range | 50 deg | 81.2 | 92.0 | 71.0 | loop | met |
-| buffer phase margin, low range | 50 deg | 73.9 | 85.7 | 59.8 | loop | met |
-| VG regulator phase margin | 50 deg | 62.5 | 67.1 | 56.7 | loop | met |
-| supply current, dual mode, both channels 14 to 15 at 1 MHz, trim 23, controller estimate added, low range | 400 uA | 395.5 | | | idd | met |
-| model against transistors, worst of 256 codes | 1 LSB | 0.179 | 0.234 | 0.252 | model | met |
-| model INL over 200 mismatch draws (stretch) | 1 LSB | 1.20 | 1.50 | 1.26 | model_inl | missed, stretch |
+| whole circuit, error 1 us after an 8-bit code step | 0.5 LSB | 0.030 | 0.155 | 0.026 | top | met |
+| host steps to and from code 255 after calibration, error at 1 us, worst of 20 seeds, at ff, 1.08 V, 85 C, rppd and MIM bcs (fast column) | 0.5 LSB | | | 0.152 | cal_step | met |
+| largest DNL, 8-bit high range, untrimmed, worst of 20 seeds | 0.8 LSB | 0.521 | 0.647 | 0.653 | dnl | met |
+| largest INL, same runs | | 1.32 | 1.66 | 1.02 | dnl | printed |
+| largest DNL, 8-bit low range in its own LSB, untrimmed, worst of 20 seeds, no step backwards | 0.8 LSB | | | 0.574 | dnl | met |
+| buffer's share of the high-range DNL, worst of 20 seeds (estimate) | 0.25 LSB budget | 0.77 | 1.08 | 1.04 | dnl | over budget, pending |
+| full-scale high-range step, error at 1 us | 1.5 mV | 0.09 | 0.45 | 0.28 | step | met |
+| low-range step, error at 2 us (stretch) | 0.4 mV | 0.020 | 0.023 | 0.015 | step | met |
+| calibration error, high range (0.30 V), worst of 20 seeds | 8 mV | 4.42 | 3.22 | 3.80 | cal | met |
+| calibration error, low range (0.45 V), worst of 20 seeds | 8 mV | 1.53 | 1.25 | 1.81 | cal | met |
+| steps from the trim reached to the nearer end of 0 to 31, fewest of 20 seeds | 2 | 11 | 8 | 4 | cal | met |
+| high range after calibration, code 0, highest of 20 seeds | 0.14 V | 0.148 | 0.147 | 0.148 | cal | missed, pending |
+| high range after calibration, code 255, lowest of 20 seeds | 0.96 V | 0.943 | 0.927 | 0.943 | cal | missed, pending |
+| low range after calibration, code 0, highest of 20 seeds | 0.39 V | 0.387 | 0.387 | 0.387 | cal | met |
+| low range after calibration, code 255, lowest of 20 seeds | 0.61 V | 0.630 | 0.630 | 0.630 | cal | met |
+| dual-mode crosstalk, settled shift, victim at codes 0 and 15 | 3 mV | 0.19 | 0.17 | 0.59 | xtalk | met |
+| buffer phase margin, high range | 50 deg | 79.6 | 90.9 | 70.2 | loop | met |
+| buffer phase margin, low range | 50 deg | 71.8 | 84.0 | 57.7 | loop | met |
+| VG regulator phase margin | 50 deg | 62.2 | 66.9 | 56.6 | loop | met |
+| supply current, dual mode, both channels 14 to 15 at 1 MHz, trim 23, controller estimate added, low range | 400 uA | 391.7 | | | idd | met |
+| model against transistors, worst of 256 codes | 1 LSB | 0.177 | 0.230 | 0.356 | model | met |
+| model INL over 200 mismatch draws (stretch) | 1 LSB | 1.23 | 1.50 | 1.58 | model_inl | missed, stretch |
 | search bench around the model fitted in the same run, failed cases | 0 | 0 | 0 | 0 | search_tb | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | | | reset_tb | met |
 | flow: routing and antenna violations | 0 | 0 | | | flow | met |
 | flow: setup and hold slack with a 5 % derate | 0 ns | | 23.97, 0.35 | 24.59, 0.12 | flow | met |
 | bias start-up after the supply ramp, also 20 seeds at slow | 5 us | 0 | 0 | 0 | startup | met |
-| ILA after start-up | 22 uA min | 28.3 | 27.7 | 29.6 | startup | met |
-| current left in the start-up diode | 2 nA | 0.015 | 0.0003 | 0.17 | startup | met |
-| switch rail phase margin (loop open at tt and slow) | 55 deg | | | 66.1 | swrail_loop | met |
+| ILA after start-up | 22 uA min | 27.8 | 27.6 | 28.0 | startup | met |
+| current left in the start-up device | 2 nA | 0.000 | 0.000 | 0.003 | startup | met |
+| switch rail phase margin (loop open at tt and slow) | 55 deg | | | 67.6 | swrail_loop | met |
 | switch rail recovery after a full-scale code edge | 200 ns | 42 | 36 | 126 | swrail_loop | met |
-| switch rail droop after a full-scale code edge (stretch) | 100 mV | 114 | 86 | 150 | swrail_loop | missed, stretch |
+| switch rail droop after a full-scale code edge (stretch) | 100 mV | 115 | 86 | 149 | swrail_loop | missed, stretch |
 | drawn ladder alone, largest DNL, no mismatch | 0.10 LSB | 0.012 | 0.011 | 0.029 | ladder_drawn | met |
 
 The calibration errors in mV are |OUTA - VTGT|. The host-step row is the project's own
@@ -120,7 +120,7 @@ The flow runs once and reads its slack at the slow and fast corners itself, so t
 columns hold setup and hold slack in ns. The last row is the ladder's own configuration, with
 the drawn ladder between bench sources. The start-up, switch-rail, drawn-ladder, trim-margin,
 calibrated-end and host-step rows are the project's own. In the same run the supply bench gave
-387.4 uA in the high range and 344.2 uA in 8-bit mode, and the flow's power report gave the
+384.6 uA in the high range and 341.7 uA in 8-bit mode, and the flow's power report gave the
 controller 26.65 uW at 4 MHz with default switching activity, an estimate that the
 supply-current bench adds as a fixed current (22.2 uA).
 
@@ -129,13 +129,16 @@ I_L R_f, so code 0 and code 255 after calibration miss their project rows and st
 `signoff/pending` (ratio_error, trim_range). The low range covers its span at every seed.
 
 The runs at the crossings of the supply and temperature ranges are in `doc/crossings.md`,
-made outside CI on the cells and benches of commit 3eb5cc6: the bench runs of `make crossings`
-with no mismatch, and the host steps after calibration over 20 seeds at the other corners with
-a 1.08 V supply (`make calibrated-steps`). At ff, 1.08 V, 85 C with rppd and MIM at wcs the
-untrimmed full-scale step misses its limit (1.73 mV rising; 1.01 mV after calibration). Over
-20 seeds the worst seed's calibrated code 255 comes within 60 to 80 mV of VDD at every corner
-with a 1.08 V supply, short of the design review's 0.1 V, while every seed's steps to and from
-code 255 settle within 0.5 LSB there (0.400 LSB at worst, at slow).
+made outside CI on the cells and benches of commit f864497: the bench runs of `make crossings`
+with no mismatch, the host steps after calibration over 20 seeds at the other corners with a
+1.08 V supply (`make calibrated-steps`), and the host steps at 85 C with the trim of a search
+at -20 C and 1.08 V (`make held-trim`). Every figure there meets its row. Over 20 seeds the
+worst seed's calibrated code 255 comes within 84 to 99 mV of VDD at the corners with a 1.08 V
+supply, short of the design review's 0.1 V at three of them, and every seed's steps to and
+from code 255 settle within 0.311 LSB. With the trim of the cold search held at 85 C, code 255
+rises by 1.6 to 3.6 % and every seed's steps settle within 0.389 LSB (slow) and 0.159 LSB (ff
+with rppd and MIM bcs); on the cells of commit 3eb5cc6 those steps missed with no mismatch
+(note on the scale drift with temperature at a held trim).
 
 The noise estimate does not fit the calibration budget, the buffer's share of the DNL is over
 its budget after three attempts (the last a chopped first stage, tried in a scratch copy and
@@ -185,7 +188,7 @@ or more, the model bench withholds its figure there, and signoff counts no catch
 
 The plot shows one run of the `dnl` bench at tt on the extracted ladder, with no mismatch
 and the range trim at its reset value (`signoff sim signoff/mistrim.toml dnl --corner tt
---samples 0` on commit 3eb5cc6, outside CI): largest DNL 0.067 LSB, INL 0.164 LSB.
+--samples 0` on commit f864497, outside CI): largest DNL 0.065 LSB, INL 0.160 LSB.
 `doc/plot_linearity.py` generates it from the bench's `dnl_codes.txt` (it needs matplotlib).
 The datasheet has the step, loop gain and calibration curves.
 
@@ -211,8 +214,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
 model, and `make flow` takes the controller through the stock flow into `build/flow/`. The benches kept outside CI run with
 `make crossings` (the crossings of the supply and temperature ranges), `make noise`,
 `make comparator`, `make dnl-low` (the low range's DNL at tt and slow over the dnl row's 20
-seeds) and `make calibrated-steps` (host steps after calibration over 20 seeds at the corners
-with a 1.08 V supply that CI does not run).
+seeds), `make calibrated-steps` (host steps after calibration over 20 seeds at the corners
+with a 1.08 V supply that CI does not run) and `make held-trim` (the search at -20 C and
+1.08 V, then host steps at 85 C with its trim held, without mismatch and over 20 seeds).
 
 ## Repository
 
@@ -230,38 +234,37 @@ with a 1.08 V supply that CI does not run).
 
 ## Run times
 
-The CI run of the delivered cells (`.ci/run` in a clean clone of commit 3eb5cc6 beside the shared documents, with
-an empty HOME, on this machine's 8 cores) took 3155 s and exited with 0. The fast low-supply
-configuration gave SIGNOFF PASS (spec check 2 of 2 items in 217 s), and so did the ladder's.
-The main configuration gave SIGNOFF OPEN: the lock check passed, the spec check passed 30 of
-its 32 items in 2152 s, the two others being the pending rows on the high range's codes 0 and
-255 after calibration, and the fault check caught three of its five faults in 757 s, the two
-listed driver faults being the ones it did not catch. The 72 Python tests and both Icarus
-testbenches passed. A second clean-clone CI run, of commit 159e7fc (the same cells, benches and
-configurations, with documents changed), gave the same verdicts and took 3402 s (spec check
-2439 s, fault check 650 s), so CI now sits 3 to 7 minutes under its 60.
+The CI run of the delivered cells (`.ci/run` in a clean clone of commit f864497 beside the
+shared documents, with an empty HOME, on this machine's 8 cores) took 3249 s and exited with 0.
+The fast low-supply configuration gave SIGNOFF PASS (spec check 2 of 2 items in 219 s), and so
+did the ladder's. The main configuration gave SIGNOFF OPEN: the lock check passed, the spec
+check passed 30 of its 32 items in 2318 s, the two others being the pending rows on the high
+range's codes 0 and 255 after calibration, and the fault check caught three of its five faults
+in 688 s, the two listed driver faults being the ones it did not catch. The 72 Python tests and
+both Icarus testbenches passed. CI sits about 6 minutes under its 60. Later commits changed
+documents and the pending list only, and were not run through CI again.
 
 CPU minutes of each bench in that run, each run taken as the newest file in its run folder less
 the oldest (links left out).
 
 | bench | runs | CPU minutes | minutes a run |
 |---|---|---|---|
-| cal (both ranges, codes 0 and 255 after each search) | 60 | 107.5 | 1.79 |
-| dnl (60 high range, 20 low range at fast) | 80 | 102.8 | 1.28 |
-| cal_step (fast low-supply configuration) | 20 | 24.3 | 1.21 |
-| startup | 23 | 15.0 | 0.65 |
-| loop | 3 | 10.5 | 3.49 |
-| xtalk (both ranges) | 3 | 8.2 | 2.73 |
-| model_inl | 3 | 7.0 | 2.33 |
-| model | 3 | 6.4 | 2.13 |
-| top | 3 | 6.3 | 2.09 |
-| swrail_loop | 3 | 4.9 | 1.63 |
-| idd (both ranges and 8-bit mode) | 1 | 4.6 | 4.58 |
-| search_tb | 3 | 4.0 | 1.34 |
-| flow | 1 | 2.8 | 2.84 |
-| step | 3 | 2.8 | 0.92 |
-| reset_tb | 1 | 0.0 | 0.02 |
-| all | 210 | 306.9 | |
+| cal (both ranges, codes 0 and 255 after each search) | 60 | 114.1 | 1.90 |
+| dnl (60 high range, 20 low range at fast) | 80 | 108.4 | 1.36 |
+| cal_step (fast low-supply configuration) | 20 | 24.4 | 1.22 |
+| startup | 23 | 17.7 | 0.77 |
+| loop | 3 | 11.7 | 3.89 |
+| xtalk (both ranges) | 3 | 8.8 | 2.94 |
+| model | 3 | 7.7 | 2.55 |
+| model_inl | 3 | 7.4 | 2.46 |
+| top | 3 | 7.0 | 2.32 |
+| swrail_loop | 3 | 5.7 | 1.91 |
+| idd (both ranges and 8-bit mode) | 1 | 5.5 | 5.50 |
+| search_tb | 3 | 4.2 | 1.38 |
+| flow | 1 | 3.4 | 3.38 |
+| step | 3 | 3.0 | 1.01 |
+| reset_tb | 1 | 0.0 | 0.01 |
+| all | 210 | 329.0 | |
 
 The fault check runs each fault's row at the three corners, two at a time for each fault. Its
 longest pole is the Miller fault's loop bench at tt and then fast.
