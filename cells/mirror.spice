@@ -128,9 +128,9 @@ XWPC PC VSS cparasitic c=30f
 XWRF IREF VSS cparasitic c=20f
 XWTD TD VSS cparasitic c=5f                                 ; trim sources' drains to the cascode
 XWNB NB VSS cparasitic c=5f                                 ; reference gate to the trim array and the start-up sensor
-XWNC NC VSS cparasitic c=2f
-XWNCM NCM VSS cparasitic c=2f
-XWSU SU VSS cparasitic c=2f
+XWNC NC VSS cparasitic c=2f                                 ; local wire between the replica stack and the trim cascode
+XWNCM NCM VSS cparasitic c=2f                               ; local wire inside the replica stack
+XWSU SU VSS cparasitic c=2f                                 ; local wire of the start-up sensor
 .ends mirror
 
 .subckt mirror_inv A Y VDD VSS

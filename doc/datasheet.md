@@ -22,7 +22,7 @@ The ladder's wire resistance is not extracted. Noise figures are estimates from 
 | 0 | high | 0.15 to 0.95 V | 26.8 kOhm, 3.87 kOhm |
 | 1 | low | 0.40 to 0.60 V | 8.10 kOhm, 1.94 kOhm |
 
-The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG at 0.110 V at tt (the model bench's buffer block run in the clean-clone CI run of commit f864497, schematic). Every voltage of that transfer is a mirror current times an rppd resistance, so the 5-bit range trim on the mirror (TRIM, ladder current IREF (48 + TRIM)/64, reset value 10) removes the resistor's spread. The ladder current is the same in both ranges, and the range pin switches the feedback network. After calibration the low range's ends lie outside its span, to leave room for the calibration: over 20 seeds code 0 sits at 0.379 to 0.386 V and code 255 at 0.628 to 0.642 V (table below). In the low range the network pulls at least 32 uA out of the output at every code (worked from the network's resistors and VG in the note on the low range, not simulated), so the buffer's class-A sink is off there. In dual mode each 4-bit ladder gets 17/16 of the ladder current, so that code 0 still reaches the bottom of both ranges.
+The output is V_OUT = (1 + R_f/R_g) VG - R_f I_BUS, with VG at 0.110 V at tt (the model bench's buffer block run in the clean-clone CI run of commit f864497, schematic). Every voltage of that transfer is a mirror current times an rppd resistance, so the 5-bit range trim on the mirror (TRIM, ladder current IREF (48 + TRIM)/64, reset value 10) removes the resistor's spread. The ladder current is the same in both ranges, and the range pin switches the feedback network. After calibration the low range's ends lie outside its span, to leave room for the calibration: over 20 seeds code 0 sits at 0.380 to 0.387 V and code 255 at 0.630 to 0.640 V (table below). In the low range the network pulls at least 32 uA out of the output at every code (worked from the network's resistors and VG in the note on the low range, not simulated), so the buffer's class-A sink is off there. In dual mode each 4-bit ladder gets 17/16 of the ladder current, so that code 0 still reaches the bottom of both ranges.
 
 ## Pins
 
@@ -99,7 +99,7 @@ Every figure of the table comes from one `.ci/run` in a clean clone of commit f8
 | bias start-up after the supply ramp | ramps of 100 us and 1 ms | 0 us | 0 us (also 20 seeds) | 0 us | 5 us | extracted, startup |
 | model against transistors, worst of 256 codes | 8-bit, high range, reset trim | 0.177 LSB | 0.230 LSB | 0.356 LSB | 1 LSB | model and extracted, model |
 
-After each search the cal bench loads codes 0 and 255 and reads OUTA with the trim that the search left. The low range covers 0.40 to 0.60 V with at least 13 mV to spare at every seed. The high range does not: its calibrated ends spread by the ratio error between (1 + R_f/R_g) VG and I_L R_f, which is not yet cut to its budget (signoff/pending: ratio_error, trim_range). None of these errors contains device noise (signoff/pending: calibration_noise).
+After each search the cal bench loads codes 0 and 255 and reads OUTA with the trim that the search left. The low range covers 0.40 to 0.60 V with at least 12 mV to spare at every seed. The high range does not: its calibrated ends spread by the ratio error between (1 + R_f/R_g) VG and I_L R_f, which is not yet cut to its budget (signoff/pending: ratio_error, trim_range). None of these errors contains device noise (signoff/pending: calibration_noise).
 
 The supply-current bench runs at trim 23, above the highest trim that the calibration reaches at tt over 20 seeds (20), in both ranges, and adds the flow's power estimate of the controller (26.65 uW over 1.2 V) as a fixed current; the controller itself is not simulated there.
 

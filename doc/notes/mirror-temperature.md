@@ -36,6 +36,11 @@ The mirror change alone left one miss. Over the 20 seeds at slow, seed 18 calibr
 
 Near the top XM6 is in triode and the output stage's gain is under one, so the loop's bandwidth there falls with that gain over the Miller capacitor; a wider XM6 raises the gain and a smaller capacitor the bandwidth. Seed 3's own deck completed with a 10 ns cap on the time step and also with a 5 fF wire load on TD, the trim sources' common drain, which had none; the wire load was kept. The 1.39 pF capacitor had left the DNL staircase at fast still moving on earlier cells (note on settling after calibration); here the dnl bench at fast over 20 seeds reads every staircase within 0.081 mV of settled (limit 0.1 mV), with the largest DNL 0.653 LSB (0.8 LSB), and the loop bench gives at least 57.7 deg (both `signoff sim` on the delivered cells).
 
+## Bench notes
+
+- With the new mirror and no wire loads on its new nodes, the cal bench stopped at slow, seed 1, with "timestep too small" at 19.86 us. Its own deck completed with a 1 ns print step and also with 2 to 5 fF wire loads on NB, NC, NCM and SU, which the schematic convention asks for anyway; the wire loads were kept, and the 20 seeds at slow then all ran (`signoff sim` of the cal bench). Seed 3's stop above was the same kind of stop in `cal_step`.
+- The held_trim bench first lost one seed's figure because ngspice's notes on stderr landed inside a printed line of its log (stdout block-buffered into the same file). The project's ngspice runner now line-buffers stdout.
+
 ## Result
 
 On commit f864497, schematic blocks with the extracted ladder, controller through d_cosim (`make held-trim` commands, each corner in its own `signoff sim` call):
